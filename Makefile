@@ -1,0 +1,70 @@
+CONFIG := signoff/aboard_tick.toml
+CORNER ?= tt
+TEMP ?=
+TRIM ?= 32
+JOBS ?= 2
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim $(CONFIG)
+# a comma inside an argument of $(call) has to be written as $(comma)
+comma := ,
+
+.PHONY: tb test signoff lock span span-mc vmid rtc dvccta stab mc clean
+
+# rows of other codes are judged here too, so the figures decide the exit status, not the rows
+tb:
+	@mkdir -p build
+	-@$(SIM) osc --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --at trim=$(TRIM) --samples 0 -j 1 --out build/tb > build/tb.log 2>&1
+	@grep "^osc " build/tb.log | tr ',' '\n' | grep -E "freq_mhz|duty_pct|idd_ma|swing_pct|^osc"
+	@grep -q "freq_mhz=" build/tb.log
+
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	signoff lock
+
+# sim runs one osc setting into build/NAME.log and prints its figures; rows of other settings are judged
+# by signoff sim too, so the exit status comes from the figures, not from the rows
+define sim_figures
+	@mkdir -p build
+	-@$(SIM) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1
+	@grep -E "^(osc|dvccta|stab|rtc) " build/$(1).log
+	@! grep -q "ngspice:\|gave no value" build/$(1).log
+endef
+
+# trim span at both process extremes
+span:
+	$(call sim_figures,span,osc --corner ss$(comma)ff --at trim=0$(comma)63 --samples 0)
+
+# span ends under mismatch, 30 samples at ss code 63 and at ff code 0
+span-mc:
+	$(call sim_figures,span_mc_ss,osc --corner ss --at trim=63 --samples 30)
+	$(call sim_figures,span_mc_ff,osc --corner ff --at trim=0 --samples 30)
+
+# mid-rail source impedance, 200 ohm against 1 ohm
+vmid:
+	$(call sim_figures,vmid,osc --corner tt --at trim=32 --at rvmid=200$(comma)1 --samples 0)
+
+# timing resistor alone over temperature
+rtc:
+	$(call sim_figures,rtc,rtc --corner tt$(comma)ss$(comma)ff --at temp=-40$(comma)27$(comma)125)
+
+dvccta:
+	$(call sim_figures,dvccta,dvccta --corner tt$(comma)ss$(comma)ff --samples 0)
+
+stab:
+	$(call sim_figures,stab,stab --corner tt$(comma)ss$(comma)ff)
+
+# duty cycle with 300 mismatch samples at both trim ends
+mc:
+	$(call sim_figures,mc,osc --corner tt --at trim=0$(comma)63 --samples 300)
+
+clean:
+	rm -rf build

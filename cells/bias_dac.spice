@@ -1,0 +1,66 @@
+.subckt bias_dac ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd vss
+
+* every pmos source is made of 1.2u/12u unit fingers with a 1.2u/2.4u cascode finger each
+* a unit carries about 0.12 uA at 0.35 V overdrive, with 14.4 um2 of gate for about 0.8 % sigma
+* fingered devices stand for repeated unit cells of the layout, one mismatch draw per device
+
+* input mirror
+xinput ibias ibias vss vss sg13_hv_nmos w=8u l=4u ng=4 $ 0.92 V at 10 uA and tt, long for accuracy
+* no nmos cascode, because the sink drain sits near 0.7 V at ss and 3.0 V
+xsink pc ibias vss vss sg13_hv_nmos w=8u l=4u ng=4 $ 1:1 with the input
+
+* reference, stacked diodes of 83 units
+* their drops give the cascode gate, so every source sees the drain voltage of the reference
+xreference pg pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 83 unit sources, 10 uA
+xreference_cascode pc pc pg vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cascodes
+
+* i1 base of 105 units, so one unit is 0.95 % of i1 at code 0
+xbase base pg vdd vdd sg13_hv_pmos w=126u l=12u ng=105 $ 105 unit sources
+xbase_cascode i1 pc base vdd sg13_hv_pmos w=126u l=2.4u ng=105 $ 105 unit cascodes
+
+* trim bits, steered into i1 or dumped
+* the switches are nmos because a pmos select with its body at vdd holds the bit node near 1.5 V
+xsource5 node5 pg vdd vdd sg13_hv_pmos w=38.4u l=12u ng=32 $ 32 units
+xcascode5 bit5 pc node5 vdd sg13_hv_pmos w=38.4u l=2.4u ng=32 $ one unit cascode a finger
+xselect5 bit5 t5 i1 vss sg13_hv_nmos w=2u l=0.5u $ 2 V of gate drive, drops a few mV
+xdump5 bit5 t5b vss vss sg13_hv_nmos w=2u l=0.5u $ keeps an idle bit biased
+
+xsource4 node4 pg vdd vdd sg13_hv_pmos w=19.2u l=12u ng=16 $ 16 units
+xcascode4 bit4 pc node4 vdd sg13_hv_pmos w=19.2u l=2.4u ng=16 $ one unit cascode a finger
+xselect4 bit4 t4 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump4 bit4 t4b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+
+xsource3 node3 pg vdd vdd sg13_hv_pmos w=9.6u l=12u ng=8 $ 8 units
+xcascode3 bit3 pc node3 vdd sg13_hv_pmos w=9.6u l=2.4u ng=8 $ one unit cascode a finger
+xselect3 bit3 t3 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump3 bit3 t3b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+
+xsource2 node2 pg vdd vdd sg13_hv_pmos w=4.8u l=12u ng=4 $ 4 units
+xcascode2 bit2 pc node2 vdd sg13_hv_pmos w=4.8u l=2.4u ng=4 $ one unit cascode a finger
+xselect2 bit2 t2 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump2 bit2 t2b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+
+xsource1 node1 pg vdd vdd sg13_hv_pmos w=2.4u l=12u ng=2 $ 2 units
+xcascode1 bit1 pc node1 vdd sg13_hv_pmos w=2.4u l=2.4u ng=2 $ one unit cascode a finger
+xselect1 bit1 t1 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump1 bit1 t1b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+
+xsource0 node0 pg vdd vdd sg13_hv_pmos w=1.2u l=12u $ 1 unit
+xcascode0 bit0 pc node0 vdd sg13_hv_pmos w=1.2u l=2.4u $ one unit cascode a finger
+xselect0 bit0 t0 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump0 bit0 t0b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+
+* i2 and the dvcc bias currents, 83 units each like the reference
+xi2 i2_node pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 10 uA
+xi2_cascode i2 pc i2_node vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cascodes
+xib1 ib1_node pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 10 uA
+xib1_cascode ib1 pc ib1_node vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cascodes
+xib2 ib2_node pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 10 uA
+xib2_cascode ib2 pc ib2_node vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cascodes
+
+* wire loads
+xcp_pg pg vss cparasitic c=60f $ gate line across about 500 unit fingers
+xcp_pc pc vss cparasitic c=60f $ cascode line, same run
+xcp_ibias ibias vss cparasitic c=10f $ short nmos gate line
+
+.ends bias_dac

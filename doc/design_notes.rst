@@ -1,0 +1,142 @@
+Design notes
+============
+
+Each entry is a failure met while building the first transistor-level macro, with its cause and the fix
+that was made. Figures name the bench and corner that gave them.
+
+Comparator delay
+----------------
+
+The first DVCC had a ramp delay of 12.3 ns (dvccta bench, tt). The X and Z drivers balanced 0.2 to 0.5 V away
+from the point where the first stage balanced, so Z waited for the first stage to slew. Limiter replicas were put
+in series with the first stage's mirror load, and the drivers were made copies of the load devices, which brought
+the delay to 9.9 ns.
+
+A single high-gain first stage then lagged a ramp by about 3.4 ns because of its one dominant pole. It was
+split into a diode-loaded input stage with a gain of about 3 and a mirror-loaded gain stage, with 0.45 um
+channels and a 30 uA input tail. The delay fell to 5.5 ns at a cost of about 20 uA.
+
+Transconductance stage
+----------------------
+
+The O- current read 1.7 % low (dvccta bench, tt), because the 1:1 copy of the bias diode had 0.6 V on its drain
+while the diode had 1.0 V. The copy's cascode gate is now set by two stacked diodes, which hold the copy's drain
+near the diode voltage. The error fell to -0.3 %.
+
+With the bias pin diode and its copy at w=4u l=2u, the average of sourced and sunk O- current spread 5.0 %
+(integrator) and 7.0 % (Schmitt) at mean plus 3 sigma (30 samples, tt). That pair carried most of the spread.
+At w=8u l=8u the rows ta_mean_integrator and ta_mean_schmitt read 2.2 % and 2.7 % against their 1.2 % limit
+(dvccta bench, 30 samples, tt). The static mirrors of the stage were then lengthened, because at a fixed current
+strong-inversion mismatch falls with L, and widened only as far as headroom allows: the pin diode and its copy to
+w=16u l=30u, the PMOS sources to w=28u l=12u ng=4, the sink diode to w=26u l=22u ng=4 and the tail to w=52u
+l=22u ng=8. A first sizing (sink at l=18u) gave 0.717 % and 0.892 %, and the sink pair, still the largest term,
+went to l=22u. The rows now read 0.618 % and 0.793 %, and the source/sink difference 1.0 %. The pin reads
+1.393 V at ss and 16 uA, under the DAC's compliance.
+
+The higher source overdrive left the PMOS sources 0.42 V across them at ss against a 0.41 V saturation voltage.
+The cascode bias diode went from l=3u to l=4u, which lowers the cascode gate by about 0.15 V.
+
+The larger gates (3684 um2 of mirror gate a DVCCTA, from 776 um2) bring the bias lines up 0.7 to 0.9 us later
+after power-up. The osc window, which started at 3 us, then read +0.25 % in frequency and -0.54 % in duty cycle at
+tt, code 32, against a window at 9 us. The window now starts at 5 us, where it agrees with the 9 us window within
+0.003 %.
+
+Bias and trim DAC
+-----------------
+
+The first reference had a separate gate diode for the PMOS cascodes, which left the reference cascode with 13 to
+30 mV across it, so the reference source sat 0.1 V away from the output sources. The reference is now a stack of
+diode-connected unit sources and cascodes, whose drops set the cascode gate.
+
+A PMOS trim select switch, with its body at VDD, conducted only once the bit node reached about 1.49 V, which
+cut the cascode margin to 0.47 V at ss. The select and dump switches are NMOS with 2 V of gate drive and drop
+4.5 mV.
+
+At -40 C every operating point of the DC sweep failed plain Newton iteration and needed gmin stepping, so the ss
+run of the dac bench took over 25 minutes. The bench runs with ``option noopiter`` and finished in 48 s with the
+same figures. A failed operating point that ngspice completes by its transient fallback is caught by a 0 V
+meter in series with the 1 pF shunt of the bias source, whose current must be zero.
+
+The first DAC was drawn in the netlist as 340 repeated unit subcircuits (680 transistors). A macro transient of
+6 us then took 82 to 90 s of one core. The unit groups are now single devices with one finger per unit (105 for
+the base, 32 to 1 for the bits, 83 for the reference, I2 and the DVCC biases), each with one mismatch draw scaled
+by its whole area, and the same transient takes about 16 s.
+
+Whole-macro simulation
+----------------------
+
+ngspice did not find the operating point of the whole macro: gmin stepping and source stepping failed, the
+resistor segments' inner nodes went singular, and the transient fallback stopped with a timestep too small. The
+core alone and the DAC alone converged, and the two together, unconnected in one deck, did not. The osc and
+startup benches therefore start from zero and ramp the supplies (200 ns in osc, 10 us in startup), and osc
+measures three periods once the bias lines (the DAC's gate lines alone are about 35 pF) have settled. ``rshunt=1e12`` (1 pA/V
+on every node) is set for all simulations.
+
+An early osc window started at the second rising edge after power-up and read 1.284 MHz and 40 % duty cycle at
+tt, where the settled oscillator ran at 1.223 MHz and 50 %. The window was moved to 3 us, and later to 5 us (see
+the transconductance stage).
+
+Transients stopped at random flips with a timestep too small at node vdd, at different points for every option
+set tried (trap or gear, reltol 1e-3 or 1e-4, relaxed vntol and abstol, a smaller maximum step). The step
+collapsed from 0.6 ns to 1e-21 s in one go, at states where no node moved faster than 0.2 V/ns, and removing
+any of several unrelated elements (the decoupling, the clock load, level_down) moved the failure elsewhere, so
+no single device was found at fault. With ``trtol=1`` all 18 runs of a test set (tt, ss and ff, codes 0, 32 and
+63, gear and trap) completed. One later run at ff, -40 C, 3.3 V (a drift point) still failed with gear. Trap with
+``trtol=1`` then completed that point and 26 more runs of the drift and startup sets, at 21 s of one core a run
+on average against 29 s for gear with ``trtol=0.5``, so every simulation runs with
+``method=trap reltol=1e-4 trtol=1 rshunt=1e12``. The top level also carries on-chip MOS decoupling (1.8 pF on
+VDD and 1.3 pF on VDDL at 1 MHz, tt).
+
+``.meas`` in netlist form cannot take a window from an earlier measure, so the osc bench measures in a
+``.control`` block.
+
+Frequency centring
+------------------
+
+With I1(0) = 12.2 uA and I2 = 10 uA the macro ran at 1.223 MHz at tt and code 32, because the loop delay is
+about 10 ns a flip rather than the 6 ns planned. I2, the DVCC biases and the reference were set to 82 units,
+which gave 1.2975 MHz at tt and put ff at code 0 at 1.2397 MHz, only 0.8 % below 1.25 MHz. With 83 units the
+span reaches 1.2783 MHz at ss, code 63, and 1.2252 MHz at ff, code 0 (osc bench), which is 2.3 % and 2.0 % of
+margin, and tt at code 32 runs at 1.2824 MHz. I1(0) is then 105 units of 0.1205 uA, 12.65 uA. After the
+transconductance mirrors were resized, ``make span`` gives 1.2778 MHz at ss, code 63, and 1.2257 MHz at ff,
+code 0, and the crossings give 1.2672 MHz at ss, 125 C, code 63, and 1.2344 MHz at ff, -40 C, code 0.
+
+The fix for the VMID source impedance (below) raised the frequency by about 0.45 % (1.2886 MHz at tt, code 32,
+``make vmid``) and left ff at -40 C, code 0, at 1.2406 MHz, 0.75 % below 1.25 MHz, with a 30-sample frequency
+sigma of about 0.33 % (``make span-mc``). The four rppd segments of R went from l=26.6u to l=26.75u, which raises
+R by 0.46 % to 30.117 kOhm at tt and 27 C (``make rtc``). ``make span`` then gives 1.2778 MHz at ss, code 63,
+and 1.2231 MHz at ff, code 0, 2.2 % of margin at each end; the crossings give 1.2643 MHz at ss, 125 C, code 63,
+and 1.2345 MHz at ff, -40 C, code 0 (osc with ``--at temp``).
+
+VMID source impedance
+---------------------
+
+At tt, code 32, the macro ran at 1.2829 MHz with VMID through 200 Ohm and at 1.2907 MHz through 1 Ohm, 0.61 %
+apart against the 0.3 % that the design review allows (``make vmid``). In copies of the two decks that saved
+the inner nodes, the thresholds (threshold node less VMID, in the middle of each phase) agreed within 0.3 mV and
+the ramp slopes agreed within 0.1 %; the capacitor overshot its threshold by about 2 mV more at 200 Ohm, about
+1.2 ns more a flip. The current into the VMID pin reversed between -100 and +90 uA at every flip and stepped
+VMID by 36 mV: the Z clamps (15 uA each way in each DVCCTA), the X ports, I1 and I2. The threshold node follows
+such a step only through R and its own capacitance, a few ns, while the capacitor follows at once.
+
+Three copies of the 200 Ohm deck were run for diagnosis only, outside the project: with the Z clamps returned to
+an ideal 1.65 V source the macro ran at 1.2866 MHz; with the X ports returned to it, at 1.2724 MHz, further
+away, so the X step partly offsets the rest; with an ideal 20 pF on VMID, at 1.2879 MHz.
+
+The Z clamps are now followers with their gates on VMID (an NMOS from VDD for the low clamp, a PMOS to VSS for
+the high clamp), so their current goes to the rails and VMID carries only gate charge, and the top level has
+9.5 pF of MOS decoupling on VMID (sg13_hv_nmos, 2200 um2, value from an AC run at 1.65 V, tt). ``make vmid``
+then gave 1.2886 against 1.2911 MHz, 0.19 %, and after the R change above 1.2823 against 1.2847 MHz, 0.19 %.
+The supply current rose from 0.432 to 0.447 mA at tt, because the low clamps now draw their current from VDD.
+
+Jitter estimate
+---------------
+
+The jitter bench estimates period jitter at 357 ps at tt, 387 ps at ss and 326 ps at ff, against the 200 ps
+stretch goal (``signoff sim signoff/aboard_tick.toml jitter --corner tt,ss,ff``). At tt the noise at the
+threshold node is 557 uV after weighting and the comparator's input noise 240 uV, at a ramp slope of
+1.70 V/us. The plan's 0.2 mV counted the resistor's noise alone; the current noise of I2 and its mirror chain,
+which R turns into threshold noise, is the likely rest, but no recorded run has broken the 557 uV down by source
+yet. The miss stands in signoff/pending. At ss
+the bench's operating point was found only by ngspice's transient fallback; the null current at the X input
+(53 nA) shows that the point it found is balanced.

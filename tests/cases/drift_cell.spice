@@ -1,0 +1,3 @@
+.subckt osc_core a b
+r1 a b 2k
+.ends osc_core

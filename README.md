@@ -1,0 +1,112 @@
+# aboard-tick
+
+aboard-tick is a trimmed 1.25 MHz RC relaxation oscillator hard macro on IHP SG13G2. It runs from a 3.0 to 3.6 V
+supply on sg13_hv devices over -40 to 125 C and delivers a 1.2 V CMOS clock for a sensor interface on a chip
+with no crystal. The core is the DVCCTA pulse generator of "Realization of DVCCTA Based Versatile Modulator"
+(section 3): one DVCCTA charges a cap_cmim capacitor with plus or minus I1, and a second DVCCTA with an rppd
+resistor is a Schmitt trigger with thresholds at plus or minus I2 R about mid-rail, so f = I1 / (4 R C I2).
+A 6-bit binary current DAC trims I1 in steps of one unit in 105.
+
+```
+            TRIM[5:0] (VDDL)        IBIAS 10 uA        VMID
+                 |                      |                |
+          +------v------+        +------v------+         |
+          | level_up x6 |------->|  bias_dac   |         |
+          +-------------+  t,tb  +--+---+---+--+         |
+                                 I1 | I2| ib1,ib2        |
+                              +-----v---v---v------------v-----+
+                              | osc_core                       |
+                              |  DVCCTA1 (integrator) -> vc ---+--[ C 4 x 2.5 pF ]--+
+                              |  DVCCTA2 (Schmitt)    -> vr ---+--[ R rppd+rhigh ]--+-- VMID
+                              |  state buffer -> q             |
+                              +---------------+----------------+
+                                              | q (VDD domain)
+                                       +------v------+
+                                       | level_down  |----> CLK (VDDL, 1.2 V)
+                                       +-------------+
+```
+
+## Results
+
+Every figure is from the transistor schematic with estimated wire loads, simulated in ngspice by
+`signoff run signoff/aboard_tick.toml` (run "signoff run", the whole sign-off configuration) unless the table
+names another run. Nothing is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| freq_mid_typ | 1.1875 to 1.3125 MHz | @freq_mid_typ@ MHz | tt, code 32 | sign-off run |
+| span_code63 | at least 1.25 MHz | @span_code63@ MHz worst | ss, ff; code 63 | sign-off run |
+| span_code0 | at most 1.25 MHz | @span_code0@ MHz worst | ss, ff; code 0 | sign-off run |
+| span ends under mismatch | every sample on its side of 1.25 MHz | 1.2683 to 1.2857 MHz (code 63, ss); 1.2155 to 1.2305 MHz (code 0, ff) | 30 samples | `make span-mc` |
+| dac_step | at most 1.0 % | @dac_step@ % worst | every corner, all 64 codes | sign-off run |
+| dac_monotonic | at least 0 % | @dac_monotonic@ % worst | every corner, all 64 codes | sign-off run |
+| drift | at most 2.0 % | @drift@ % worst | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
+| drift_temp (stretch) | at most 1.0 % | @drift_temp@ % worst | -40 and 125 C, 3.3 V, every corner | sign-off run |
+| duty | 47 to 53 % | @duty@ % (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
+| startup | at most 3 periods | @startup@ periods worst | 10 us supply ramp, every corner | sign-off run |
+| supply_current | at most 0.7 mA | @supply_current@ mA | tt, code 32 | sign-off run |
+| swing | at least 90 % | @swing@ % worst | every corner | sign-off run |
+| stability | at least 45 deg | @stability@ deg worst | X-port loop, every corner | sign-off run |
+| jitter (stretch) | at most 200 ps | @jitter@ ps worst, missed | every corner | sign-off run |
+| trim_typ, model_agreement, logic and flow rows | | not built | | signoff/pending |
+| x_current, z_current (design review R3) | at most 30 uA | @x_current@ uA, @z_current@ uA worst | every corner | sign-off run |
+| ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | @ta_mean_integrator@ %, @ta_mean_schmitt@ % worst sample | 30 samples | sign-off run |
+| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | @dac_step_mismatch@ %, @dac_monotonic_mismatch@ % worst sample | 30 samples | sign-off run |
+| level_down_skew | within 1 ns | @level_down_skew@ ns worst | every corner | sign-off run |
+| VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2823 against 1.2847 MHz, 0.19 % | tt, code 32 | `make vmid` |
+| one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32 | `make tb` |
+
+The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; it took @ci_time@ s on 8
+cores with the tests (`.ci/run`). Worst means worst over the corners and conditions of the row.
+
+The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
+in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | ground | | common ground |
+| VDDL | supply | 1.08 to 1.32 V | logic supply of the level shifters and the clock buffer |
+| IBIAS | input | VDD | 10 uA bias current, sunk by the macro |
+| VMID | input | VDD | mid-rail reference, VDD/2 |
+| TRIM[5:0] | input | VDDL | static trim code, bit 5 the MSB |
+| CLK | output | VDDL | 1.25 MHz clock |
+
+The subcircuit is `aboard_tick vdd vss vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk` in
+cells/aboard_tick.spice.
+
+## Set-up
+
+The project needs these tools of the machine, which no package registry serves: `signoff` (the sign-off
+command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with the OSDI models of
+the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make and Python 3 with its standard library alone.
+On a fresh machine of this kind, two commands do all the set-up and work:
+
+    make signoff      # the main job: signoff run on each configuration in signoff/
+    make test         # the project's own tests
+
+`.ci/run` installs the Debian packages it uses, runs `make test`, runs `signoff run` on each configuration,
+prints signoff/pending and the run's time.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make tb CORNER=ss TEMP=125 TRIM=32` | the whole macro in ngspice; prints frequency, duty cycle and supply current |
+| `make span` | codes 0 and 63 at ss and ff |
+| `make span-mc` | code 63 at ss and code 0 at ff, 30 fixed-seed mismatch samples each |
+| `make vmid` | mid code at tt with VMID through 200 Ohm and through 1 Ohm |
+| `make rtc` | the timing resistor alone at tt, ss and ff over -40, 27 and 125 C |
+| `make dvccta`, `make stab` | the DVCCTA comparator bench and the X-loop stability bench at every corner |
+| `make mc` | the duty cycle with 300 fixed-seed mismatch samples at codes 0 and 63 |
+| `make test` | unit tests of the project's own measurement code and netlist rules |
+| `make signoff` | `signoff run` on each configuration |
+
+`make layout`, `make trim` and `make datasheet` are not built yet and stand in signoff/pending.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, each finding with its fix and the test that covers it.
+- doc/design_notes.rst: each design failure met, with its cause and fix.
