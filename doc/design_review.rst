@@ -33,13 +33,13 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - major
      - X tied to VMID directly, both directions of the X and Z branches limited by a PMOS limiter and an NMOS sink, Z clamped about VMID by two PMOS diodes, the Schmitt state taken out through its own buffer.
      - dvccta bench at every corner (rows x_current and z_current, at most 30 uA), and its ramp delay at 1.1 and 1.9 V/us at 3.0 and 3.6 V.
-     - Met: largest X current X_CURRENT_CI uA and Z current Z_CURRENT_CI uA over the corners (rows x_current and z_current), 19.9 uA at ff and 3.6 V (``make dvccta``). Ramp delay 6.12 and 5.34 ns at 3.0 V, 5.89 and 5.16 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``).
+     - Met: largest X current 20.5 uA and Z current 21.4 uA over the corners (rows x_current and z_current), 19.9 uA at ff and 3.6 V (``make dvccta``). Ramp delay 6.12 and 5.34 ns at 3.0 V, 5.89 and 5.16 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``).
    * - R4
      - R drift and the Y input range were budgeted at typical R only; at bcs the rhigh share is smaller and R rises 0.72 % at 125 C, and at ss the inputs reach VMID plus 0.353 V.
      - major
      - rhigh share near 7.7 %, R drift budget 0.75 %, Y range VMID plus or minus 0.40 V at 3.0 V, ss, -40 C.
      - R alone at tt, ss and ff over -40, 27 and 125 C (``make rtc``); drift at ff, 125 C; the DVCCTA's delay with Y2 at VMID plus or minus 0.40 V at ss, -40 C, 3.0 V.
-     - Met: R moves at most +0.61 % (ss passives, -40 C), +0.46 % (tt, -40 C) and +0.43 % (ff passives, 125 C) from 27 C (``make rtc``); drift at ff, 125 C, 3.0 V is 0.75 % (drift row). The delay at VMID plus and minus 0.40 V was 5.33 and 5.53 ns against 5.32 and 5.52 ns at VMID (a copy of the dvccta bench at ss, run before the Z clamps were changed and not run since).
+     - Met: R moves at most +0.61 % (ss passives, -40 C), +0.46 % (tt, -40 C) and +0.43 % (ff passives, 125 C) from 27 C (``make rtc``); drift at ff, 125 C is 0.97 % at 3.0 V and 0.79 % at 3.6 V (drift row, sign-off run). The delay at VMID plus and minus 0.40 V was 5.33 and 5.53 ns against 5.32 and 5.52 ns at VMID (a copy of the dvccta bench at ss, run before the Z clamps were changed and not run since).
    * - R5
      - The start-up row had no reference time at ss, where the pin settles at 2.9995 V and a 3.0 V crossing never fires, and a lone late edge could read as start-up.
      - blocker
@@ -63,7 +63,7 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - major
      - A table of runs in the plan, faults aimed at three-point rows, drift at 4 transients a point, CI aiming at 30 minutes.
      - The CI log records the whole run's time and the number of simulations of each bench.
-     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command), and the CI log prints the run's time (CI_TIME s on 8 cores) and the number of simulations of each bench. No fault is planted yet.
+     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command), and the CI log prints the run's time (983 s on 8 cores) and the number of simulations of each bench. No fault is planted yet.
    * - R9
      - One 10 pF cap_cmim is an 81.6 um square (6660 um2), over MIM.g's 5625 um2.
      - minor
@@ -75,16 +75,16 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - minor
      - Design for 3 sigma of 1.8 % or less; integrator mirror devices of 14 um2 or more.
      - osc with 300 samples at codes 0 and 63 outside CI (``make mc``), compared with the 30-sample figure of the duty row.
-     - The duty row reads 49.24 % at worst (mean minus 3 sigma, 30 samples), 0.76 points from 50 %. ``make mc`` has not been run yet.
+     - The duty row reads 49.76 % to 50.41 % (mean minus and plus 3 sigma, 30 samples, codes 0 and 63, sign-off run), 0.41 points from 50 % at worst. ``make mc`` has not been run yet.
    * - 11
      - Mirror mismatch allowed by the duty budget exceeds the trim-span margin: a source and sink error that the duty row accepts moves the average of I1, and with the I2 mirrors and the DAC the frequency error outruns the span margin at code 63, ss, and code 0, ff.
      - major
      - Budget the 3-sigma I1/I2 error inside the span margin (about 2 % at each end): DAC ratio 0.5 %, each DVCCTA's average O- current 1.2 %. The transconductance mirrors were lengthened for it.
      - Rows ta_mean_integrator and ta_mean_schmitt (dvccta bench, 30 samples, at most 1.2 %), the DAC's I1/I2 ratio from 30 seeds, and osc with 30 samples at ss code 63 and ff code 0 (``make span-mc``).
-     - Met: ss code 63 reads 1.2683 to 1.2857 MHz over 30 samples (sigma 0.38 %), ff code 0 reads 1.2155 to 1.2305 MHz (sigma 0.33 %), so every sample lies on its side of 1.25 MHz with at least 1.4 % to spare (``make span-mc``). TA_MEAN_CI
+     - Met: ss code 63 reads 1.2683 to 1.2857 MHz over 30 samples (sigma 0.38 %), ff code 0 reads 1.2155 to 1.2305 MHz (sigma 0.33 %), so every sample lies on its side of 1.25 MHz with at least 1.4 % to spare (``make span-mc``). The rows ta_mean_integrator and ta_mean_schmitt read 0.618 % and 0.793 % (mean and 3 sigma, 30 samples, sign-off run).
    * - 12
      - DAC step and monotonicity were checked only with perfectly matched units; at a unit sigma of 2 % the 0-to-1 and 15-to-16 steps exceed 1 % at 3 sigma.
      - major
      - Unit sources of 1.2u/12u (14.4 um2, about 0.8 % sigma) with fingered groups of them.
      - Rows dac_step_mismatch and dac_monotonic_mismatch (dac bench, 30 samples, every sample within limits).
-     - Met: largest step 0.969 %, smallest 0.584 % over 30 samples (sign-off run).
+     - Met: largest step 0.969 %, smallest 0.584 % over 30 samples at tt (sign-off run).

@@ -29,35 +29,35 @@ A 6-bit binary current DAC trims I1 in steps of one unit in 105.
 ## Results
 
 Every figure is from the transistor schematic with estimated wire loads, simulated in ngspice by
-`signoff run signoff/aboard_tick.toml` (run "signoff run", the whole sign-off configuration) unless the table
-names another run. Nothing is drawn yet, so no figure comes from an extracted layout.
+`signoff run signoff/aboard_tick.toml` (the sign-off run, the whole sign-off configuration, as `.ci/run` started it
+on commit 9095d27) unless the table names another run. Nothing is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| freq_mid_typ | 1.1875 to 1.3125 MHz | @freq_mid_typ@ MHz | tt, code 32 | sign-off run |
-| span_code63 | at least 1.25 MHz | @span_code63@ MHz worst | ss, ff; code 63 | sign-off run |
-| span_code0 | at most 1.25 MHz | @span_code0@ MHz worst | ss, ff; code 0 | sign-off run |
+| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2823 MHz | tt, code 32 | sign-off run |
+| span_code63 | at least 1.25 MHz | 1.2778 MHz worst | every corner; code 63 | sign-off run |
+| span_code0 | at most 1.25 MHz | 1.2231 MHz worst | every corner; code 0 | sign-off run |
 | span ends under mismatch | every sample on its side of 1.25 MHz | 1.2683 to 1.2857 MHz (code 63, ss); 1.2155 to 1.2305 MHz (code 0, ff) | 30 samples | `make span-mc` |
-| dac_step | at most 1.0 % | @dac_step@ % worst | every corner, all 64 codes | sign-off run |
-| dac_monotonic | at least 0 % | @dac_monotonic@ % worst | every corner, all 64 codes | sign-off run |
-| drift | at most 2.0 % | @drift@ % worst | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
-| drift_temp (stretch) | at most 1.0 % | @drift_temp@ % worst | -40 and 125 C, 3.3 V, every corner | sign-off run |
-| duty | 47 to 53 % | @duty@ % (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
-| startup | at most 3 periods | @startup@ periods worst | 10 us supply ramp, every corner | sign-off run |
-| supply_current | at most 0.7 mA | @supply_current@ mA | tt, code 32 | sign-off run |
-| swing | at least 90 % | @swing@ % worst | every corner | sign-off run |
-| stability | at least 45 deg | @stability@ deg worst | X-port loop, every corner | sign-off run |
-| jitter (stretch) | at most 200 ps | @jitter@ ps worst, missed | every corner | sign-off run |
+| dac_step | at most 1.0 % | 0.953 % worst | every corner, all 64 codes | sign-off run |
+| dac_monotonic | at least 0 % | 0.599 % worst | every corner, all 64 codes | sign-off run |
+| drift | at most 2.0 % | 1.32 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
+| drift_temp (stretch) | at most 1.0 % | 0.86 % worst (ff, 125 C) | -40 and 125 C, 3.3 V, every corner | sign-off run |
+| duty | 47 to 53 % | 49.76 to 50.41 % (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
+| startup | at most 3 periods | 0.79 periods worst | 10 us supply ramp, every corner | sign-off run |
+| supply_current | at most 0.7 mA | 0.447 mA | tt, code 32 | sign-off run |
+| swing | at least 90 % | 99.998 % worst | every corner | sign-off run |
+| stability | at least 45 deg | 180 deg worst | X-port loop, every corner | sign-off run |
+| jitter (stretch) | at most 200 ps | 387 ps worst (ss), 326 ps at ff; missed | every corner | sign-off run |
 | trim_typ, model_agreement, logic and flow rows | | not built | | signoff/pending |
-| x_current, z_current (design review R3) | at most 30 uA | @x_current@ uA, @z_current@ uA worst | every corner | sign-off run |
-| ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | @ta_mean_integrator@ %, @ta_mean_schmitt@ % worst sample | 30 samples | sign-off run |
-| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | @dac_step_mismatch@ %, @dac_monotonic_mismatch@ % worst sample | 30 samples | sign-off run |
-| level_down_skew | within 1 ns | @level_down_skew@ ns worst | every corner | sign-off run |
+| x_current, z_current (design review R3) | at most 30 uA | 20.5 uA, 21.4 uA worst | every corner | sign-off run |
+| ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | 0.618 %, 0.793 % (mean plus 3 sigma) | 30 samples | sign-off run |
+| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.969 %, 0.584 % worst sample | 30 samples | sign-off run |
+| level_down_skew | within 1 ns | 0.292 ns worst | every corner | sign-off run |
 | VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2823 against 1.2847 MHz, 0.19 % | tt, code 32 | `make vmid` |
 | one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32 | `make tb` |
 
-The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; it took @ci_time@ s on 8
-cores with the tests (`.ci/run`). Worst means worst over the corners and conditions of the row.
+The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; with the tests, `.ci/run` took 983 s on 8
+cores (125.8 min of user CPU). Worst means worst over the corners and conditions of the row.
 
 The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
 in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
