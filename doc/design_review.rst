@@ -31,7 +31,7 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
    * - R3
      - The reference DVCC's X and Z stages are class A with a driven PMOS pull-up, which tied to VMID sources about 1 mA, and a rail-to-rail Z costs 3 to 3.6 ns a flip.
      - major
-     - X tied to VMID directly, both directions of the X and Z branches limited by a PMOS limiter and an NMOS sink, Z clamped about VMID by two PMOS diodes, the Schmitt state taken out through its own buffer.
+     - X tied to VMID directly, both directions of the X and Z branches limited by a PMOS limiter and an NMOS sink, Z clamped about VMID by two followers whose gates are on VMID (first two PMOS diodes, which returned the clamp current to VMID; see R2), the Schmitt state taken out through its own buffer.
      - dvccta bench at every corner (rows x_current and z_current, at most 30 uA), and its ramp delay at 1.1 and 1.9 V/us at 3.0 and 3.6 V.
      - Met: largest X current 20.5 uA and Z current 21.4 uA over the corners (rows x_current and z_current), 19.9 uA at ff and 3.6 V (``make dvccta``). Ramp delay 6.12 and 5.34 ns at 3.0 V, 5.89 and 5.16 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``).
    * - R4
