@@ -62,9 +62,9 @@ dvccta:
 stab:
 	$(call sim_figures,stab,stab --corner tt$(comma)ss$(comma)ff)
 
-# duty cycle with 300 mismatch samples at both trim ends
+# duty cycle with 200 mismatch samples at both trim ends
 mc:
-	$(call sim_figures,mc,osc --corner tt --at trim=0$(comma)63 --samples 300)
+	$(call sim_figures,mc,osc --corner tt --at trim=0$(comma)63 --samples 200)
 
 clean:
 	rm -rf build

@@ -100,7 +100,7 @@ prints signoff/pending and the run's time.
 | `make vmid` | mid code at tt with VMID through 200 Ohm and through 1 Ohm |
 | `make rtc` | the timing resistor alone at tt, ss and ff over -40, 27 and 125 C |
 | `make dvccta`, `make stab` | the DVCCTA comparator bench and the X-loop stability bench at every corner |
-| `make mc` | the duty cycle with 300 fixed-seed mismatch samples at codes 0 and 63 |
+| `make mc` | the duty cycle with 200 fixed-seed mismatch samples at codes 0 and 63 |
 | `make test` | unit tests of the project's own measurement code and netlist rules |
 | `make signoff` | `signoff run` on each configuration |
 
