@@ -66,21 +66,30 @@ def rising_edges(times, clocks, low, high):
 
 
 def startup_periods(times, sources, clocks, vdd, vddl):
+    """Periods, supply crossing, first steady edge and settled period.
+
+    With no run of steady edges after the crossing, the edge and the settled period are None and the periods
+    are the run's length after the crossing, a lower bound on the time to steady oscillation.
+    """
     threshold = min(CROSSING_VDD, vdd)
     start = first_crossing(times, sources, threshold * (1 - 1e-6))
     if start is None:
         raise StartupError(f"the supply source never reached {threshold:g} V")
     edges = rising_edges(times, clocks, 0.1 * vddl, 0.9 * vddl)
-    if len(edges) < 2:
-        raise StartupError("the clock made fewer than two full-swing rising edges")
-    settled = edges[-1] - edges[-2]
-    for index, edge in enumerate(edges):
-        if edge < start or index + EDGES_IN_A_ROW > len(edges):
-            continue
-        row = edges[index:index + EDGES_IN_A_ROW]
-        if all(abs((later - earlier) - settled) <= SETTLED_TOLERANCE * settled for earlier, later in zip(row, row[1:])):
-            return (edge - start) / NOMINAL_PERIOD, start, edge, settled
-    raise StartupError(f"no run of {EDGES_IN_A_ROW} full-swing edges within {SETTLED_TOLERANCE:.0%} of the settled period after the supply crossing")
+    if len(edges) >= EDGES_IN_A_ROW:
+        settled = edges[-1] - edges[-2]
+        for index, edge in enumerate(edges):
+            if edge < start or index + EDGES_IN_A_ROW > len(edges):
+                continue
+            row = edges[index:index + EDGES_IN_A_ROW]
+            if all(abs((later - earlier) - settled) <= SETTLED_TOLERANCE * settled for earlier, later in zip(row, row[1:])):
+                return (edge - start) / NOMINAL_PERIOD, start, edge, settled
+
+    # refuse a run too short to hold four nominal periods after the crossing, because its length would read as a quick start
+    length = times[-1] - start
+    if length < EDGES_IN_A_ROW * NOMINAL_PERIOD:
+        raise StartupError(f"the run ends {length * 1e6:.3f} us after the supply crossing, too soon to show {EDGES_IN_A_ROW} steady edges")
+    return length / NOMINAL_PERIOD, start, None, None
 
 
 def main(argv=None):
@@ -98,9 +107,14 @@ def main(argv=None):
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"supply_crossing_us = {start * 1e6:.4f}")
-    print(f"first_edge_us = {edge * 1e6:.4f}")
-    print(f"settled_period_ns = {settled * 1e9:.3f}")
+    if edge is None:
+        print(f"startup: no run of {EDGES_IN_A_ROW} steady full-swing edges after the supply crossing, "
+              f"so periods is the run's length after it, a lower bound", file=sys.stderr)
+    else:
+        print(f"first_edge_us = {edge * 1e6:.4f}")
+        print(f"settled_period_ns = {settled * 1e9:.3f}")
     print(f"periods = {periods:.4f}")
+    print(f"periods_lower_bound = {int(edge is None)}")
     return 0
 
 
