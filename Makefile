@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test signoff lock span span-mc vmid rtc dvccta stab mc clean
+.PHONY: tb test signoff lock span span-mc vmid rtc dvccta stab mc crossings clean
 
 # rows of other codes are judged here too, so the figures decide the exit status, not the rows
 tb:
@@ -30,12 +30,13 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
 
-# sim runs one osc setting into build/NAME.log and prints its figures; rows of other settings are judged
+# sim runs one setting into build/NAME.log and prints its figures; rows of other settings are judged
 # by signoff sim too, so the exit status comes from the figures, not from the rows
+# a third argument names another configuration
 define sim_figures
 	@mkdir -p build
-	-@$(SIM) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1
-	@grep -E "^(osc|dvccta|stab|rtc) " build/$(1).log
+	-@signoff sim $(or $(3),$(CONFIG)) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1
+	@grep -E "^(osc|dac|dvccta|levels|rtc|stab|startup) " build/$(1).log
 	@! grep -q "ngspice:\|gave no value" build/$(1).log
 endef
 
@@ -65,6 +66,19 @@ stab:
 # duty cycle with 200 mismatch samples at both trim ends
 mc:
 	$(call sim_figures,mc,osc --corner tt --at trim=0$(comma)63 --samples 200)
+
+# crossings of process, passives, temperature and supply that the locked corners leave out
+# benches/crossings.toml holds no rows, so its figures are compared with the specification's rows by hand
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := --corner ss_hot$(comma)ff_cold$(comma)ss_bcs$(comma)ff_wcs
+
+crossings:
+	$(call sim_figures,crossings_dac,dac $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_dvccta,dvccta $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_levels,levels $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_rtc,rtc $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_osc,osc $(CROSSING_CORNERS) --at trim=0$(comma)63,$(CROSSINGS))
+	$(call sim_figures,crossings_startup,startup $(CROSSING_CORNERS),$(CROSSINGS))
 
 clean:
 	rm -rf build
