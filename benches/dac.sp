@@ -113,6 +113,21 @@ if failures = 0
   let step = 100 * (current[1,63] - current[0,62]) / current[0,62]
   let step_max = vecmax(step)
   let step_min = vecmin(step)
+
+  * lower code of the largest and of the smallest step
+  let step_max_code = -1
+  let step_min_code = -1
+  let index = 0
+  while index < 63
+    if step[index] = step_max
+      let step_max_code = index
+    end
+    if step[index] = step_min
+      let step_min_code = index
+    end
+    let index = index + 1
+  end
+
   let i1_code0 = 1e6 * current[0]
   let i1_code32 = 1e6 * current[32]
   let i1_code63 = 1e6 * current[63]
@@ -122,6 +137,8 @@ if failures = 0
   let idd_value = 1e6 * own_mid
   echo "step_max_pct = $&step_max"
   echo "step_min_pct = $&step_min"
+  echo "step_max_code = $&step_max_code"
+  echo "step_min_code = $&step_min_code"
   echo "i1_code0_ua = $&i1_code0"
   echo "i1_code32_ua = $&i1_code32"
   echo "i1_code63_ua = $&i1_code63"

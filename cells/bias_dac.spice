@@ -2,6 +2,7 @@
 
 * every pmos source is made of 1.2u/12u unit fingers with a 1.2u/2.4u cascode finger each
 * a unit carries about 0.12 uA at 0.35 V overdrive, with 14.4 um2 of gate for about 0.8 % sigma
+* the trim bits take two 1.2u/23.75u fingers a unit instead, for about 0.4 % sigma
 * fingered devices stand for repeated unit cells of the layout, one mismatch draw per device
 
 * input mirror
@@ -19,34 +20,37 @@ xbase base pg vdd vdd sg13_hv_pmos w=126u l=12u ng=105 $ 105 unit sources
 xbase_cascode i1 pc base vdd sg13_hv_pmos w=126u l=2.4u ng=105 $ 105 unit cascodes
 
 * trim bits, steered into i1 or dumped
+* the step into code 2^k sets bit k against every lower bit, with the mismatch of 2^(k+1) - 1 units,
+* so the bit units have four times the gate area of a base unit
+* l is 23.75u because two fingers at 24u carry 1.1 % less than one base unit
 * the switches are nmos because a pmos select with its body at vdd holds the bit node near 1.5 V
-xsource5 node5 pg vdd vdd sg13_hv_pmos w=38.4u l=12u ng=32 $ 32 units
-xcascode5 bit5 pc node5 vdd sg13_hv_pmos w=38.4u l=2.4u ng=32 $ one unit cascode a finger
+xsource5 node5 pg vdd vdd sg13_hv_pmos w=76.8u l=23.75u ng=64 $ 32 units, two fingers each
+xcascode5 bit5 pc node5 vdd sg13_hv_pmos w=38.4u l=2.4u ng=32 $ one finger a unit, as in the reference
 xselect5 bit5 t5 i1 vss sg13_hv_nmos w=2u l=0.5u $ 2 V of gate drive, drops a few mV
 xdump5 bit5 t5b vss vss sg13_hv_nmos w=2u l=0.5u $ keeps an idle bit biased
 
-xsource4 node4 pg vdd vdd sg13_hv_pmos w=19.2u l=12u ng=16 $ 16 units
-xcascode4 bit4 pc node4 vdd sg13_hv_pmos w=19.2u l=2.4u ng=16 $ one unit cascode a finger
+xsource4 node4 pg vdd vdd sg13_hv_pmos w=38.4u l=23.75u ng=32 $ 16 units, two fingers each
+xcascode4 bit4 pc node4 vdd sg13_hv_pmos w=19.2u l=2.4u ng=16 $ one finger a unit, as in the reference
 xselect4 bit4 t4 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 xdump4 bit4 t4b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
-xsource3 node3 pg vdd vdd sg13_hv_pmos w=9.6u l=12u ng=8 $ 8 units
-xcascode3 bit3 pc node3 vdd sg13_hv_pmos w=9.6u l=2.4u ng=8 $ one unit cascode a finger
+xsource3 node3 pg vdd vdd sg13_hv_pmos w=19.2u l=23.75u ng=16 $ 8 units, two fingers each
+xcascode3 bit3 pc node3 vdd sg13_hv_pmos w=9.6u l=2.4u ng=8 $ one finger a unit, as in the reference
 xselect3 bit3 t3 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 xdump3 bit3 t3b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
-xsource2 node2 pg vdd vdd sg13_hv_pmos w=4.8u l=12u ng=4 $ 4 units
-xcascode2 bit2 pc node2 vdd sg13_hv_pmos w=4.8u l=2.4u ng=4 $ one unit cascode a finger
+xsource2 node2 pg vdd vdd sg13_hv_pmos w=9.6u l=23.75u ng=8 $ 4 units, two fingers each
+xcascode2 bit2 pc node2 vdd sg13_hv_pmos w=4.8u l=2.4u ng=4 $ one finger a unit, as in the reference
 xselect2 bit2 t2 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 xdump2 bit2 t2b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
-xsource1 node1 pg vdd vdd sg13_hv_pmos w=2.4u l=12u ng=2 $ 2 units
-xcascode1 bit1 pc node1 vdd sg13_hv_pmos w=2.4u l=2.4u ng=2 $ one unit cascode a finger
+xsource1 node1 pg vdd vdd sg13_hv_pmos w=4.8u l=23.75u ng=4 $ 2 units, two fingers each
+xcascode1 bit1 pc node1 vdd sg13_hv_pmos w=2.4u l=2.4u ng=2 $ one finger a unit, as in the reference
 xselect1 bit1 t1 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 xdump1 bit1 t1b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
-xsource0 node0 pg vdd vdd sg13_hv_pmos w=1.2u l=12u $ 1 unit
-xcascode0 bit0 pc node0 vdd sg13_hv_pmos w=1.2u l=2.4u $ one unit cascode a finger
+xsource0 node0 pg vdd vdd sg13_hv_pmos w=2.4u l=23.75u ng=2 $ 1 unit, two fingers
+xcascode0 bit0 pc node0 vdd sg13_hv_pmos w=1.2u l=2.4u $ one finger a unit, as in the reference
 xselect0 bit0 t0 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 xdump0 bit0 t0b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
