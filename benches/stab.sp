@@ -1,92 +1,274 @@
-dvcc x loop stability testbench
-.include ../cells/dvccta.spice
+aboard-tick x loop stability on osc_core with the vmid network of the macro
+.include ../cells/aboard_tick.spice
 
-* each copy is one dvccta wired as the integrator, y2 on vmid and y1 offset from the clean half supply
-* the loop is broken between x and xs, one copy takes the voltage injection and the other the current injection
+.param rvmid=200
+.param rvmid_max=400
+.param threshold=0.3
 
-* voltage injection
-vsupply_v supply_v 0 {vdd}
-rsupply_v supply_v vdd_v 1
-vhalf_v half_v 0 {vdd/2}
-rmid_v half_v vmid_v 200
-ita_v 0 ita_v 16u
-rita_v ita_v 0 10meg
-cita_v ita_v 0 1p
-iidv_v 0 idv_v 10u
-ridv_v idv_v 0 10meg
-cidv_v idv_v 0 1p
-vinput_v y1_v half_v 0
-xdut_v y1_v vmid_v vmid_v xs_v z_v om_v ita_v idv_v vmid_v vdd_v 0 dvccta
-vprobe_om_v om_v om_hold_v 0
-vhold_v om_hold_v 0 {vdd/2}
-vprobe_return_v vmid_v return_v 0
-vinject_v return_v junction_v 0 ac 1
-vprobe_forward_v junction_v xs_v 0
-iinject_v 0 junction_v 0 ac 0
+* supplies and references
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 1
+vlogic vddl_src 0 {vddl}
+rlogic vddl_src vddl 1
+vhalf vmid_src 0 {vdd/2}
+rmid vmid_src vmid {rvmid}
+ibias_src vdd_src ibias 10u
+rbias_shunt vdd_src ibias 10meg
+cbias_shunt vdd_src ibias 1p
 
-* current injection
-vsupply_i supply_i 0 {vdd}
-rsupply_i supply_i vdd_i 1
-vhalf_i half_i 0 {vdd/2}
-rmid_i half_i vmid_i 200
-ita_i 0 ita_i 16u
-rita_i ita_i 0 10meg
-cita_i ita_i 0 1p
-iidv_i 0 idv_i 10u
-ridv_i idv_i 0 10meg
-cidv_i idv_i 0 1p
-vinput_i y1_i half_i 0
-xdut_i y1_i vmid_i vmid_i xs_i z_i om_i ita_i idv_i vmid_i vdd_i 0 dvccta
-vprobe_om_i om_i om_hold_i 0
-vhold_i om_hold_i 0 {vdd/2}
-vprobe_return_i vmid_i return_i 0
-vinject_i return_i junction_i 0 ac 0
-vprobe_forward_i junction_i xs_i 0
-iinject_i 0 junction_i 0 ac 1
+* bias dac at code 32, its bits at vdd levels because the level shifters only pass a static code
+vbit_high bit_high 0 {vdd}
+rt5 bit_high t5 1k
+rt5b t5b 0 1k
+rt4 t4 0 1k
+rt4b bit_high t4b 1k
+rt3 t3 0 1k
+rt3b bit_high t3b 1k
+rt2 t2 0 1k
+rt2b bit_high t2b 1k
+rt1 t1 0 1k
+rt1b bit_high t1b 1k
+rt0 t0 0 1k
+rt0b bit_high t0b 1k
+xbias ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd 0 bias_dac
+
+* core with the vmid network of the macro
+xcore vc vr q i1 i2 ib1 ib2 vmid xs xs vdd 0 osc_core
+vprobe_r vr r_top 0
+xr r_top vmid 0 timing_r
+xc vc vmid timing_c
+xdecap_mid 0 vmid 0 0 sg13_hv_nmos w=200u l=11u ng=20
+xdown q clk vddl vdd 0 level_down
+cclk clk 0 50f
+xw_vc vc 0 cparasitic c=40f
+xw_vr vr 0 cparasitic c=30f
+xw_q q 0 cparasitic c=10f
+xw_i1 i1 0 cparasitic c=20f
+xw_i2 i2 0 cparasitic c=20f
+xw_ib1 ib1 0 cparasitic c=20f
+xw_ib2 ib2 0 cparasitic c=20f
+
+* static point
+* vc is held against vmid, so it follows vmid at ac as it does through c, and takes the o- current of the integrator
+vhold_c vc vmid 0
+* vr is held against vmid through lhold_r, a short while the schmitt balances and 1 H while the integrator
+* balances, so that vr then reaches vmid at ac through r alone as in the macro
+vhold_r hold_r vmid 0
+lhold_r hold_r vr 1
+
+* loop broken at the joined x sense inputs, which are gates, so one voltage injection gives the loop gain
+vinject xs vmid 0 ac 1
+
+.csparam rvmid_typ={rvmid}
+.csparam rvmid_top={rvmid_max}
+.csparam threshold_v={threshold}
 
 .control
-save v(vmid_v) v(xs_v) i(vprobe_return_i) i(vprobe_forward_i)
-let pm_all = vector(3)
-let peak_all = vector(3)
-let offsets = vector(3)
-let offsets[1] = 0.3
-let offsets[2] = -0.3
 set reference = $curplot
+let failed = 0
+let resistances = vector(2)
+let resistances[0] = rvmid_typ
+let resistances[1] = rvmid_top
+let group_sign = vector(4)
+let group_sign[0] = 1
+let group_sign[1] = -1
+let group_sign[2] = 1
+let group_sign[3] = -1
+let group_pm = vector(8)
+let group_peak = vector(8)
+let quiet_peak = 0
+let quiet_points = 0
 
-let k = 0
-while k < 3
-  let offset = offsets[k]
-  alter vinput_v dc = offset
-  alter vinput_i dc = offset
-  ac dec 40 1k 10g
-
-  let voltage_gain = -v(vmid_v)/v(xs_v)
-  let current_gain = i(vprobe_return_i)/i(vprobe_forward_i)
-  let loop_gain = (voltage_gain*current_gain-1)/(voltage_gain+current_gain+2)
-  let magnitude = abs(loop_gain)
-  let phase = 180/pi*cph(loop_gain)
-  let {$reference}.peak_all[k] = vecmax(magnitude)
-
-* a loop gain below unity at every frequency has no crossover and is given 180
-  if vecmax(magnitude) < 1
-    let {$reference}.pm_all[k] = 180
-  else
-    meas ac crossover when magnitude=1 fall=last
-    meas ac phase_crossover find phase at=crossover
-    let wrapped = phase_crossover-360*floor((phase_crossover+180)/360)
-    let {$reference}.pm_all[k] = 180-abs(wrapped)
-  end
-  setplot $reference
-  let k = k+1
+* input offsets from the balance of the dvccta under test
+let offsets = vector(11)
+let offsets[1] = 100u
+let offsets[2] = 300u
+let offsets[3] = 500u
+let offsets[4] = 1m
+let offsets[5] = 3m
+let j = 6
+while j < 11
+  let offsets[j] = -offsets[j-5]
+  let j = j+1
 end
 
-let pm_mid_deg = pm_all[0]
-let pm_high_deg = pm_all[1]
-let pm_low_deg = pm_all[2]
-let pm_deg = vecmin(pm_all)
-let gain_peak_mid = peak_all[0]
-let gain_peak_high = peak_all[1]
-let gain_peak_low = peak_all[2]
-print pm_mid_deg pm_high_deg pm_low_deg pm_deg gain_peak_mid gain_peak_high gain_peak_low
+let r = 0
+while r < 2
+  let resistance = resistances[r]
+  alter rmid = $&resistance
+
+  let g = 0
+  while g < 4
+    let slot = 4*r+g
+    let group_pm[slot] = 180
+    let group_peak[slot] = 0
+    let level = group_sign[g]*threshold_v
+
+    * integrator balanced with the schmitt held off by vc at one threshold, or the reverse
+    if g < 2
+      alter lhold_r = 1
+      alter vhold_c dc = $&level
+      set swept = vhold_r
+      set search_start = -20m
+      dc vhold_r -20m 20m 0.2m
+      let om = i(vhold_c)
+    else
+      alter lhold_r = 1e-12
+      alter vhold_r dc = $&level
+      let start = level-20m
+      let stop = level+20m
+      set swept = vhold_c
+      set search_start = "$&start"
+      dc vhold_c $&start $&stop 0.2m
+      let om = i(vprobe_r)+i(vhold_r)
+    end
+
+    * coarse search for the o- current's zero, where z crosses vmid
+    let found = -1
+    let k = 0
+    while k < length(om)-1
+      if found < 0
+        if om[k]*om[k+1] <= 0
+          let found = k
+        end
+      end
+      let k = k+1
+    end
+    set found = "$&found"
+    if found < 0
+      echo "error: no balance found for group $&g at $&resistance ohm"
+      setplot $reference
+      let failed = 1
+    else
+      let fine_start = ($search_start)+found*0.2m
+      let fine_stop = fine_start+0.2m
+      let fine_step = 1u
+      set fine_start = "$&fine_start"
+      set fine_stop = "$&fine_stop"
+      set fine_step = "$&fine_step"
+    end
+
+    * fine search
+    if $found >= 0
+      dc $swept $fine_start $fine_stop $fine_step
+      if g < 2
+        let om = i(vhold_c)
+      else
+        let om = i(vprobe_r)+i(vhold_r)
+      end
+      let found = -1
+      let k = 0
+      while k < length(om)-1
+        if found < 0
+          if om[k]*om[k+1] <= 0
+            if om[k] ne om[k+1]
+              let found = k
+            end
+          end
+        end
+        let k = k+1
+      end
+      set found = "$&found"
+      if found < 0
+        echo "error: no fine balance found for group $&g at $&resistance ohm"
+        setplot $reference
+        let failed = 1
+      else
+        let share = om[found]/(om[found]-om[found+1])
+        let balance = ($fine_start)+(found+share)*($fine_step)
+        set balance = "$&balance"
+        setplot $reference
+      end
+    end
+
+    * the loop at each offset
+    let p = 0
+    if $found < 0
+      let p = 11
+    end
+    while p < 11
+      if g < 2
+        let setting = ($balance)+offsets[p]
+        alter vhold_r dc = $&setting
+      else
+        let setting = ($balance)-offsets[p]
+        alter vhold_c dc = $&setting
+      end
+      ac dec 50 10k 10g
+      let loop_gain = -v(vmid)/v(xs)
+      let magnitude = abs(loop_gain)
+      let phase = 180/pi*cph(loop_gain)
+      let last = length(magnitude)-1
+      if magnitude[0] >= 1
+        echo "error: loop gain at or above unity at the lowest frequency, group $&g, $&resistance ohm"
+        let {$reference}.failed = 1
+      end
+      if magnitude[last] >= 1
+        echo "error: loop gain at or above unity at the highest frequency, group $&g, $&resistance ohm"
+        let {$reference}.failed = 1
+      end
+
+* every unity crossing, its phase interpolated and wrapped into -180 to 180 degrees
+      let margin = 180
+      let crossings = 0
+      let k = 0
+      while k < last
+        if (magnitude[k]-1)*(magnitude[k+1]-1) <= 0
+          if magnitude[k] ne magnitude[k+1]
+            let share = (1-magnitude[k])/(magnitude[k+1]-magnitude[k])
+            let crossing_phase = phase[k]+share*(phase[k+1]-phase[k])
+            let wrapped = crossing_phase-360*floor((crossing_phase+180)/360)
+            if 180-abs(wrapped) < margin
+              let margin = 180-abs(wrapped)
+            end
+            let crossings = crossings+1
+          end
+        end
+        let k = k+1
+      end
+      let peak = vecmax(magnitude)
+      let peak_db_point = 20*log10(peak)
+      let dc_db_point = 20*log10(magnitude[0])
+      echo "point group $&g r $&resistance offset $&offsets[p] peak_db $&peak_db_point dc_db $&dc_db_point crossings $&crossings margin $&margin"
+
+      let {$reference}.group_pm[slot] = min(margin, {$reference}.group_pm[slot])
+      let {$reference}.group_peak[slot] = max(peak, {$reference}.group_peak[slot])
+      if crossings = 0
+        let {$reference}.quiet_peak = max(peak, {$reference}.quiet_peak)
+        let {$reference}.quiet_points = {$reference}.quiet_points+1
+      end
+      setplot $reference
+      let p = p+1
+    end
+    let g = g+1
+  end
+  let r = r+1
+end
+
+* figures only when every point was measured
+if failed = 0
+  let names = 0
+  foreach group integrator_high integrator_low schmitt_high schmitt_low
+    let typical_pm = group_pm[names]
+    let typical_peak = 20*log10(group_peak[names])
+    let top_pm = group_pm[names+4]
+    let top_peak = 20*log10(group_peak[names+4])
+    echo "pm_{$group}_deg = $&typical_pm"
+    echo "peak_{$group}_db = $&typical_peak"
+    echo "pm_{$group}_max_deg = $&top_pm"
+    echo "peak_{$group}_max_db = $&top_peak"
+    let names = names+1
+  end
+  let pm_deg = vecmin(group_pm)
+  echo "pm_deg = $&pm_deg"
+  if quiet_points > 0
+    let peak_db = 20*log10(quiet_peak)
+    echo "peak_db = $&peak_db"
+  else
+    echo "error: every point crosses unity, so no peak without a crossover is given"
+  end
+else
+  echo "error: the x loop was not measured at every point, so no figure is given"
+end
 .endc
 .end
