@@ -79,6 +79,7 @@ crossings:
 	$(call sim_figures,crossings_rtc,rtc $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_osc,osc $(CROSSING_CORNERS) --at trim=0$(comma)63,$(CROSSINGS))
 	$(call sim_figures,crossings_startup,startup $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_stab,stab $(CROSSING_CORNERS),$(CROSSINGS))
 
 clean:
 	rm -rf build

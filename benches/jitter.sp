@@ -35,7 +35,7 @@ xup2 trim2 t2 t2b vddl vdd 0 level_up
 xup1 trim1 t1 t1b vddl vdd 0 level_up
 xup0 trim0 t0 t0b vddl vdd 0 level_up
 xbias ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd 0 bias_dac
-xcore vc vr q i1 i2 ib1 ib2 vmid vmid vmid vdd 0 osc_core
+xcore vc vr q i1 i2 ib1 ib2 vmid vmid vmid vmid vmid vdd 0 osc_core
 xr vr vmid 0 timing_r
 vhold vc_src 0 {vdd/2-0.4}
 rhold vc_src vc 1

@@ -2,7 +2,7 @@ aboard-tick x loop stability on osc_core with the vmid network of the macro
 .include ../cells/aboard_tick.spice
 
 .param rvmid=200
-.param rvmid_max=400
+.param rvmid_max=1000
 .param threshold=0.3
 
 * supplies and references
@@ -33,7 +33,7 @@ rt0b bit_high t0b 1k
 xbias ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd 0 bias_dac
 
 * core with the vmid network of the macro
-xcore vc vr q i1 i2 ib1 ib2 vmid xs xs vdd 0 osc_core
+xcore vc vr q i1 i2 ib1 ib2 vmid x vmid x vmid vdd 0 osc_core
 vprobe_r vr r_top 0
 xr r_top vmid 0 timing_r
 xc vc vmid timing_c
@@ -56,8 +56,11 @@ vhold_c vc vmid 0
 vhold_r hold_r vmid 0
 lhold_r hold_r vr 1
 
-* loop broken at the joined x sense inputs, which are gates, so one voltage injection gives the loop gain
-vinject xs vmid 0 ac 1
+* loop broken at the joined x ports, current and voltage injected in two runs
+vprobe_return x return 0
+vinject return junction 0 ac 1
+vprobe_forward junction vmid 0
+iinject 0 junction 0 ac 0
 
 .csparam rvmid_typ={rvmid}
 .csparam rvmid_top={rvmid_max}
@@ -78,19 +81,26 @@ let group_pm = vector(8)
 let group_peak = vector(8)
 let quiet_peak = 0
 let quiet_points = 0
+let trip_pm = 180
+let trip_peak = 0
 
-* input offsets from the balance of the dvccta under test
-let offsets = vector(11)
-let offsets[1] = 100u
-let offsets[2] = 300u
-let offsets[3] = 500u
-let offsets[4] = 1m
-let offsets[5] = 3m
-let j = 6
-while j < 11
+* input offsets from the balance of the dvccta under test, x linear with z on a clamp
+* the last three sit inside the trip window, where z leaves its clamps and the o- current returns to vmid
+* through c; they are printed apart because the input crosses that window in under a picosecond
+let offsets = vector(13)
+let offsets[0] = 100u
+let offsets[1] = 300u
+let offsets[2] = 500u
+let offsets[3] = 1m
+let offsets[4] = 3m
+let j = 5
+while j < 10
   let offsets[j] = -offsets[j-5]
   let j = j+1
 end
+let offsets[10] = 0
+let offsets[11] = 20u
+let offsets[12] = -20u
 
 let r = 0
 while r < 2
@@ -184,9 +194,9 @@ while r < 2
     * the loop at each offset
     let p = 0
     if $found < 0
-      let p = 11
+      let p = 13
     end
-    while p < 11
+    while p < 13
       if g < 2
         let setting = ($balance)+offsets[p]
         alter vhold_r dc = $&setting
@@ -194,8 +204,18 @@ while r < 2
         let setting = ($balance)-offsets[p]
         alter vhold_c dc = $&setting
       end
-      ac dec 50 10k 10g
-      let loop_gain = -v(vmid)/v(xs)
+      alter vinject acmag = 1
+      alter iinject acmag = 0
+      ac dec 25 100k 3g
+      set voltage_plot = $curplot
+      alter vinject acmag = 0
+      alter iinject acmag = 1
+      ac dec 25 100k 3g
+
+* Middlebrook's double injection, both ratios taken from the return side towards the forward side
+      let voltage_ratio = -{$voltage_plot}.v(x)/{$voltage_plot}.v(vmid)
+      let current_ratio = -i(vprobe_return)/i(vprobe_forward)
+      let loop_gain = (voltage_ratio*current_ratio-1)/(voltage_ratio+current_ratio+2)
       let magnitude = abs(loop_gain)
       let phase = 180/pi*cph(loop_gain)
       let last = length(magnitude)-1
@@ -227,15 +247,17 @@ while r < 2
         let k = k+1
       end
       let peak = vecmax(magnitude)
-      let peak_db_point = 20*log10(peak)
-      let dc_db_point = 20*log10(magnitude[0])
-      echo "point group $&g r $&resistance offset $&offsets[p] peak_db $&peak_db_point dc_db $&dc_db_point crossings $&crossings margin $&margin"
 
-      let {$reference}.group_pm[slot] = min(margin, {$reference}.group_pm[slot])
-      let {$reference}.group_peak[slot] = max(peak, {$reference}.group_peak[slot])
-      if crossings = 0
-        let {$reference}.quiet_peak = max(peak, {$reference}.quiet_peak)
-        let {$reference}.quiet_points = {$reference}.quiet_points+1
+      if p < 10
+        let {$reference}.group_pm[slot] = min(margin, {$reference}.group_pm[slot])
+        let {$reference}.group_peak[slot] = max(peak, {$reference}.group_peak[slot])
+        if crossings = 0
+          let {$reference}.quiet_peak = max(peak, {$reference}.quiet_peak)
+          let {$reference}.quiet_points = {$reference}.quiet_points+1
+        end
+      else
+        let {$reference}.trip_pm = min(margin, {$reference}.trip_pm)
+        let {$reference}.trip_peak = max(peak, {$reference}.trip_peak)
       end
       setplot $reference
       let p = p+1
@@ -267,6 +289,9 @@ if failed = 0
   else
     echo "error: every point crosses unity, so no peak without a crossover is given"
   end
+  let trip_peak_db = 20*log10(trip_peak)
+  echo "trip_pm_deg = $&trip_pm"
+  echo "trip_peak_db = $&trip_peak_db"
 else
   echo "error: the x loop was not measured at every point, so no figure is given"
 end

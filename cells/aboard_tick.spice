@@ -18,8 +18,8 @@ xup0 trim0 t0 t0b vddl vdd vss level_up
 xbias ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd vss bias_dac
 
 * oscillator core with its timing r and c, both returned to vmid
-* each x sense input joins vmid here, so the x loop can still be broken on the drawn core
-xcore vc vr q i1 i2 ib1 ib2 vmid vmid vmid vdd vss osc_core
+* each x output and x sense input joins vmid here, so that the x loop can still be broken on the drawn core
+xcore vc vr q i1 i2 ib1 ib2 vmid vmid vmid vmid vmid vdd vss osc_core
 xr vr vmid vss timing_r
 xc vc vmid timing_c
 

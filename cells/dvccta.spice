@@ -9,8 +9,9 @@ xtail_y tail_y idv vss vss sg13_hv_nmos w=12u l=2u ng=3
 xtail_x tail_x idv vss vss sg13_hv_nmos w=4u l=2u
 * 30 uA, 15 uA a side at balance as in the x and z stages
 xtail_gain gain_tail idv vss vss sg13_hv_nmos w=12u l=2u ng=3
-* 15 uA, half the limiter current
-xsink_x x idv vss vss sg13_hv_nmos w=6u l=2u
+* 2.5 uA, a sixth of the z sink
+* x runs into vmid, where its current closes a loop through every input on vmid, so it is kept small
+xsink_x x idv vss vss sg13_hv_nmos w=1u l=2u
 * 15 uA, same as the x sink
 xsink_z z idv vss vss sg13_hv_nmos w=6u l=2u
 * 5 uA into the limiter reference
@@ -55,10 +56,10 @@ xload_out_limit out_top limit_gate vdd vdd sg13_hv_pmos w=12u l=1u ng=3
 xgain_clamp vdd limit_gate gain_out vss sg13_hv_nmos w=1u l=0.5u
 
 * x and z stages
-* 30 uA limit, six times the reference
-xlimit_x x_limit limit_gate vdd vdd sg13_hv_pmos w=12u l=1u ng=3
-* copy of the load device
-xdrive_x x gain_out x_limit vdd sg13_hv_pmos w=3u l=0.45u
+* 5 uA limit, same as the reference
+xlimit_x x_limit limit_gate vdd vdd sg13_hv_pmos w=2u l=1u
+* a sixth of the z driver, so x balances at the same gain output
+xdrive_x x gain_out x_limit vdd sg13_hv_pmos w=0.5u l=0.45u
 * same as the x limiter
 xlimit_z z_limit limit_gate vdd vdd sg13_hv_pmos w=12u l=1u ng=3
 * same as the x driver

@@ -1,12 +1,12 @@
 .include dvccta.spice
 
-.subckt osc_core vc vr q i1 i2 ib1 ib2 vmid integrator_xs schmitt_xs vdd vss
+.subckt osc_core vc vr q i1 i2 ib1 ib2 vmid integrator_x integrator_xs schmitt_x schmitt_xs vdd vss
 
 * integrator, sources into c while vr is above vmid
-xintegrator vr vmid vmid integrator_xs integrator_z vc i1 ib1 vmid vdd vss dvccta
+xintegrator vr vmid integrator_x integrator_xs integrator_z vc i1 ib1 vmid vdd vss dvccta
 
 * schmitt trigger, vr follows the sign of vr - vc
-xschmitt vr vc vmid schmitt_xs schmitt_z vr i2 ib2 vmid vdd vss dvccta
+xschmitt vr vc schmitt_x schmitt_xs schmitt_z vr i2 ib2 vmid vdd vss dvccta
 
 * state buffer
 * 5 uA tail from the schmitt's dvcc bias
