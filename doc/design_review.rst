@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding
 below is a case worked through the plan that failed, with its fix and the test or run that covers it. A second
-review of the plan, also made by reading alone, added cases 11 and 12. The status gives what the named run
-showed on the first transistor-level macro (schematic with estimated wire loads).
+review of the plan, also made by reading alone, added cases P1 and P2. The status gives what the named run
+showed on the transistor-level macro (schematic with estimated wire loads). The review of the first macro, in
+the second table, was made by running its benches beyond the sign-off settings and by reading its netlists.
 
 .. list-table::
    :header-rows: 1
@@ -21,19 +22,19 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - blocker
      - Budget the frequency span with delay included and centre it between ss and ff. On the transistors the loop delay is about 10 ns a flip, so I1(0) was raised to 105 units of 0.1205 uA (12.65 uA) with I2 at 83 units (10 uA).
      - osc at codes 0 and 63 at ss and ff (``make span``), and at the crossings ss at 125 C and ff at -40 C; rows span_code0 and span_code63 in every sign-off run.
-     - Met: ss code 63 1.2778 MHz, ff code 0 1.2231 MHz (``make span``); ss 125 C code 63 1.2643 MHz, ff -40 C code 0 1.2345 MHz (osc with ``--at temp``).
+     - Met: {R1_STATUS}
    * - R2
      - VMID return currents moved the thresholds: with C returned to VSS, the X currents and I2 stepped VMID behind 200 Ohm and f at tt fell to 1.183 MHz.
      - major
      - C and R both return to VMID, so a VMID step moves the capacitor and the threshold node together.
      - osc at tt, code 32, with VMID through 200 Ohm and through 1 Ohm (``make vmid``); they must agree within 0.3 %.
-     - Met: 1.2823 MHz against 1.2847 MHz, 0.19 % apart (``make vmid``). The first macro read 0.61 %; the Z clamps now return their current to the rails and VMID has 9.5 pF of on-chip decoupling (design notes, VMID source impedance).
+     - Met: 1.2875 MHz against 1.2882 MHz, 0.05 % apart (``make vmid``, commit 786dddf). The first macro read 0.61 %; the Z clamps now return their current to the rails, VMID has 9.5 pF of on-chip decoupling (design notes, VMID source impedance), and the X branch runs at a sixth of the Z branch (design notes, X loop on VMID).
    * - R3
      - The reference DVCC's X and Z stages are class A with a driven PMOS pull-up, which tied to VMID sources about 1 mA, and a rail-to-rail Z costs 3 to 3.6 ns a flip.
      - major
      - X tied to VMID directly, both directions of the X and Z branches limited by a PMOS limiter and an NMOS sink, Z clamped about VMID by two followers whose gates are on VMID (first two PMOS diodes, which returned the clamp current to VMID; see R2), the Schmitt state taken out through its own buffer.
      - dvccta bench at every corner (rows x_current and z_current, at most 30 uA), and its ramp delay at 1.1 and 1.9 V/us at 3.0 and 3.6 V.
-     - Met: largest X current 20.5 uA and Z current 21.4 uA over the corners (rows x_current and z_current), 19.9 uA at ff and 3.6 V (``make dvccta``). Ramp delay 6.12 and 5.34 ns at 3.0 V, 5.89 and 5.16 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``).
+     - Met: {R3_STATUS} Ramp delay 6.12 and 5.34 ns at 3.0 V, 5.89 and 5.16 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``, run before the X branch was cut to a sixth and not run since).
    * - R4
      - R drift and the Y input range were budgeted at typical R only; at bcs the rhigh share is smaller and R rises 0.72 % at 125 C, and at ss the inputs reach VMID plus 0.353 V.
      - major
@@ -45,7 +46,7 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - blocker
      - t0 where the source reaches the smaller of 3.0 V and vdd; the first of four full-swing edges whose periods lie within 5 % of the settled period; IBIAS follows the ramp.
      - startup bench at every corner (row startup); tests of the start-up measurement in tests/test_startup.py. A planted copy with I1 forced to zero comes with the faults.
-     - Met: the startup row prints a value at every corner. The planted fault is not built yet and stands in signoff/pending.
+     - Met: the startup row prints a value at every corner, and a run with no settled clock prints its length in periods (R14). The planted fault fault_circuit is caught by the startup row in every sign-off run.
    * - R6
      - A drift reference deck that includes the point's own header runs at the point's conditions and prints 0 %; a transistor search for the code costs 8 transients a point.
      - major
@@ -63,7 +64,7 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - major
      - A table of runs in the plan, faults aimed at three-point rows, drift at 4 transients a point, CI aiming at 30 minutes.
      - The CI log records the whole run's time and the number of simulations of each bench.
-     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command), and the CI log prints the run's time (983 s on 8 cores) and the number of simulations of each bench. No fault is planted yet.
+     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command, first macro), and the CI log prints the run's time ({CI_TIME} on 8 cores with fault_circuit, commit {CI_COMMIT}) and the number of simulations of each bench. One of the four faults is planted.
    * - R9
      - One 10 pF cap_cmim is an 81.6 um square (6660 um2), over MIM.g's 5625 um2.
      - minor
@@ -74,17 +75,187 @@ showed on the first transistor-level macro (schematic with estimated wire loads)
      - The duty budget (2.8 % against 3 %) left no room for the error of a 30-sample sigma, whose relative standard error is 13 %.
      - minor
      - Design for 3 sigma of 1.8 % or less; integrator mirror devices of 14 um2 or more.
-     - osc with 300 samples at codes 0 and 63 outside CI (``make mc``), compared with the 30-sample figure of the duty row.
-     - The duty row reads 49.76 % to 50.41 % (mean minus and plus 3 sigma, 30 samples, codes 0 and 63, sign-off run), 0.41 points from 50 % at worst. ``make mc`` has not been run yet.
-   * - 11
+     - osc with 200 samples at codes 0 and 63 outside CI (``make mc``, R12), compared with the 30-sample figure of the duty row.
+     - Met: {R10_STATUS}
+   * - P1
      - Mirror mismatch allowed by the duty budget exceeds the trim-span margin: a source and sink error that the duty row accepts moves the average of I1, and with the I2 mirrors and the DAC the frequency error outruns the span margin at code 63, ss, and code 0, ff.
      - major
      - Budget the 3-sigma I1/I2 error inside the span margin (about 2 % at each end): DAC ratio 0.5 %, each DVCCTA's average O- current 1.2 %. The transconductance mirrors were lengthened for it.
      - Rows ta_mean_integrator and ta_mean_schmitt (dvccta bench, 30 samples, at most 1.2 %), the DAC's I1/I2 ratio from 30 seeds, and osc with 30 samples at ss code 63 and ff code 0 (``make span-mc``).
      - Met: ss code 63 reads 1.2683 to 1.2857 MHz over 30 samples (sigma 0.38 %), ff code 0 reads 1.2155 to 1.2305 MHz (sigma 0.33 %), so every sample lies on its side of 1.25 MHz with at least 1.4 % to spare (``make span-mc``). The rows ta_mean_integrator and ta_mean_schmitt read 0.618 % and 0.793 % (mean and 3 sigma, 30 samples, sign-off run).
-   * - 12
+   * - P2
      - DAC step and monotonicity were checked only with perfectly matched units; at a unit sigma of 2 % the 0-to-1 and 15-to-16 steps exceed 1 % at 3 sigma.
      - major
      - Unit sources of 1.2u/12u (14.4 um2, about 0.8 % sigma) with fingered groups of them.
-     - Rows dac_step_mismatch and dac_monotonic_mismatch (dac bench, 30 samples, every sample within limits).
-     - Met: largest step 0.969 %, smallest 0.584 % over 30 samples at tt (sign-off run).
+     - Rows dac_step_mismatch and dac_monotonic_mismatch (dac bench, 200 samples since R11, every sample within limits).
+     - Met: {P2_STATUS}
+
+Review of the first macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11
+     - DAC step tail: with 200 mismatch samples at tt one sample's largest step read 1.0172 %, over the 1 % limit, while the 30-sample row read 0.969 %.
+     - major
+     - The failing step was the carry from code 7 to 8, which weighs bit 3 against bits 0 to 2; the bit sources now have four times the unit gate area (design notes, DAC step under mismatch). The span stays as it was.
+     - Rows dac_step_mismatch and dac_monotonic_mismatch at 200 samples in every sign-off run; the dac bench prints the lower code of its largest and smallest step.
+     - Met: {R11_STATUS}
+   * - R12
+     - The mismatch set had never been run, so the duty row's 30-sample sigma had no check.
+     - minor
+     - ``make mc`` with 200 fixed-seed samples at each of codes 0 and 63.
+     - ``make mc`` on all cores, outside CI.
+     - Met: {R12_STATUS}
+   * - R13
+     - The stability row was vacuous: its bench held one DVCCTA without VMID's decoupling, the second DVCCTA or the R and C returns, and X and XS sat on one VMID net that cannot be broken once the core is drawn.
+     - major
+     - XS and X of each DVCCTA are ports of osc_core, joined to VMID at the top. The stab bench holds osc_core with the macro's VMID network at static points of the relaxation loop and breaks the loop at the joined X outputs, because a break at XS reads about unity at every trip point (design notes, X loop on VMID). The X branch runs at a sixth of the Z branch. VMID accepts up to 1 kOhm of source resistance.
+     - stab bench at tt, ss and ff with VMID through 200 Ohm and 1 kOhm; locked row stability (cell osc_core) and project row x_loop_peak (at most -6 dB where the loop has no crossover).
+     - Met: no crossover at any static point, so 180 degrees; largest gain -13.2 dB at tt, -10.0 dB at ss, -17.4 dB at ff (``make stab``, commit 786dddf). Open: within about 50 uV of the integrator's trip point the O- loop through C and VMID gives a peak of +20.7 dB with a 23 degree margin at ss and 1 kOhm (printed as trip_peak_db and trip_pm_deg, held by no row); the osc bench at ss and 1 kOhm shows no ringing at the flips.
+   * - R14
+     - The start-up fault could not be caught: with I1 at zero the start-up measurement exited with an error, which signoff counts as an error, not a failed row.
+     - major
+     - A well-formed run with no settled clock prints its length in periods of 800 ns and a lower-bound flag; garbled or missing input still fails. fault_circuit misspells the core's i1 connection in cells/aboard_tick.spice, which stays simulated once the core is drawn.
+     - tests/test_startup.py; [[fault]] fault_circuit against the startup row.
+     - Met: {R14_STATUS}
+
+Process crossings
+-----------------
+
+The locked corners pair slow transistors with slow passives at one temperature and supply. The benches were
+also run once, outside CI, at four crossings that the specification's ranges allow (``make crossings``, commit
+786dddf, benches/crossings.toml). Every figure is compared with the row of the sign-off configuration that
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 15 15 15 15
+
+   * - Figure (bench)
+     - Limit
+     - ss, 125 C, 3.0 V, wcs passives
+     - ff, -40 C, 3.0 V, bcs passives
+     - ss, -40 C, 3.0 V, bcs passives
+     - ff, 125 C, 3.6 V, wcs passives
+   * - span_code0 (osc, code 0)
+     - at most 1.25 MHz
+     - 0.8173
+     - 1.2374
+     - 1.2324
+     - 0.8208
+   * - span_code63 (osc, code 63)
+     - at least 1.25 MHz
+     - 1.2725
+     - 1.9343
+     - 1.9225
+     - 1.2877
+   * - duty (osc, codes 0 and 63)
+     - 47 to 53 %
+     - 49.64 to 49.80
+     - 50.02 to 50.11
+     - 49.92
+     - 50.10 to 50.20
+   * - swing (osc)
+     - at least 90 %
+     - 100
+     - 100
+     - 100
+     - 99.998
+   * - supply current (osc, code 0 to 63), mA
+     - 0.7 mA at tt
+     - 0.396 to 0.428
+     - 0.403 to 0.434
+     - 0.395 to 0.426
+     - 0.412 to 0.443
+   * - dac_step (dac)
+     - at most 1.0 %
+     - 0.955
+     - 0.948
+     - 0.951
+     - 0.953
+   * - dac_monotonic (dac)
+     - at least 0 %
+     - 0.600
+     - 0.598
+     - 0.598
+     - 0.599
+   * - x_current (dvccta)
+     - at most 30 uA
+     - 2.99
+     - 3.00
+     - 2.95
+     - 3.16
+   * - z_current (dvccta)
+     - at most 30 uA
+     - 18.1
+     - 19.6
+     - 19.6
+     - 18.4
+   * - ramp delay, 16 and 10 uA (dvccta), ns
+     - none
+     - 6.23, 6.19
+     - 4.36, 4.38
+     - 4.81, 4.82
+     - 5.43, 5.44
+   * - O- current, average of source and sink, 16 and 10 uA (dvccta)
+     - within 1.2 %
+     - -0.025, -0.007
+     - -0.049, -0.018
+     - -0.048, -0.018
+     - -0.082, 0.018
+   * - level_up_function (levels)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - level_down_skew (levels), ns
+     - within 1 ns
+     - 0.307
+     - -0.083
+     - 0.273
+     - 0.162
+   * - startup (startup), periods
+     - at most 3
+     - 0.84
+     - 0.66
+     - 0.14
+     - 0.68
+   * - stability (stab), deg
+     - at least 45
+     - 180
+     - 180
+     - 180
+     - 180
+   * - x_loop_peak (stab), dB
+     - at most -6
+     - -13.2
+     - -12.9
+     - -12.3
+     - -15.1
+   * - trip window peak (stab, no row), dB
+     - none
+     - -1.3
+     - -4.8
+     - -4.0
+     - -8.8
+   * - R (rtc), kOhm
+     - none
+     - 33.43
+     - 26.87
+     - 26.87
+     - 33.43
+
+Every block works at every crossing and every figure is inside its row. The closest ends of the trim span are
+code 0 at ff, -40 C (1.0 % below 1.25 MHz) and code 63 at ss, 125 C (1.8 % above). The crossings were
+run on the schematic with estimated wire loads, at mismatch-free devices, and the jitter and drift benches were
+not run there.

@@ -70,12 +70,29 @@ in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
 | VSS | ground | | common ground |
 | VDDL | supply | 1.08 to 1.32 V | logic supply of the level shifters and the clock buffer |
 | IBIAS | input | VDD | 10 uA bias current, sunk by the macro |
-| VMID | input | VDD | mid-rail reference, VDD/2 |
+| VMID | input | VDD | mid-rail reference, VDD/2, from a source of 1 kOhm or less |
 | TRIM[5:0] | input | VDDL | static trim code, bit 5 the MSB |
 | CLK | output | VDDL | 1.25 MHz clock |
 
 The subcircuit is `aboard_tick vdd vss vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk` in
 cells/aboard_tick.spice.
+
+VMID takes the X outputs of both DVCCTAs, I1, I2 and their reversal at every flip, and 9.5 pF of on-chip
+decoupling sits on it. The largest source resistance that the macro accepts on VMID is 1 kOhm: the stab bench
+runs the X loop at 200 Ohm and at 1 kOhm, and the osc bench at code 32 runs 0.10 % slower at 1 kOhm than at
+200 Ohm at tt, ss and ff (design notes, X loop on VMID). osc_core brings each DVCCTA's X output and X sense
+input out as ports of their own (`integrator_x`, `integrator_xs`, `schmitt_x`, `schmitt_xs`), which
+cells/aboard_tick.spice joins to VMID, so that the X loop can be broken on the drawn core too.
+
+## Feedback loops
+
+| Loop | Path | Shown by |
+|---|---|---|
+| X loop | X outputs into VMID, back through the X sense, reference and Y inputs of both DVCCTAs | stab bench, rows stability and x_loop_peak, VMID through 200 Ohm and 1 kOhm |
+| O- loop at the integrator's trip point | O- current through C into VMID, the integrator's inputs on VMID, Z and the transconductance pair | stab bench, figures trip_pm_deg and trip_peak_db (printed, held by no row); osc bench with VMID through 1 kOhm |
+| relaxation loop | integrator, C, Schmitt, R | osc, startup and jitter benches |
+| Schmitt hysteresis | the Schmitt's O- current through R back to its own Y1 | osc and startup benches (rows swing, duty and startup) |
+| level_up latch | cross-coupled pair of each trim level shifter | levels bench, row level_up_function |
 
 ## Set-up
 
@@ -100,6 +117,7 @@ prints signoff/pending and the run's time.
 | `make vmid` | mid code at tt with VMID through 200 Ohm and through 1 Ohm |
 | `make rtc` | the timing resistor alone at tt, ss and ff over -40, 27 and 125 C |
 | `make dvccta`, `make stab` | the DVCCTA comparator bench and the X-loop stability bench at every corner |
+| `make crossings` | the dac, dvccta, levels, rtc, osc, startup and stab benches at the four process crossings of benches/crossings.toml, outside CI |
 | `make mc` | the duty cycle with 200 fixed-seed mismatch samples at codes 0 and 63 |
 | `make test` | unit tests of the project's own measurement code and netlist rules |
 | `make signoff` | `signoff run` on each configuration |
