@@ -34,7 +34,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - X tied to VMID directly, both directions of the X and Z branches limited by a PMOS limiter and an NMOS sink, Z clamped about VMID by two followers whose gates are on VMID (first two PMOS diodes, which returned the clamp current to VMID; see R2), the Schmitt state taken out through its own buffer.
      - dvccta bench at every corner (rows x_current and z_current, at most 30 uA), and its ramp delay at 1.1 and 1.9 V/us at 3.0 and 3.6 V.
-     - Met: {R3_STATUS} Ramp delay 6.12 and 5.34 ns at 3.0 V, 5.89 and 5.16 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``, run before the X branch was cut to a sixth and not run since).
+     - Met: {R3_STATUS} Ramp delay 5.62 and 4.93 ns at 3.0 V, 5.41 and 4.75 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``, commit 786dddf).
    * - R4
      - R drift and the Y input range were budgeted at typical R only; at bcs the rhigh share is smaller and R rises 0.72 % at 125 C, and at ss the inputs reach VMID plus 0.353 V.
      - major
@@ -76,13 +76,13 @@ the second table, was made by running its benches beyond the sign-off settings a
      - minor
      - Design for 3 sigma of 1.8 % or less; integrator mirror devices of 14 um2 or more.
      - osc with 200 samples at codes 0 and 63 outside CI (``make mc``, R12), compared with the 30-sample figure of the duty row.
-     - Met: {R10_STATUS}
+     - Met: 3 sigma of duty is 0.32 points at code 0 and 0.28 points at code 63 over 200 samples (R12), against 1.8 % designed for and 3 % allowed{R10_TAIL}
    * - P1
      - Mirror mismatch allowed by the duty budget exceeds the trim-span margin: a source and sink error that the duty row accepts moves the average of I1, and with the I2 mirrors and the DAC the frequency error outruns the span margin at code 63, ss, and code 0, ff.
      - major
      - Budget the 3-sigma I1/I2 error inside the span margin (about 2 % at each end): DAC ratio 0.5 %, each DVCCTA's average O- current 1.2 %. The transconductance mirrors were lengthened for it.
      - Rows ta_mean_integrator and ta_mean_schmitt (dvccta bench, 30 samples, at most 1.2 %), the DAC's I1/I2 ratio from 30 seeds, and osc with 30 samples at ss code 63 and ff code 0 (``make span-mc``).
-     - Met: ss code 63 reads 1.2683 to 1.2857 MHz over 30 samples (sigma 0.38 %), ff code 0 reads 1.2155 to 1.2305 MHz (sigma 0.33 %), so every sample lies on its side of 1.25 MHz with at least 1.4 % to spare (``make span-mc``). The rows ta_mean_integrator and ta_mean_schmitt read 0.618 % and 0.793 % (mean and 3 sigma, 30 samples, sign-off run).
+     - Met: ss code 63 reads 1.2720 to 1.2898 MHz over 30 samples (sigma 0.38 %), ff code 0 reads 1.2215 to 1.2365 MHz (sigma 0.33 %), so every sample lies on its side of 1.25 MHz, with 1.76 % to spare at code 63 and 1.08 % at code 0 (``make span-mc``, commit 786dddf). The rows ta_mean_integrator and ta_mean_schmitt read 0.618 % and 0.793 % (mean and 3 sigma, 30 samples, sign-off run).
    * - P2
      - DAC step and monotonicity were checked only with perfectly matched units; at a unit sigma of 2 % the 0-to-1 and 15-to-16 steps exceed 1 % at 3 sigma.
      - major
@@ -114,7 +114,7 @@ Review of the first macro
      - minor
      - ``make mc`` with 200 fixed-seed samples at each of codes 0 and 63.
      - ``make mc`` on all cores, outside CI.
-     - Met: {R12_STATUS}
+     - Met: 200 fixed-seed samples at tt: code 0 reads mean 50.040 %, sigma 0.106 points, 3 sigma bounds 49.72 to 50.36 %, worst samples 49.763 % (sample 74) and 50.336 % (sample 126); code 63 reads mean 50.127 %, sigma 0.094 points, 3 sigma bounds 49.85 to 50.41 %, worst samples 49.878 % (sample 74) and 50.383 % (sample 100) (``make mc JOBS=5`` beside ``make span-mc JOBS=3``, all 8 cores, 61 min, commit 786dddf). The 30-sample duty row of the sign-off run is set beside it in the README.
    * - R13
      - The stability row was vacuous: its bench held one DVCCTA without VMID's decoupling, the second DVCCTA or the R and C returns, and X and XS sat on one VMID net that cannot be broken once the core is drawn.
      - major

@@ -37,12 +37,13 @@ on commit 9095d27) unless the table names another run. Nothing is drawn yet, so 
 | freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2823 MHz | tt, code 32 | sign-off run |
 | span_code63 | at least 1.25 MHz | 1.2778 MHz worst | every corner; code 63 | sign-off run |
 | span_code0 | at most 1.25 MHz | 1.2231 MHz worst | every corner; code 0 | sign-off run |
-| span ends under mismatch | every sample on its side of 1.25 MHz | 1.2683 to 1.2857 MHz (code 63, ss); 1.2155 to 1.2305 MHz (code 0, ff) | 30 samples | `make span-mc` |
+| span ends under mismatch | every sample on its side of 1.25 MHz | 1.2720 to 1.2898 MHz (code 63, ss); 1.2215 to 1.2365 MHz (code 0, ff) | 30 samples | `make span-mc`, commit 786dddf |
 | dac_step | at most 1.0 % | 0.953 % worst | every corner, all 64 codes | sign-off run |
 | dac_monotonic | at least 0 % | 0.599 % worst | every corner, all 64 codes | sign-off run |
 | drift | at most 2.0 % | 1.32 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
 | drift_temp (stretch) | at most 1.0 % | 0.86 % worst (ff, 125 C) | -40 and 125 C, 3.3 V, every corner | sign-off run |
 | duty | 47 to 53 % | 49.76 to 50.41 % (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
+| duty under the mismatch set (design review R12) | 47 to 53 % | code 0: mean 50.040 %, sigma 0.106, 3 sigma 49.72 to 50.36 %, worst 49.763 % (sample 74) and 50.336 % (sample 126); code 63: mean 50.127 %, sigma 0.094, 3 sigma 49.85 to 50.41 %, worst 49.878 % (sample 74) and 50.383 % (sample 100) | 200 samples, tt | `make mc`, commit 786dddf |
 | startup | at most 3 periods | 0.79 periods worst | 10 us supply ramp, every corner | sign-off run |
 | supply_current | at most 0.7 mA | 0.447 mA | tt, code 32 | sign-off run |
 | swing | at least 90 % | 99.998 % worst | every corner | sign-off run |
