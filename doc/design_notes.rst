@@ -219,3 +219,12 @@ in about 2 ns. In the osc bench at ss, code 32, with VMID through 1 kOhm and VMI
 about its mean, settling with the 9.5 ns time constant of its source and decoupling. The frequency moved 0.10 % between 200 Ohm and
 1 kOhm at tt, ss and ff (osc bench, code 32, ``--at rvmid=200,1000``). The trip window stays open in the design
 review.
+
+Jitter after the X loop changes
+-------------------------------
+
+The jitter stretch row read 326 to 387 ps over tt, ss and ff on commit 9095d27 and reads 384 to 442 ps on
+commit 43a0055 (jitter bench, sign-off runs), after XS and X became ports of osc_core and the X branch was cut
+to a sixth. The rise has not been traced: the noise at the comparator inputs has not been broken down by
+source, and no copy of the bench with the X branch at its first size was run on the new ports. The row was
+missed before and is missed now; it stays in signoff/pending.

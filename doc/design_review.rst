@@ -22,7 +22,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - blocker
      - Budget the frequency span with delay included and centre it between ss and ff. On the transistors the loop delay is about 10 ns a flip, so I1(0) was raised to 105 units of 0.1205 uA (12.65 uA) with I2 at 83 units (10 uA).
      - osc at codes 0 and 63 at ss and ff (``make span``), and at the crossings ss at 125 C and ff at -40 C; rows span_code0 and span_code63 in every sign-off run.
-     - Met: {R1_STATUS}
+     - Met: code 63 reads 1.2817 MHz or more (ss) and code 0 reads 1.2291 MHz or less (ff) (rows span_code63 and span_code0, sign-off run, ``.ci/run`` on commit 43a0055); at the crossings code 63 reads 1.2725 MHz at ss, 125 C, 3.0 V, wcs passives and code 0 reads 1.2374 MHz at ff, -40 C, 3.0 V, bcs passives (``make crossings``, commit 786dddf; table below).
    * - R2
      - VMID return currents moved the thresholds: with C returned to VSS, the X currents and I2 stepped VMID behind 200 Ohm and f at tt fell to 1.183 MHz.
      - major
@@ -34,7 +34,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - X tied to VMID directly, both directions of the X and Z branches limited by a PMOS limiter and an NMOS sink, Z clamped about VMID by two followers whose gates are on VMID (first two PMOS diodes, which returned the clamp current to VMID; see R2), the Schmitt state taken out through its own buffer.
      - dvccta bench at every corner (rows x_current and z_current, at most 30 uA), and its ramp delay at 1.1 and 1.9 V/us at 3.0 and 3.6 V.
-     - Met: {R3_STATUS} Ramp delay 5.62 and 4.93 ns at 3.0 V, 5.41 and 4.75 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``, commit 786dddf).
+     - Met: the X branch carries 3.16 uA at most (ff) and the Z branch 19.59 uA at most (ss) (rows x_current and z_current, sign-off run, commit 43a0055). Ramp delay 5.62 and 4.93 ns at 3.0 V, 5.41 and 4.75 ns at 3.6 V, at 1.1 and 1.9 V/us (dvccta bench, tt, ``--at vdd=3.0,3.6 --at slew=1.1e6,1.9e6``, commit 786dddf).
    * - R4
      - R drift and the Y input range were budgeted at typical R only; at bcs the rhigh share is smaller and R rises 0.72 % at 125 C, and at ss the inputs reach VMID plus 0.353 V.
      - major
@@ -64,7 +64,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - A table of runs in the plan, faults aimed at three-point rows, drift at 4 transients a point, CI aiming at 30 minutes.
      - The CI log records the whole run's time and the number of simulations of each bench.
-     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command, first macro), and the CI log prints the run's time ({CI_TIME} on 8 cores with fault_circuit, commit {CI_COMMIT}) and the number of simulations of each bench. One of the four faults is planted.
+     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command, first macro), and the CI log prints the run's time (1685 s on 8 cores with fault_circuit, commit 43a0055) and the number of simulations of each bench. One of the four faults is planted.
    * - R9
      - One 10 pF cap_cmim is an 81.6 um square (6660 um2), over MIM.g's 5625 um2.
      - minor
@@ -76,7 +76,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - minor
      - Design for 3 sigma of 1.8 % or less; integrator mirror devices of 14 um2 or more.
      - osc with 200 samples at codes 0 and 63 outside CI (``make mc``, R12), compared with the 30-sample figure of the duty row.
-     - Met: 3 sigma of duty is 0.32 points at code 0 and 0.28 points at code 63 over 200 samples (R12), against 1.8 % designed for and 3 % allowed{R10_TAIL}
+     - Met: 3 sigma of duty is 0.32 points at code 0 and 0.28 points at code 63 over 200 samples (R12), against 1.8 % designed for and 3 % allowed; the 200-sample sigmas are 4 % (code 0) and 9 % (code 63) above those of the 30-sample duty row (0.102 and 0.086 points from its 3 sigma bounds 49.74 to 50.36 % and 49.88 to 50.40 %, sign-off run, commit 43a0055), inside the 13 % standard error of a 30-sample sigma.
    * - P1
      - Mirror mismatch allowed by the duty budget exceeds the trim-span margin: a source and sink error that the duty row accepts moves the average of I1, and with the I2 mirrors and the DAC the frequency error outruns the span margin at code 63, ss, and code 0, ff.
      - major
@@ -88,7 +88,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - Unit sources of 1.2u/12u (14.4 um2, about 0.8 % sigma) with fingered groups of them.
      - Rows dac_step_mismatch and dac_monotonic_mismatch (dac bench, 200 samples since R11, every sample within limits).
-     - Met: {P2_STATUS}
+     - Met: at 200 samples the largest step reads 0.962 % and the smallest 0.590 %, both in sample 113 (rows dac_step_mismatch and dac_monotonic_mismatch, sign-off run, commit 43a0055).
 
 Review of the first macro
 -------------------------
@@ -108,7 +108,7 @@ Review of the first macro
      - major
      - The failing step was the carry from code 7 to 8, which weighs bit 3 against bits 0 to 2; the bit sources now have four times the unit gate area (design notes, DAC step under mismatch). The span stays as it was.
      - Rows dac_step_mismatch and dac_monotonic_mismatch at 200 samples in every sign-off run; the dac bench prints the lower code of its largest and smallest step.
-     - Met: {R11_STATUS}
+     - Met: the largest step over 200 samples reads 0.945 to 0.962 %, worst in sample 113, and the smallest step is 0.590 % or more (sign-off run, commit 43a0055). Sample 98, which read 1.0172 % before, is within the limit.
    * - R12
      - The mismatch set had never been run, so the duty row's 30-sample sigma had no check.
      - minor
@@ -126,7 +126,7 @@ Review of the first macro
      - major
      - A well-formed run with no settled clock prints its length in periods of 800 ns and a lower-bound flag; garbled or missing input still fails. fault_circuit misspells the core's i1 connection in cells/aboard_tick.spice, which stays simulated once the core is drawn.
      - tests/test_startup.py; [[fault]] fault_circuit against the startup row.
-     - Met: {R14_STATUS}
+     - Met: tests/test_startup.py holds cases of runs with no settled clock and of garbled or missing input (``make test``, 38 tests passed). In the sign-off run of commit 43a0055 fault_circuit is caught by the startup row, which reads 7.5 to 9.58 periods over tt, ss and ff (lower bounds: the run's length after the supply crossing), against 0.63 periods at most on the macro.
 
 Process crossings
 -----------------

@@ -30,35 +30,37 @@ A 6-bit binary current DAC trims I1 in steps of one unit in 105.
 
 Every figure is from the transistor schematic with estimated wire loads, simulated in ngspice by
 `signoff run signoff/aboard_tick.toml` (the sign-off run, the whole sign-off configuration, as `.ci/run` started it
-on commit 9095d27) unless the table names another run. Nothing is drawn yet, so no figure comes from an extracted layout.
+on commit 43a0055) unless the table names another run. Nothing is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2823 MHz | tt, code 32 | sign-off run |
-| span_code63 | at least 1.25 MHz | 1.2778 MHz worst | every corner; code 63 | sign-off run |
-| span_code0 | at most 1.25 MHz | 1.2231 MHz worst | every corner; code 0 | sign-off run |
+| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2875 MHz | tt, code 32 | sign-off run |
+| span_code63 | at least 1.25 MHz | 1.2817 MHz worst (ss) | every corner; code 63 | sign-off run |
+| span_code0 | at most 1.25 MHz | 1.2291 MHz worst (ff) | every corner; code 0 | sign-off run |
 | span ends under mismatch | every sample on its side of 1.25 MHz | 1.2720 to 1.2898 MHz (code 63, ss); 1.2215 to 1.2365 MHz (code 0, ff) | 30 samples | `make span-mc`, commit 786dddf |
-| dac_step | at most 1.0 % | 0.953 % worst | every corner, all 64 codes | sign-off run |
-| dac_monotonic | at least 0 % | 0.599 % worst | every corner, all 64 codes | sign-off run |
-| drift | at most 2.0 % | 1.32 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
-| drift_temp (stretch) | at most 1.0 % | 0.86 % worst (ff, 125 C) | -40 and 125 C, 3.3 V, every corner | sign-off run |
-| duty | 47 to 53 % | 49.76 to 50.41 % (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
+| dac_step | at most 1.0 % | 0.953 % worst (ff) | every corner, all 64 codes | sign-off run |
+| dac_monotonic | at least 0 % | 0.598 % worst (ss) | every corner, all 64 codes | sign-off run |
+| drift | at most 2.0 % | 1.10 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
+| drift_temp (stretch) | at most 1.0 % | 0.80 % worst (ff, 125 C) | -40 and 125 C, 3.3 V, every corner | sign-off run |
+| duty | 47 to 53 % | 49.74 to 50.36 % (code 0), 49.88 to 50.40 % (code 63) (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
 | duty under the mismatch set (design review R12) | 47 to 53 % | code 0: mean 50.040 %, sigma 0.106, 3 sigma 49.72 to 50.36 %, worst 49.763 % (sample 74) and 50.336 % (sample 126); code 63: mean 50.127 %, sigma 0.094, 3 sigma 49.85 to 50.41 %, worst 49.878 % (sample 74) and 50.383 % (sample 100) | 200 samples, tt | `make mc`, commit 786dddf |
-| startup | at most 3 periods | 0.79 periods worst | 10 us supply ramp, every corner | sign-off run |
-| supply_current | at most 0.7 mA | 0.447 mA | tt, code 32 | sign-off run |
+| startup | at most 3 periods | 0.63 periods worst (ss) | 10 us supply ramp, every corner | sign-off run |
+| supply_current | at most 0.7 mA | 0.421 mA | tt, code 32 | sign-off run |
 | swing | at least 90 % | 99.998 % worst | every corner | sign-off run |
-| stability | at least 45 deg | 180 deg worst | X-port loop, every corner | sign-off run |
-| jitter (stretch) | at most 200 ps | 387 ps worst (ss), 326 ps at ff; missed | every corner | sign-off run |
+| stability | at least 45 deg | 180 deg worst (no crossover) | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, every corner | sign-off run |
+| x_loop_peak (design review R13) | at most -6 dB | -10.0 dB worst (ss) | same static points | sign-off run |
+| jitter (stretch) | at most 200 ps | 442 ps worst (ss), 384 ps at tt, 389 ps at ff; missed | every corner | sign-off run |
 | trim_typ, model_agreement, logic and flow rows | | not built | | signoff/pending |
-| x_current, z_current (design review R3) | at most 30 uA | 20.5 uA, 21.4 uA worst | every corner | sign-off run |
+| x_current, z_current (design review R3) | at most 30 uA | 3.16 uA (ff), 19.59 uA (ss) worst | every corner | sign-off run |
 | ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | 0.618 %, 0.793 % (mean plus 3 sigma) | 30 samples | sign-off run |
-| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.969 %, 0.584 % worst sample | 30 samples | sign-off run |
+| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.962 %, 0.590 % worst sample (sample 113) | 200 samples | sign-off run |
 | level_down_skew | within 1 ns | 0.292 ns worst | every corner | sign-off run |
-| VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2823 against 1.2847 MHz, 0.19 % | tt, code 32 | `make vmid` |
-| one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32 | `make tb` |
+| VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2875 against 1.2882 MHz, 0.05 % | tt, code 32 | `make vmid`, commit 786dddf |
+| one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32 | `make tb`, first macro |
+| planted fault fault_circuit (no I1 into the integrator) | caught by a row | caught by startup: 7.5 to 9.58 periods, lower bounds (tt, ss, ff) | every corner | sign-off run |
 
-The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; with the tests, `.ci/run` took 983 s on 8
-cores (125.8 min of user CPU). Worst means worst over the corners and conditions of the row.
+The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; with the tests, `.ci/run` took 1685 s on 8
+cores (commit 43a0055). Worst means worst over the corners and conditions of the row.
 
 The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
 in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
