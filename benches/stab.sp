@@ -86,7 +86,7 @@ let trip_peak = 0
 
 * input offsets from the balance of the dvccta under test, x linear with z on a clamp
 * the last three sit inside the trip window, where z leaves its clamps and the o- current returns to vmid
-* through c; they are printed apart because the input crosses that window in under a picosecond
+* through c; they are printed apart because the inputs pass through that window only during a flip
 let offsets = vector(13)
 let offsets[0] = 100u
 let offsets[1] = 300u

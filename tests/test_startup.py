@@ -42,6 +42,12 @@ def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
+def write_table(text):
+    path = Path(tempfile.mkdtemp()) / "startup.txt"
+    path.write_text(text)
+    return path
+
+
 def growing_edges(first, period, growth, end):
     edges = []
     while first < end:
@@ -124,8 +130,7 @@ class NoSteadyOscillation(unittest.TestCase):
 
     def test_printed_as_a_lower_bound(self):
         times, sources, _ = waveform(3.0, 20e-6)
-        path = Path(tempfile.mkdtemp()) / "startup.txt"
-        path.write_text("".join(f"{t:.12e} {s:.6e} 0\n" for t, s in zip(times, sources)))
+        path = write_table("".join(f"{t:.12e} {s:.6e} 0\n" for t, s in zip(times, sources)))
         output = io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
             self.assertEqual(startup.main([str(path), "--vdd", "3.0", "--vddl", "1.2"]), 0)
@@ -136,22 +141,16 @@ class NoSteadyOscillation(unittest.TestCase):
 
 
 class BadInput(unittest.TestCase):
-    def write(self, text):
-        folder = tempfile.mkdtemp()
-        path = Path(folder) / "startup.txt"
-        path.write_text(text)
-        return path
-
     def test_missing_file_fails(self):
         self.assertEqual(startup.main([str(Path(tempfile.mkdtemp()) / "absent.txt"), "--vdd", "3.0", "--vddl", "1.2"]), 1)
 
     def test_garbled_line_fails(self):
-        path = self.write("0 0 0\n1e-9 0.1 nan-ish\n")
+        path = write_table("0 0 0\n1e-9 0.1 nan-ish\n")
         with self.assertRaises(startup.StartupError):
             startup.read_table(path)
 
     def test_two_columns_fail(self):
-        path = self.write("0 0\n1e-9 0.1\n")
+        path = write_table("0 0\n1e-9 0.1\n")
         with self.assertRaises(startup.StartupError):
             startup.read_table(path)
 
@@ -161,7 +160,7 @@ class BadInput(unittest.TestCase):
             startup.startup_periods(times, [2.5] * len(times), clocks, 3.0, VDDL)
 
     def test_whole_table_is_read(self):
-        path = self.write("".join(f"{t:.12e} {s:.6e} {c:.6e}\n" for t, s, c in zip(*waveform(3.0, 11.6e-6))))
+        path = write_table("".join(f"{t:.12e} {s:.6e} {c:.6e}\n" for t, s, c in zip(*waveform(3.0, 11.6e-6))))
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             self.assertEqual(startup.main([str(path), "--vdd", "3.0", "--vddl", "1.2"]), 0)
@@ -170,7 +169,7 @@ class BadInput(unittest.TestCase):
         self.assertEqual(printed["periods_lower_bound"], 0)
 
     def test_missing_supply_voltage_fails(self):
-        path = self.write("".join(f"{t:.12e} {s:.6e} {c:.6e}\n" for t, s, c in zip(*waveform(3.0, 11.6e-6))))
+        path = write_table("".join(f"{t:.12e} {s:.6e} {c:.6e}\n" for t, s, c in zip(*waveform(3.0, 11.6e-6))))
         with mock.patch.dict(os.environ), contextlib.redirect_stderr(io.StringIO()):
             os.environ.pop("SIGNOFF_VDD", None)
             self.assertEqual(startup.main([str(path), "--vddl", "1.2"]), 1)
