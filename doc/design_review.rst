@@ -64,7 +64,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - A table of runs in the plan, faults aimed at three-point rows, drift at 4 transients a point, CI aiming at 30 minutes.
      - The CI log records the whole run's time and the number of simulations of each bench.
-     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command, first macro), and the CI log prints the run's time (1685 s on 8 cores with fault_circuit, commit 43a0055) and the number of simulations of each bench. One of the four faults is planted.
+     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command, first macro), and the CI log prints the run's time (1264 s on 8 cores and 158.9 min of user CPU with fault_circuit, commit fb541d6) and the number of simulations of each bench. One of the four faults is planted.
    * - R9
      - One 10 pF cap_cmim is an 81.6 um square (6660 um2), over MIM.g's 5625 um2.
      - minor

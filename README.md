@@ -59,8 +59,9 @@ on commit 43a0055) unless the table names another run. Nothing is drawn yet, so 
 | one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32 | `make tb`, first macro |
 | planted fault fault_circuit (no I1 into the integrator) | caught by a row | caught by startup: 7.5 to 9.58 periods, lower bounds (tt, ss, ff) | every corner | sign-off run |
 
-The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; with the tests, `.ci/run` took 1685 s on 8
-cores (commit 43a0055). Worst means worst over the corners and conditions of the row.
+The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; with the tests, `.ci/run` on a clean clone
+with an empty HOME took 1264 s on 8 cores and 158.9 min of user CPU (commit fb541d6; 1685 s on commit 43a0055, whose
+CPU time was not recorded). Worst means worst over the corners and conditions of the row.
 
 The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
 in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
