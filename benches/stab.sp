@@ -119,75 +119,59 @@ while r < 2
       alter lhold_r = 1
       alter vhold_c dc = $&level
       set swept = vhold_r
-      set search_start = -20m
-      dc vhold_r -20m 20m 0.2m
-      let om = i(vhold_c)
+      set sweep_start = -20m
+      set sweep_stop = 20m
     else
       alter lhold_r = 1e-12
       alter vhold_r dc = $&level
       let start = level-20m
       let stop = level+20m
       set swept = vhold_c
-      set search_start = "$&start"
-      dc vhold_c $&start $&stop 0.2m
-      let om = i(vprobe_r)+i(vhold_r)
+      set sweep_start = "$&start"
+      set sweep_stop = "$&stop"
     end
+    set sweep_step = 0.2m
 
-    * coarse search for the o- current's zero, where z crosses vmid
-    let found = -1
-    let k = 0
-    while k < length(om)-1
-      if found < 0
-        if om[k]*om[k+1] <= 0
-          let found = k
+    * the o- current's zero, where z crosses vmid: a coarse sweep in 0.2 mV steps, then a fine one in 1 uV
+    * steps across the coarse step that holds it
+    set found = 0
+    foreach pass coarse fine
+      if $found >= 0
+        dc $swept $sweep_start $sweep_stop $sweep_step
+        if g < 2
+          let om = i(vhold_c)
+        else
+          let om = i(vprobe_r)+i(vhold_r)
         end
-      end
-      let k = k+1
-    end
-    set found = "$&found"
-    if found < 0
-      echo "error: no balance found for group $&g at $&resistance ohm"
-      setplot $reference
-      let failed = 1
-    else
-      let fine_start = ($search_start)+found*0.2m
-      let fine_stop = fine_start+0.2m
-      let fine_step = 1u
-      set fine_start = "$&fine_start"
-      set fine_stop = "$&fine_stop"
-      set fine_step = "$&fine_step"
-    end
-
-    * fine search
-    if $found >= 0
-      dc $swept $fine_start $fine_stop $fine_step
-      if g < 2
-        let om = i(vhold_c)
-      else
-        let om = i(vprobe_r)+i(vhold_r)
-      end
-      let found = -1
-      let k = 0
-      while k < length(om)-1
-        if found < 0
-          if om[k]*om[k+1] <= 0
-            if om[k] ne om[k+1]
-              let found = k
+        let found = -1
+        let k = 0
+        while k < length(om)-1
+          if found < 0
+            if om[k]*om[k+1] <= 0
+              if om[k] ne om[k+1]
+                let found = k
+              end
             end
           end
+          let k = k+1
         end
-        let k = k+1
-      end
-      set found = "$&found"
-      if found < 0
-        echo "error: no fine balance found for group $&g at $&resistance ohm"
-        setplot $reference
-        let failed = 1
-      else
-        let share = om[found]/(om[found]-om[found+1])
-        let balance = ($fine_start)+(found+share)*($fine_step)
-        set balance = "$&balance"
-        setplot $reference
+        set found = "$&found"
+        if found < 0
+          echo "error: no $pass balance found for group $&g at $&resistance ohm"
+          setplot $reference
+          let failed = 1
+        else
+          let share = om[found]/(om[found]-om[found+1])
+          let balance = ($sweep_start)+(found+share)*($sweep_step)
+          let fine_start = ($sweep_start)+found*($sweep_step)
+          let fine_stop = fine_start+($sweep_step)
+          let fine_step = 1u
+          set balance = "$&balance"
+          set sweep_start = "$&fine_start"
+          set sweep_stop = "$&fine_stop"
+          set sweep_step = "$&fine_step"
+          setplot $reference
+        end
       end
     end
 
