@@ -7,12 +7,12 @@ xbias_diode idv idv vss vss sg13_hv_nmos w=4u l=2u
 xtail_y tail_y idv vss vss sg13_hv_nmos w=12u l=2u ng=3
 * 10 uA
 xtail_x tail_x idv vss vss sg13_hv_nmos w=4u l=2u
-* 30 uA, 15 uA a side at balance as in the x and z stages
+* 30 uA, 15 uA a side at balance as in the z stage
 xtail_gain gain_tail idv vss vss sg13_hv_nmos w=12u l=2u ng=3
 * 2.5 uA, a sixth of the z sink
 * x runs into vmid, where its current closes a loop through every input on vmid, so it is kept small
 xsink_x x idv vss vss sg13_hv_nmos w=1u l=2u
-* 15 uA, same as the x sink
+* 15 uA, half the z limiter current
 xsink_z z idv vss vss sg13_hv_nmos w=6u l=2u
 * 5 uA into the limiter reference
 xlimit_leg limit_gate idv vss vss sg13_hv_nmos w=2u l=2u
@@ -60,9 +60,9 @@ xgain_clamp vdd limit_gate gain_out vss sg13_hv_nmos w=1u l=0.5u
 xlimit_x x_limit limit_gate vdd vdd sg13_hv_pmos w=2u l=1u
 * a sixth of the z driver, so x balances at the same gain output
 xdrive_x x gain_out x_limit vdd sg13_hv_pmos w=0.5u l=0.45u
-* same as the x limiter
+* 30 uA limit, six times the reference
 xlimit_z z_limit limit_gate vdd vdd sg13_hv_pmos w=12u l=1u ng=3
-* same as the x driver
+* copy of the load device
 xdrive_z z gain_out z_limit vdd sg13_hv_pmos w=3u l=0.45u
 
 * z clamps
