@@ -152,18 +152,21 @@ was drawn 3.3 sigma low and bit 2 2.4 sigma high. That is an ordinary tail of a 
 operating point, and with 14.4 um2 units the 3-to-4 and 7-to-8 steps sat only 3.6 and 3.9 sigma under 1 %.
 
 The bit sources now use two 1.2u/23.75u fingers a unit, four times the gate area of a base unit, which halves
-their sigma. Two fingers at l=24u carried 1.1 % less than one base unit, so l was trimmed to 23.75u. The base,
-the reference and the cascodes are unchanged, and I1 moved by at most 0.06 %. Over 200 samples at tt the largest
-step then read 0.962 % (sample 113) and the smallest 0.590 %, and with seed 2 0.963 % and 0.593 %. Without
-mismatch the step reads 0.952, 0.951 and 0.953 % at tt, ss and ff (dac bench, commit b5c38a0). Both DAC
-mismatch rows now run 200 samples, because the bench is a DC sweep.
+their sigma. Two fingers at l=24u carried 1.1 % less than one base unit (dac bench on a copy of the cell at
+l=24u, run before commit b5c38a0), so l was trimmed to 23.75u. The base, the reference and the cascodes are
+unchanged, and I1 moved by at most 0.06 % (dac bench at tt, ss and ff, codes 0, 32 and 63, commits 66c68c7 and
+0d84b4c). Over 200 samples at tt the largest step then read 0.962 % (sample 113) and the smallest 0.590 %
+(sign-off run, commit 43a0055), and with seed 2 0.963 % and 0.593 % (dac bench at tt, 200 samples, ``--seed 2``,
+commit 0d84b4c). Without mismatch the step reads 0.952, 0.951 and 0.953 % at tt, ss and ff (dac bench, commit
+b5c38a0). Both DAC mismatch rows now run 200 samples, because the bench is a DC sweep.
 
 The larger bit devices add about 13 pF to the gate line pg, which comes up later after power-up. The osc
 window at 5 us then read 0.022 % above a window at 10 us at tt, code 32 (osc bench, commit b5c38a0).
 
-The dac bench checks that each operating point is a true one by the current in the 1 pF shunt of the bias
-source, which must stay under 1 pA. At ss this current read 0.999 pA in one run, just inside the threshold.
-A point that crosses it fails the bench and is not read as a pass.
+The dac bench checks that each operating point is a true one by the current in the 1 pF shunt of the bias source,
+which must stay under 1 pA. At ss this current read 0.999 pA in one run while the bit sources were resized, just
+inside the threshold (the bench does not print it, and that run's log was not kept). A point that crosses it
+fails the bench and is not read as a pass.
 
 Start-up measurement
 --------------------
@@ -183,42 +186,43 @@ X loop on VMID
 Both DVCCTAs drive their X outputs into VMID, and VMID reaches every input of both: the x pair's sense (XS) and
 reference inputs, the integrator's Y2, and through R and C the threshold node and the capacitor. Each XS was
 first taken out of osc_core as a port and the loop broken there with a voltage injection (stab bench at tt,
-commit e7ae7cf, and a copy with the second resistance at 1 kOhm). The return ratio at XS read about unity
-(0.02 to 0.17 dB) at the trip point of either DVCCTA, at 200 Ohm and at 1 kOhm alike, and about 20 dB at
-400 Ohm with the integrator 0.1 to 0.5 mV from its trip point. XS and the
-x pair's reference input sit on the same net, so with XS held the reference input alone closes a positive loop
-L, and the return ratio at XS is L / (1 - L). It measures that inner loop, not the margin of the macro.
+commit e7ae7cf, and a copy with the second resistance at 1 kOhm). The return ratio at XS read about unity (0.02
+to 0.17 dB) at the trip point of either DVCCTA, at 200 Ohm and at 1 kOhm alike, and about 20 dB at 400 Ohm with
+the integrator 0.1 to 0.5 mV from its trip point. XS and the x pair's reference input sit on the same net, so
+with XS held the reference input alone closes a positive loop L, and the return ratio at XS is L / (1 - L). It
+measures that inner loop, not the margin of the macro.
 
-Each X output is therefore a port of osc_core as well, joined to VMID at the top level, and the stab bench
-breaks the loop at the joined X outputs with Middlebrook's double injection, which takes in every return path.
-With the X branch at its first size (sink 15 uA, limit 30 uA) the loop's gain was -46 dB or less at low
-frequency, because the x pair's two inputs cancel, but peaked near 30 MHz at -4.3 dB at ss with VMID through
-200 Ohm, and at +1.7 dB with a crossover at tt through 1 kOhm (stab bench with the X branch at its first size,
-run before commit 786dddf). The peak comes from the integrator's Y1, which follows
-VMID through R and the capacitance of the threshold node, a lag of a few ns, while Y2 sits on VMID itself. The
-forward path of that loop is the X current into VMID, which the macro never uses, because the x pair's
-feedback is cancelled by its reference input. More VMID decoupling (19 and 28.5 pF, in copies of the bench)
-lowered the peak at 1 kOhm by 7 dB at tt but only by about 3 dB at ss. The X branch now runs at a sixth of the Z branch (sink 2.5 uA, limit 5 uA, driver
-0.5u/0.45u), which lowers the loop's peak by about 15 dB, cuts the X step on VMID, and removes gate load from the gain
-stage. The ramp delay fell from 5.47 to 5.03 ns and the largest X current from 20.4 to 3.1 uA (dvccta bench,
-tt), and the macro runs 0.4 % faster (1.2875 MHz at tt, code 32, ``make tb``).
+Each X output is therefore a port of osc_core as well, joined to VMID at the top level, and the stab bench breaks
+the loop at the joined X outputs with Middlebrook's double injection, which takes in every return path. With the
+X branch at its first size (sink 15 uA, limit 30 uA) the loop's gain was -46 dB or less at low frequency, because
+the x pair's two inputs cancel, but peaked near 30 MHz at -4.3 dB at ss with VMID through 200 Ohm, and at +1.7 dB
+with a crossover at tt through 1 kOhm (stab bench with the X branch at its first size, run before commit
+786dddf). The peak comes from the integrator's Y1, which follows VMID through R and the capacitance of the
+threshold node, a lag of a few ns, while Y2 sits on VMID itself. The forward path of that loop is the X current
+into VMID, which the macro never uses, because the x pair's feedback is cancelled by its reference input. More
+VMID decoupling (19 and 28.5 pF, in copies of the bench run before commit 786dddf) lowered the peak at 1 kOhm by
+7 dB at tt but only by about 3 dB at ss. The X branch now runs at a sixth of the Z branch (sink 2.5 uA, limit 5
+uA, driver 0.5u/0.45u), which lowers the loop's peak by about 15 dB, cuts the X step on VMID, and removes gate
+load from the gain stage. The ramp delay fell from 5.47 to 5.03 ns and the largest X current from 20.4 to 3.1 uA
+(dvccta bench at tt, commits e7ae7cf and 0d84b4c), and the macro runs 0.4 % faster (1.2824 against 1.2875 MHz,
+osc bench at tt, code 32, commits e7ae7cf and 0d84b4c).
 
-The stab bench holds the relaxation loop at static points 100 uV to 3 mV from each DVCCTA's trip point, where
-the X stage is linear and Z rests on a clamp. The loop now has no crossover at any of them, at 200 Ohm or at
-1 kOhm, and its largest gain is -13.2 dB at tt, -10.0 dB at ss and -17.4 dB at ff (``make stab``, commit
-786dddf). The same bench gave -8.0 dB at ss with VMID through 2 kOhm (a copy with the second resistance at
-2 kOhm, six static points a group).
+The stab bench holds the relaxation loop at static points 100 uV to 3 mV from each DVCCTA's trip point, where the
+X stage is linear and Z rests on a clamp. The loop now has no crossover at any of them, at 200 Ohm or at 1 kOhm,
+and its largest gain is -13.2 dB at tt, -10.0 dB at ss and -17.4 dB at ff (``make stab``, commit 786dddf). The
+same bench gave -8.0 dB at ss with VMID through 2 kOhm (stab bench at ss with ``--at rvmid_max=2000``, commit
+0d84b4c).
 
 Within about 50 uV of the integrator's trip point Z leaves its clamps, and the O- current, which returns to VMID
-through C, closes a second loop through the integrator's inputs on VMID with high gain. The bench prints
-these points apart (trip_pm_deg, trip_peak_db) and no row holds them: at ss with VMID through 1 kOhm the X
-loop there peaks at +20.7 dB with a 23 degree margin near 95 MHz, and at tt and ff it stays at or below -4.0 dB
-(``make stab``, commit 786dddf). The integrator crosses that window in a flip, while Z swings between its clamps
-in about 2 ns. In the osc bench at ss, code 32, with VMID through 1 kOhm and VMID and the integrator's Z saved
-(a copy of the deck), Z moved from one clamp to the other with no ring, and VMID moved between +31 and -32 mV
-about its mean, settling with the 9.5 ns time constant of its source and decoupling. The frequency moved 0.10 % between 200 Ohm and
-1 kOhm at tt, ss and ff (osc bench, code 32, ``--at rvmid=200,1000``). The trip window stays open in the design
-review.
+through C, closes a second loop through the integrator's inputs on VMID with high gain. The bench prints these
+points apart (trip_pm_deg, trip_peak_db) and no row holds them: at ss with VMID through 1 kOhm the X loop there
+peaks at +20.7 dB with a 23 degree margin near 95 MHz, and at tt and ff it stays at or below -4.0 dB (``make
+stab``, commit 786dddf). The integrator crosses that window in a flip, while Z swings between its clamps in about
+2 ns. In the osc bench at ss, code 32, with VMID through 1 kOhm and VMID and the integrator's Z saved (a copy of
+the deck), Z moved from one clamp to the other with no ring, and VMID moved between +31 and -32 mV about its
+mean, settling with the 9.5 ns time constant of its source and decoupling. The frequency moved 0.10 % between 200
+Ohm and 1 kOhm at tt, ss and ff (osc bench, code 32, ``--at rvmid=200,1000``, commit 0d84b4c: 1.2875 against
+1.2862 MHz at tt). The trip window stays open in the design review.
 
 Jitter after the X loop changes
 -------------------------------
