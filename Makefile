@@ -5,13 +5,15 @@ TRIM ?= 32
 JOBS ?= 2
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+# the layout scripts need the klayout module, which this interpreter has
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test signoff lock span span-mc vmid rtc dvccta stab mc crossings clean
+.PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings clean
 
 # rows of other codes are judged here too, so the figures decide the exit status, not the rows
 tb:
@@ -23,7 +25,28 @@ tb:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
+# the drawn core, rebuilt from its script whenever a script changes
+GDS := build/gds/osc_core.gds
+LAYOUT_SCRIPTS := $(wildcard layout/*.py)
+
+gds: $(GDS)
+
+$(GDS): $(LAYOUT_SCRIPTS)
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/osc_core.py $@
+
+# drc, lvs in netgen, extraction and the core's own rows, then the macro's osc bench at tt on the extracted core
+layout: $(GDS)
+	$(PYTHON_EXE) tools/layout_rules.py $(GDS) osc_core
+	signoff run signoff/osc_core.toml -j $(JOBS)
+	$(call sim_figures,layout_osc,osc --corner tt --at trim=32 --samples 0)
+
+# the committed picture of the drawn core
+doc/osc_core_layout.png: $(LAYOUT_SCRIPTS)
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/osc_core.py $(GDS) --png $@
+
+signoff: $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 lock:

@@ -118,16 +118,5 @@ xpair_z vdd z pair_tail vss sg13_hv_nmos w=6u l=0.45u ng=2
 * same as the z side
 xpair_ref om vmid pair_tail vss sg13_hv_nmos w=6u l=0.45u ng=2
 
-* wire loads
-* high-impedance gain output
-xwire_gain_out gain_out vss cparasitic c=3f
-* z with clamp and pair wiring
-xwire_z z vss cparasitic c=5f
-* long mirror gate runs across the source and sink arrays
-xwire_source_gate source_gate vss cparasitic c=20f
-* tail gate run
-xwire_sink_gate sink_gate vss cparasitic c=15f
-* om to its pins
-xwire_om om vss cparasitic c=10f
 
 .ends dvccta

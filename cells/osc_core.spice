@@ -36,14 +36,5 @@ xdriver_n q inverted vss vss sg13_hv_nmos w=2u l=0.45u
 * twice the nmos
 xdriver_p q inverted vdd vdd sg13_hv_pmos w=4u l=0.45u
 
-* wire loads
-* threshold node runs to both dvcctas
-xwire_vr vr vss cparasitic c=10f
-* capacitor node between the integrator and the schmitt input
-xwire_vc vc vss cparasitic c=5f
-* schmitt z to the buffer
-xwire_schmitt_z schmitt_z vss cparasitic c=3f
-* buffer output
-xwire_buffer_out buffer_out vss cparasitic c=3f
 
 .ends osc_core

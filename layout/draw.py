@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+GRID = 0.005
+
+# wire widths and the cut stacks between metals
+WIRE = 0.2
+VIA = 0.19
+VIA_ENCLOSURE = 0.05
+CONTACT = 0.16
+CONTACT_PITCH = 0.36
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Device:
+    def __init__(self, kind, w, l, ng, x, y, strips, gate_box):
+        self.kind, self.w, self.l, self.ng, self.x, self.y = kind, w, l, ng, x, y
+        self.strips = strips
+        self.gate_box = gate_box
+
+    # even strips are sources, odd strips drains, as the pcell draws them
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    @property
+    def gate_x(self):
+        return (self.gate_box[0] + self.gate_box[2]) / 2
+
+    @property
+    def gate_y(self):
+        return (self.gate_box[1] + self.gate_box[3]) / 2
+
+    @property
+    def top(self):
+        return self.gate_box[3]
+
+    # via1 centres at either end of a source or drain strip
+    @property
+    def strip_top(self):
+        return self.y + self.w / self.ng - VIA / 2 - VIA_ENCLOSURE
+
+    @property
+    def strip_bottom(self):
+        return self.y + VIA / 2 + VIA_ENCLOSURE
+
+
+class Block:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.pins = {key: layout.layer(*value) for key, value in PIN.items()}
+        self.texts = {key: layout.layer(*value) for key, value in TEXT.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        dbu = self.layout.dbu
+        box = db.Box(round(snap(min(x1, x2)) / dbu), round(snap(min(y1, y2)) / dbu),
+                     round(snap(max(x1, x2)) / dbu), round(snap(max(y1, y2)) / dbu))
+        self.cell.shapes(self.layers[layer]).insert(box)
+
+    def place(self, cell, x, y, mirror=False):
+        dbu = self.layout.dbu
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, round(snap(x) / dbu), round(snap(y) / dbu))
+        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+
+    # transistors
+
+    def mos(self, kind, w, l, x, y, ng=1):
+        """places a pcell with its active's lower left at (x, y); a poly pad over the fingers above the
+        active carries the gate contacts"""
+        name = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
+        cell = self.layout.create_cell(name, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+        self.place(cell, x, y)
+        finger = w / ng
+        pitch = l + 0.38 if ng > 1 else 0.0
+        strips = [snap(x + 0.15 + i * (l + 0.38)) for i in range(ng + 1)]
+        poly_left, poly_right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+
+        # gate pad, 0.18 clear of the source and drain strips' metal and tall enough for a via1 pad
+        contact_bottom = y + finger + 0.25
+        self.rect("poly", poly_left, y + finger + 0.1, poly_right, contact_bottom + CONTACT + 0.07)
+        count = max(1, int((poly_right - poly_left - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
+        span = (count - 1) * CONTACT_PITCH + CONTACT
+        start = (poly_left + poly_right - span) / 2
+        for i in range(count):
+            cx = start + i * CONTACT_PITCH
+            self.rect("cont", cx, contact_bottom, cx + CONTACT, contact_bottom + CONTACT)
+        gate_box = (min(start - 0.05, poly_left), contact_bottom - 0.07,
+                    max(start + span + 0.05, poly_right), contact_bottom + CONTACT + 0.07)
+        self.rect("m1", *gate_box)
+        return Device(kind, w, l, ng, x, y, strips, gate_box)
+
+    # cuts
+
+    def via(self, upper, x, y):
+        """a cut from the metal below upper to upper, centred at (x, y), with both metals' pads"""
+        lower = {"m2": "m1", "m3": "m2", "m4": "m3"}[upper]
+        cut = {"m2": "via1", "m3": "via2", "m4": "via3"}[upper]
+        half = VIA / 2
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        for metal in (lower, upper):
+            self.rect(metal, x - half - 0.01, y - half - VIA_ENCLOSURE, x + half + 0.01, y + half + VIA_ENCLOSURE)
+
+    def stub(self, x, y_from, y_to):
+        """metal2 from a via1 on a metal1 strip or pad at (x, y_from) to a via2 on a metal3 track at y_to"""
+        self.via("m2", x, y_from)
+        self.rect("m2", x - WIRE / 2, min(y_from, y_to) - VIA_ENCLOSURE - VIA / 2,
+                  x + WIRE / 2, max(y_from, y_to) + VIA_ENCLOSURE + VIA / 2)
+        self.via("m3", x, y_to)
+
+    def track(self, y, x1, x2, layer="m3", width=WIRE):
+        self.rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+    # wells and ties
+
+    def tie(self, kind, x1, y1, x2, y2):
+        """a substrate (p) or well (n) tie strip with its contacts and metal1"""
+        self.rect("activ", x1, y1, x2, y2)
+        if kind == "p":
+            self.rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        nx = max(1, int((x2 - x1 - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
+        ny = max(1, int((y2 - y1 - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
+        sx = (x1 + x2 - ((nx - 1) * CONTACT_PITCH + CONTACT)) / 2
+        sy = (y1 + y2 - ((ny - 1) * CONTACT_PITCH + CONTACT)) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = sx + i * CONTACT_PITCH, sy + j * CONTACT_PITCH
+                self.rect("cont", cx, cy, cx + CONTACT, cy + CONTACT)
+        self.rect("m1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+    def label(self, net, layer, x, y, size=0.4):
+        """a port: a pin shape and its text over drawn metal of this cell"""
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        dbu = self.layout.dbu
+        box = db.Box(round(snap(x - size / 2) / dbu), round(snap(y - size / 2) / dbu),
+                     round(snap(x + size / 2) / dbu), round(snap(y + size / 2) / dbu))
+        self.cell.shapes(self.pins[layer]).insert(box)
+        self.cell.shapes(self.texts[layer]).insert(db.Text(net, db.Trans(round(snap(x) / dbu), round(snap(y) / dbu))))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
