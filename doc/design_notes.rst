@@ -232,3 +232,75 @@ commit 43a0055 (jitter bench, sign-off runs), after XS and X became ports of osc
 to a sixth. The rise has not been traced: the noise at the comparator inputs has not been broken down by
 source, and no copy of the bench with the X branch at its first size was run on the new ports. The row was
 missed before and is missed now; it stays in signoff/pending.
+
+Drawn core
+----------
+
+osc_core is drawn by layout/osc_core.py, which places the DVCCTA cell of layout/dvccta.py twice, side by side,
+with the state buffer, the rail stage and the output inverters in one row above a routing channel. Every device
+is a PCell of the kit. Device rows alternate with channels of horizontal Metal3 tracks, and each source, drain
+and gate reaches its net's track by a Metal2 line straight up from the device. Metal4 lines join channels and
+carry the DVCCTA's ports to the level above. The terminal-to-net assignments are written out in the scripts.
+Within each DVCCTA channel the tracks are stacked by left-edge packing, and each net that spans channels gets one
+Metal4 line at the free place nearest its terminals.
+
+The matched devices of each DVCCTA are split into equal units with a dummy at both ends of every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement
+   * - source_ref, source_out, source_tail
+     - 7u/12u, 4 each
+     - two rows, ABCCBA over CBAABC
+   * - sink_diode, sink_tail (1:2)
+     - 6.5u/22u, 4 and 8
+     - four rows of T D T, the diode units in the centre column
+   * - ta_diode, ta_copy
+     - 8u/30u, 2 each
+     - cross-quad, AB over BA
+
+The gate lines of the three arrays (source_gate, sink_gate, ita) run on the cell's centre line, about which the
+arrays are symmetric. A substrate guard ring runs round each DVCCTA, with p ties under every NMOS row and n ties
+under every PMOS row. xclamp_high keeps its bulk on Z, so it sits in a well of its own, 1.8 um from the main
+well. The core is 262 by 161.66 um (42355 um2, lvs figure of ``signoff run signoff/osc_core.toml``, commit
+dff940c). The largest distance from N+ active to a substrate tie is 9.65 um against the 20 um of LU.b, and no
+space beside a wide line is below its limit (tools/layout_rules.py on the same GDS).
+
+Extraction slowed the oscillator by 4.0 %. At tt, code 32, the macro ran at 1.2875 MHz on the schematic with
+estimated wire loads (sign-off run, commit 43a0055) and at 1.2297 MHz on the first extracted core, whose channel
+tracks were on a 0.5 um pitch (osc bench at tt, a working copy of commit dff940c). Copies of that run's extracted
+netlist with parts of the wiring capacitance removed gave these frequencies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance removed
+     - Frequency (MHz)
+   * - none
+     - 1.2297
+   * - all of it
+     - 1.3160
+   * - on gain_out of both DVCCTAs (24 fF each)
+     - 1.2582
+   * - on Z and the Z-stage nodes (z, load, load_top, out_top, z_limit)
+     - 1.2577
+   * - on pre_a and pre_b
+     - 1.2426
+   * - on vc and vr
+     - 1.2487
+   * - on sink_gate
+     - 1.2397
+   * - on source_gate
+     - 1.2326
+
+The loss is the comparator's loop delay, not a change of R, C or the currents. Most of the wiring capacitance of
+the gain stage is coupling between a device's own gate, source and drain lines, which run 0.21 um apart up to
+the channel, and between neighbouring tracks. A 1.0 um track pitch recovered 0.5 % (1.2355 MHz, osc bench at
+tt, commit dff940c). With that layout, ss at code 63 ran at 1.2267 MHz, below 1.25 MHz, and ff at code 0 at
+1.1726 MHz (osc bench, commit dff940c). The four rppd segments of R went from l=26.75u to l=25.6u and the rhigh
+head from l=3.2u to l=3.06u, 4.3 % less R with the same rhigh share, which gave 1.2865 MHz at tt, code 32, 1.2844
+MHz at ss, code 63, and 1.2256 MHz at ff, code 0 (osc bench, commit 1ff324b). The margins at the span ends are
+2.8 % and 2.0 %, as on the schematic before drawing.

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance (LU.b) and wide-metal spacing of one flattened GDS cell on IHP SG13G2."""
-
 import math
 import sys
 from dataclasses import dataclass
