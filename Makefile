@@ -10,13 +10,16 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
+# the drawn core, rebuilt from its scripts whenever one changes
+GDS := build/gds/osc_core.gds
+LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
 .PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings clean
 
 # rows of other codes are judged here too, so the figures decide the exit status, not the rows
-tb:
+tb: $(GDS)
 	@mkdir -p build
 	-@$(SIM) osc --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --at trim=$(TRIM) --samples 0 -j 1 --out build/tb > build/tb.log 2>&1
 	@grep "^osc " build/tb.log | tr ',' '\n' | grep -E "freq_mhz|duty_pct|idd_ma|swing_pct|^osc"
@@ -24,10 +27,6 @@ tb:
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
-
-# the drawn core, rebuilt from its script whenever a script changes
-GDS := build/gds/osc_core.gds
-LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
 gds: $(GDS)
 
@@ -64,16 +63,16 @@ define sim_figures
 endef
 
 # trim span at both process extremes
-span:
+span: $(GDS)
 	$(call sim_figures,span,osc --corner ss$(comma)ff --at trim=0$(comma)63 --samples 0)
 
 # span ends under mismatch, 30 samples at ss code 63 and at ff code 0
-span-mc:
+span-mc: $(GDS)
 	$(call sim_figures,span_mc_ss,osc --corner ss --at trim=63 --samples 30)
 	$(call sim_figures,span_mc_ff,osc --corner ff --at trim=0 --samples 30)
 
 # mid-rail source impedance, 200 ohm against 1 ohm
-vmid:
+vmid: $(GDS)
 	$(call sim_figures,vmid,osc --corner tt --at trim=32 --at rvmid=200$(comma)1 --samples 0)
 
 # timing resistor alone over temperature
@@ -83,11 +82,11 @@ rtc:
 dvccta:
 	$(call sim_figures,dvccta,dvccta --corner tt$(comma)ss$(comma)ff --samples 0)
 
-stab:
+stab: $(GDS)
 	$(call sim_figures,stab,stab --corner tt$(comma)ss$(comma)ff)
 
 # duty cycle with 200 mismatch samples at both trim ends
-mc:
+mc: $(GDS)
 	$(call sim_figures,mc,osc --corner tt --at trim=0$(comma)63 --samples 200)
 
 # crossings of process, passives, temperature and supply that the locked corners leave out
@@ -95,7 +94,7 @@ mc:
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := --corner ss_hot$(comma)ff_cold$(comma)ss_bcs$(comma)ff_wcs
 
-crossings:
+crossings: $(GDS)
 	$(call sim_figures,crossings_dac,dac $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_dvccta,dvccta $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_levels,levels $(CROSSING_CORNERS),$(CROSSINGS))

@@ -67,6 +67,9 @@ iinject 0 junction 0 ac 0
 .csparam threshold_v={threshold}
 
 .control
+* every sweep and ac point is a plot of its own, so with all nodes of the extracted core kept a run grew
+* past 6 GB; only what the balance and the loop gain read is saved
+save v(x) v(vmid) i(vprobe_return) i(vprobe_forward) i(vhold_c) i(vprobe_r) i(vhold_r)
 set reference = $curplot
 let failed = 0
 let resistances = vector(2)

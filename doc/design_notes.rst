@@ -240,9 +240,9 @@ osc_core is drawn by layout/osc_core.py, which places the DVCCTA cell of layout/
 with the state buffer, the rail stage and the output inverters in one row above a routing channel. Every device
 is a PCell of the kit. Device rows alternate with channels of horizontal Metal3 tracks, and each source, drain
 and gate reaches its net's track by a Metal2 line straight up from the device. Metal4 lines join channels and
-carry the DVCCTA's ports to the level above. The terminal-to-net assignments are written out in the scripts.
-Within each DVCCTA channel the tracks are stacked by left-edge packing, and each net that spans channels gets one
-Metal4 line at the free place nearest its terminals.
+carry the DVCCTA's ports to the level above. The scripts list every device's nets, the tracks of each channel
+and the place of every Metal4 line, and the DVCCTA script checks its track table against the nets that each
+channel holds.
 
 The matched devices of each DVCCTA are split into equal units with a dummy at both ends of every row:
 
@@ -304,3 +304,17 @@ tt, commit dff940c). With that layout, ss at code 63 ran at 1.2267 MHz, below 1.
 head from l=3.2u to l=3.06u, 4.3 % less R with the same rhigh share, which gave 1.2865 MHz at tt, code 32, 1.2844
 MHz at ss, code 63, and 1.2256 MHz at ff, code 0 (osc bench, commit 1ff324b). The margins at the span ends are
 2.8 % and 2.0 %, as on the schematic before drawing.
+
+On the extracted core the stab bench finds no crossover at the points within about 50 uV of the integrator's trip
+point either, with peaks of -5.0 dB at tt, -7.9 dB at ss and -10.2 dB at ff, where the schematic peaked at +20.7
+dB at ss (sign-off run of commit 58479b7; X loop on VMID, above). The change has not been traced.
+
+Stab bench memory
+-----------------
+
+Run at the four crossings side by side on the extracted core, the stab bench at ff, 125 C, 3.6 V was killed
+(ngspice exit code -9) with its log warning of 6 GB of vectors, while the machine has 23 GB (``make crossings``
+bench stab, commit 58479b7). Every dc sweep and ac point of the bench is a plot of its own, 224 in a run, and each
+held every node of the extracted core. The bench now saves only the seven vectors that it reads, and a run stays
+near 40 MB. The figures at ss did not move (-8.7666 dB, 180 degrees, trip window -7.8674 dB, stab bench at ss
+against the sign-off run of commit 58479b7).

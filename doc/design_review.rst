@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding
 below is a case worked through the plan that failed, with its fix and the test or run that covers it. A second
 review of the plan, also made by reading alone, added cases P1 and P2. The status gives what the named run
-showed on the transistor-level macro (schematic with estimated wire loads). The review of the first macro, in
+showed on the transistor-level macro, with osc_core extracted from its layout from commit 58479b7 on and as a
+schematic with estimated wire loads before it. The review of the first macro, in
 the second table, was made by running its benches beyond the sign-off settings and by reading its netlists.
 
 .. list-table::
@@ -22,7 +23,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - blocker
      - Budget the frequency span with delay included and centre it between ss and ff. On the transistors the loop delay is about 10 ns a flip, so I1(0) was raised to 105 units of 0.1205 uA (12.65 uA) with I2 at 83 units (10 uA).
      - osc at codes 0 and 63 at ss and ff (``make span``), and at the crossings ss at 125 C and ff at -40 C; rows span_code0 and span_code63 in every sign-off run.
-     - Met: code 63 reads 1.2817 MHz or more (ss) and code 0 reads 1.2291 MHz or less (ff) (rows span_code63 and span_code0, sign-off run, ``.ci/run`` on commit 43a0055); at the crossings code 63 reads 1.2725 MHz at ss, 125 C, 3.0 V, wcs passives and code 0 reads 1.2374 MHz at ff, -40 C, 3.0 V, bcs passives (``make crossings``, commit 786dddf; table below).
+     - Met on the extracted core: code 63 reads 1.2844 MHz or more (ss) and code 0 reads 1.2256 MHz or less (ff) (rows span_code63 and span_code0, sign-off run, ``.ci/run`` on commit 58479b7), after R was shortened by 4.3 % to make up for the 4.0 % that extraction cost (design notes, Drawn core). On the schematic code 63 read 1.2817 MHz or more (ss) and code 0 1.2291 MHz or less (ff) (sign-off run, commit 43a0055); at the crossings code 63 reads 1.2725 MHz at ss, 125 C, 3.0 V, wcs passives and code 0 reads 1.2374 MHz at ff, -40 C, 3.0 V, bcs passives (``make crossings``, commit 786dddf; table below).
    * - R2
      - VMID return currents moved the thresholds: with C returned to VSS, the X currents and I2 stepped VMID behind 200 Ohm and f at tt fell to 1.183 MHz.
      - major
@@ -120,13 +121,51 @@ Review of the first macro
      - major
      - XS and X of each DVCCTA are ports of osc_core, joined to VMID at the top. The stab bench holds osc_core with the macro's VMID network at static points of the relaxation loop and breaks the loop at the joined X outputs, because a break at XS reads about unity at every trip point (design notes, X loop on VMID). The X branch runs at a sixth of the Z branch. VMID accepts up to 1 kOhm of source resistance.
      - stab bench at tt, ss and ff with VMID through 200 Ohm and 1 kOhm; locked row stability (cell osc_core) and project row x_loop_peak (at most -6 dB where the loop has no crossover).
-     - Met: no crossover at any static point, so 180 degrees; largest gain -13.2 dB at tt, -10.0 dB at ss, -17.4 dB at ff (``make stab``, commit 786dddf). Open: within about 50 uV of the integrator's trip point the O- loop through C and VMID gives a peak of +20.7 dB with a 23 degree margin at ss and 1 kOhm (printed as trip_peak_db and trip_pm_deg, held by no row); the osc bench at ss and 1 kOhm shows no ringing at the flips.
+     - Met on the extracted core: no crossover at any static point, so 180 degrees; largest gain -12.5 dB at tt, -8.8 dB at ss, -17.1 dB at ff (sign-off run, commit 58479b7). On the schematic -13.2, -10.0 and -17.4 dB (``make stab``, commit 786dddf). Within about 50 uV of the integrator's trip point, where the O- loop through C and VMID closes too (printed as trip_peak_db and trip_pm_deg, held by no row), the schematic peaked at +20.7 dB with a 23 degree margin at ss and 1 kOhm (``make stab``, commit 786dddf), and the osc bench at ss and 1 kOhm showed no ringing at the flips. On the extracted core those points have no crossover and peak at -5.0 dB at tt, -7.9 dB at ss and -10.2 dB at ff (sign-off run, commit 58479b7). Why the peak fell was not traced, so the trip window stays open.
    * - R14
      - The start-up fault could not be caught: with I1 at zero the start-up measurement exited with an error, which signoff counts as an error, not a failed row.
      - major
      - A well-formed run with no settled clock prints its length in periods of 800 ns and a lower-bound flag; garbled or missing input still fails. fault_circuit misspells the core's i1 connection in cells/aboard_tick.spice, which stays simulated once the core is drawn.
      - tests/test_startup.py; [[fault]] fault_circuit against the startup row.
      - Met: tests/test_startup.py holds cases of runs with no settled clock and of garbled or missing input (``make test``, 38 tests passed). In the sign-off run of commit 43a0055 fault_circuit is caught by the startup row, which reads 7.5 to 9.58 periods over tt, ss and ff (lower bounds: the run's length after the supply crossing), against 0.63 periods at most on the macro.
+
+Review of the plan for the drawn core, the model and the trim search
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R15
+     - The model added the loop delay once per half period, while the capacitor overshoots each threshold for td and takes td to return, so the model would run 1.6 to 2.6 % fast and a trim on it would land about two codes low.
+     - blocker
+     - A half period is C 2 I2 R / I1 + 2 td, td is fitted as the whole loop from crossing to reversal, and C as the whole vc node.
+     - A known-answer test of the model's period; row model_agreement at every corner.
+     - Open: the model is not built yet (signoff/pending).
+   * - R16
+     - The planted faults would not be caught as planned: a slip in the core's schematic after drawing changes only the LVS reference, and two crossed gate lines of one net in a matched array leave LVS matching.
+     - major
+     - The circuit fault stays in cells/aboard_tick.spice, which is simulated as a schematic. The layout fault is a crossed drain in a matched array: one source_tail unit of the DVCCTA's source array is drawn as a source_out unit (tests/faults/source_array_pattern.patch, fault_layout).
+     - [[fault]] fault_circuit against the startup row; [[fault]] fault_layout against LVS in signoff/osc_core.toml, with the GDS redrawn from the patched script.
+     - Met: in ``.ci/run`` on commit 58479b7 fault_circuit is caught by the startup row and fault_layout by LVS; both faults checks passed.
+   * - R17
+     - The logic bench could not trim the ss and ff models, because it runs once at tt with no corners.
+     - major
+     - The model command, which runs at every corner, also runs the trim search on its own fit and prints the code and the miss.
+     - A project row on the trim search's miss at every corner.
+     - Open: the model and the trim search are not built yet (signoff/pending).
+   * - R18
+     - The drawn core was estimated to make each macro transient about 40 % slower and CI to approach 28 minutes.
+     - major
+     - Corners and mismatch in one issue, the drawn core in the next, with the run time recorded each time.
+     - The time of ``.ci/run`` on a clean clone.
+     - Met within the 30 minute aim: ``.ci/run`` on a clean clone of commit 58479b7 with an empty HOME took 1778 s on 8 cores and 224.0 min of user CPU, against 1264 s and 158.9 min on the schematic (commit fb541d6), 41 % more CPU. The sign-off configuration's spec check took 1709 s of it.
 
 Process crossings
 -----------------
@@ -259,3 +298,75 @@ Every block works at every crossing and every figure is inside its row. The clos
 code 0 at ff, -40 C (1.0 % below 1.25 MHz) and code 63 at ss, 125 C (1.8 % above). The crossings were
 run on the schematic with estimated wire loads, at mismatch-free devices, and the jitter and drift benches were
 not run there.
+
+The benches that hold osc_core were run again at the same crossings on the extracted core, after R was
+shortened (osc, startup and stab with benches/crossings.toml, commit 58479b7 with the stab bench saving only the
+vectors that it reads; the stab run at ff, 125 C was repeated alone after the first one ran out of memory):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 15 15 15 15
+
+   * - Figure (bench)
+     - Limit
+     - ss, 125 C, 3.0 V, wcs passives
+     - ff, -40 C, 3.0 V, bcs passives
+     - ss, -40 C, 3.0 V, bcs passives
+     - ff, 125 C, 3.6 V, wcs passives
+   * - span_code0 (osc, code 0)
+     - at most 1.25 MHz
+     - 0.8242
+     - 1.2413
+     - 1.2315
+     - 0.8302
+   * - span_code63 (osc, code 63)
+     - at least 1.25 MHz
+     - 1.2671
+     - 1.9130
+     - 1.8917
+     - 1.2874
+   * - duty (osc, codes 0 and 63)
+     - 47 to 53 %
+     - 49.72 to 49.83
+     - 50.06 to 50.25
+     - 49.92 to 50.02
+     - 50.18 to 50.30
+   * - swing (osc)
+     - at least 90 %
+     - 100
+     - 100
+     - 100
+     - 99.998
+   * - supply current (osc, codes 0 and 63), mA
+     - 0.7 mA at tt
+     - 0.397 to 0.428
+     - 0.403 to 0.434
+     - 0.395 to 0.426
+     - 0.412 to 0.443
+   * - startup (startup), periods
+     - at most 3
+     - 1.01
+     - 0.04
+     - 0.30
+     - 0.84
+   * - stability (stab), deg
+     - at least 45
+     - 180
+     - 180
+     - 180
+     - 180
+   * - x_loop_peak (stab), dB
+     - at most -6
+     - -14.1
+     - -11.0
+     - -10.7
+     - -15.2
+   * - trip window peak (stab, no row), dB
+     - none
+     - -13.6
+     - -10.7
+     - -11.3
+     - -11.2
+
+Every figure is inside its row on the extracted core too. The closest span ends are code 0 at ff, -40 C (0.7 %
+below 1.25 MHz) and code 63 at ss, 125 C (1.4 % above).

@@ -189,67 +189,67 @@ def build_rows():
     return rows
 
 
-def pack(intervals):
-    """left-edge packing of (left, right, net) onto the fewest track levels"""
-    levels, ends = {}, []
-    for left, right, net in sorted(intervals):
-        for level, end in enumerate(ends):
-            if end + 0.4 <= left:
-                ends[level] = right
-                levels[net] = level
-                break
-        else:
-            levels[net] = len(ends)
-            ends.append(right)
-    return levels, len(ends)
+# metal3 tracks of each channel from the row up, with the nets that share a level side by side
+TRACKS = {
+    "ta0": [["ita"], ["copy_bottom"]],
+    "ta1": [["ita"], ["copy_bottom"]],
+    "sink0": [["sink_gate"], ["pair_tail"], ["sink_drain"]],
+    "sink1": [["sink_gate"], ["pair_tail"], ["sink_drain"]],
+    "sink2": [["sink_gate"], ["pair_tail"], ["sink_drain"]],
+    "sink3": [["sink_gate"], ["pair_tail"], ["sink_drain"]],
+    "bias": [["idv", "vss"], ["limit_gate", "x", "z"], ["cascode_gate", "tail_x", "pre_b", "vdd", "om", "sink_drain"],
+             ["vmid"], ["pre_a", "pair_tail", "sink_gate", "copy_bottom", "copy_stack"],
+             ["xs", "tail_y", "gain_tail", "source_gate"], ["y1", "y2", "load", "copy_gate"], ["gain_out"]],
+    "load": [["cascode_gate", "sink_gate"], ["source_ref"], ["source_gate"], ["source_out"], ["om"], ["source_tail"],
+             ["limit_gate"], ["copy_gate"], ["x_limit", "x"], ["gain_out"], ["pre_a"], ["z_limit", "z"], ["pre_b"],
+             ["load_top", "load"], ["out_top"]],
+    "source0": [["source_gate"], ["source_ref"], ["source_out"], ["source_tail"]],
+    "source1": [["source_gate"], ["source_tail"], ["source_out"], ["source_ref"]],
+}
+
+# metal4 lines: net, lowest and highest channel (10 is the top of the cell), x, and whether it is a port line
+# the array gate lines sit on the centre line x = 64.5 or next to it, so they stay symmetric over their arrays
+VERTICALS = [
+    ("vss", 10, 10, 38.75, True),
+    ("vss", 10, 10, 90.25, True),
+    ("vdd", 6, 10, 57.75, True),
+    ("vdd", 6, 10, 58.75, True),
+    ("ita", 0, 10, 64.5, True),
+    ("idv", 6, 10, 24.25, True),
+    ("vmid", 6, 10, 62.5, True),
+    ("z", 6, 10, 59.75, True),
+    ("x", 6, 10, 55.5, True),
+    ("om", 6, 10, 63.5, True),
+    ("y1", 6, 10, 30.25, True),
+    ("y2", 6, 10, 35.0, True),
+    ("xs", 6, 10, 19.0, True),
+    ("cascode_gate", 6, 7, 10.0, False),
+    ("copy_bottom", 0, 6, 67.0, False),
+    ("copy_gate", 6, 7, 67.75, False),
+    ("gain_out", 6, 7, 47.5, False),
+    ("limit_gate", 6, 7, 33.75, False),
+    ("load", 6, 7, 47.0, False),
+    ("pair_tail", 2, 6, 62.0, False),
+    ("pre_a", 6, 7, 31.5, False),
+    ("pre_b", 6, 7, 36.25, False),
+    ("sink_drain", 2, 6, 75.75, False),
+    ("sink_gate", 2, 7, 65.0, False),
+    ("source_gate", 6, 9, 64.0, False),
+    ("source_out", 7, 9, 50.25, False),
+    ("source_ref", 7, 9, 63.0, False),
+    ("source_tail", 7, 9, 65.5, False),
+]
 
 
-def centre_of(net, rows, points):
-    """array gate lines take the array's centre line, so they stay symmetric"""
-    if any(row.array == net for row in rows):
-        return WIDTH / 2
-    return sorted(points)[len(points) // 2]
-
-
-def allocate_verticals(rows, channels):
-    """one metal4 vertical per net that spans channels or leaves the cell as a port"""
-    top_index = len(rows)
-    ports = ["vdd", "vdd", "ita", "idv", "vmid", "z", "x", "om", "y1", "y2", "xs"]
-    spans = {}
-    for index, nets in enumerate(channels):
-        for net, xs in nets.items():
-            low, high, points = spans.get(net, (index, index, []))
-            spans[net] = (min(low, index), max(high, index), points + xs)
-
-    # vss leaves through the top of the guard ring, the others from their lowest channel
-    requests = [("vss", top_index, top_index, WIDTH * share, True) for share in (0.3, 0.7)]
-    for net in ports:
-        low, _, points = spans[net]
-        requests.append((net, low, top_index, centre_of(net, rows, points), True))
-    for net, (low, high, points) in sorted(spans.items()):
-        if net in ports or net == "vss" or low == high:
-            continue
-        requests.append((net, low, high, centre_of(net, rows, points), False))
-
-    placed = []
-    for net, low, high, preferred, port in requests:
-        for step in range(4 * int(WIDTH)):
-            for sign in (1, -1):
-                x = snap(round((preferred + sign * step * 0.25) * 4) / 4)
-                if not 2.0 <= x <= WIDTH - 2.0:
-                    continue
-                clash = False
-                for other in placed:
-                    space = 1.0 if port and other[4] else 0.5
-                    if abs(other[3] - x) < space and other[1] <= high and low <= other[2]:
-                        clash = True
-                        break
-                if not clash:
-                    break
-            if not clash:
-                break
-        placed.append((net, low, high, x, port))
-    return placed
+def track_levels(row, intervals):
+    """the row's track table, checked against the nets that its channel holds"""
+    levels = TRACKS[row.name]
+    level_of = {net: level for level, nets in enumerate(levels) for net in nets}
+    assert sorted(level_of) == sorted(net for _, _, net in intervals), row.name
+    for level in range(len(levels)):
+        spans = sorted((left, right) for left, right, net in intervals if level_of[net] == level)
+        assert all(a[1] + 0.4 <= b[0] for a, b in zip(spans, spans[1:])), (row.name, level)
+    return level_of, len(levels)
 
 
 def draw(layout):
@@ -269,21 +269,20 @@ def draw(layout):
             nets["vss"].append(drop_x(nets["vss"]))
         channels.append(nets)
 
-    verticals = allocate_verticals(rows, channels)
-    for net, low, high, x, port in verticals:
+    for net, low, high, x, port in VERTICALS:
         for index in range(low, min(high, len(rows) - 1) + 1):
             if net in channels[index]:
                 channels[index][net].append(x)
 
     levels = []
-    for nets in channels:
+    for row, nets in zip(rows, channels):
         intervals = []
         for net, xs in nets.items():
             left, right = min(xs) - PAD, max(xs) + PAD
             if right - left < 0.8:
                 left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
             intervals.append((left, right, net))
-        levels.append((pack(intervals), intervals))
+        levels.append((track_levels(row, intervals), intervals))
 
     # vertical placement
     ring_bottom = (EDGE, EDGE + RING)
@@ -362,7 +361,7 @@ def draw(layout):
 
     # metal4 verticals and ports
     ports = {}
-    for net, low, high, x, port in verticals:
+    for net, low, high, x, port in VERTICALS:
         hits = [rows[index].tracks[net] for index in range(low, min(high, len(rows) - 1) + 1)
                 if net in rows[index].tracks]
         for y in hits:

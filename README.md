@@ -28,43 +28,71 @@ A 6-bit binary current DAC trims I1 in steps of one unit in 105.
 
 ## Results
 
-Every figure is from the transistor schematic with estimated wire loads, simulated in ngspice by
-`signoff run signoff/aboard_tick.toml` (the sign-off run, the whole sign-off configuration, as `.ci/run` started it
-on commit 43a0055) unless the table names another run. Nothing is drawn yet, so no figure comes from an extracted layout.
+The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
+58479b7 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds osc_core
+simulates the netlist extracted from the drawn core (Layout, below), beside the schematics of the DAC, the level
+shifters and the clock buffer, which are not drawn. Because those blocks stay schematic, signoff's own tables mark
+such rows "met on the schematic". The schematic column gives the same row on the schematic with estimated wire
+loads, before the core was drawn (sign-off run of commit 43a0055). Drawing the core slowed the oscillator by 4.0 %,
+and R was then shortened by 4.3 % to put the span back where it was (design notes, Drawn core).
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Extracted core | Schematic | Where |
 |---|---|---|---|---|
-| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2875 MHz | tt, code 32 | sign-off run |
-| span_code63 | at least 1.25 MHz | 1.2817 MHz worst (ss) | every corner; code 63 | sign-off run |
-| span_code0 | at most 1.25 MHz | 1.2291 MHz worst (ff) | every corner; code 0 | sign-off run |
-| span ends under mismatch | every sample on its side of 1.25 MHz | 1.2720 to 1.2898 MHz (code 63, ss); 1.2215 to 1.2365 MHz (code 0, ff) | 30 samples | `make span-mc`, commit 786dddf |
-| dac_step | at most 1.0 % | 0.953 % worst (ff) | every corner, all 64 codes | sign-off run |
-| dac_monotonic | at least 0 % | 0.598 % worst (ss) | every corner, all 64 codes | sign-off run |
-| drift | at most 2.0 % | 1.10 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | sign-off run |
-| drift_temp (stretch) | at most 1.0 % | 0.80 % worst (ff, 125 C) | -40 and 125 C, 3.3 V, every corner | sign-off run |
-| duty | 47 to 53 % | 49.74 to 50.36 % (code 0), 49.88 to 50.40 % (code 63) (mean and 3 sigma bounds) | 30 samples, codes 0 and 63 | sign-off run |
-| duty under the mismatch set (design review R12) | 47 to 53 % | code 0: mean 50.040 %, sigma 0.106, 3 sigma 49.72 to 50.36 %, worst 49.763 % (sample 74) and 50.336 % (sample 126); code 63: mean 50.127 %, sigma 0.094, 3 sigma 49.85 to 50.41 %, worst 49.878 % (sample 74) and 50.383 % (sample 100) | 200 samples, tt | `make mc`, commit 786dddf |
-| startup | at most 3 periods | 0.63 periods worst (ss) | 10 us supply ramp, every corner | sign-off run |
-| supply_current | at most 0.7 mA | 0.421 mA | tt, code 32 | sign-off run |
-| swing | at least 90 % | 99.998 % worst | every corner | sign-off run |
-| stability | at least 45 deg | 180 deg worst (no crossover) | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, every corner | sign-off run |
-| x_loop_peak (design review R13) | at most -6 dB | -10.0 dB worst (ss) | same static points | sign-off run |
-| jitter (stretch) | at most 200 ps | 442 ps worst (ss), 384 ps at tt, 389 ps at ff; missed | every corner | sign-off run |
-| trim_typ, model_agreement, logic and flow rows | | not built | | signoff/pending |
-| x_current, z_current (design review R3) | at most 30 uA | 3.16 uA (ff), 19.59 uA (ss) worst | every corner | sign-off run |
-| ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | 0.618 %, 0.793 % (mean plus 3 sigma) | 30 samples | sign-off run |
-| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.962 %, 0.590 % worst sample (sample 113) | 200 samples | sign-off run |
-| level_down_skew | within 1 ns | 0.292 ns worst | every corner | sign-off run |
-| VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2875 against 1.2882 MHz, 0.05 % | tt, code 32 | `make vmid`, commit 786dddf |
-| one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32 | `make tb`, first macro |
-| planted fault fault_circuit (no I1 into the integrator) | caught by a row | caught by startup: 7.5 to 9.58 periods, lower bounds (tt, ss, ff) | every corner | sign-off run |
+| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2865 MHz | 1.2875 MHz | tt, code 32 |
+| span_code63 | at least 1.25 MHz | 1.2844 MHz worst (ss) | 1.2817 MHz | every corner, code 63 |
+| span_code0 | at most 1.25 MHz | 1.2256 MHz worst (ff) | 1.2291 MHz | every corner, code 0 |
+| drift | at most 2.0 % | 1.44 % worst (ss, 125 C, 3.0 V) | 1.10 % | -40 and 125 C, 3.0 and 3.6 V, every corner |
+| drift_temp (stretch) | at most 1.0 % | 1.11 % worst (ff, 125 C), missed | 0.80 % | -40 and 125 C, 3.3 V, every corner |
+| duty | 47 to 53 % | 49.74 to 50.42 % (code 0), 49.87 to 50.62 % (code 63) | 49.74 to 50.36 %, 49.88 to 50.40 % | mean and 3 sigma bounds of 30 samples, tt |
+| startup | at most 3 periods | 0.77 periods worst (ss) | 0.63 periods | 10 us supply ramp, every corner |
+| supply_current | at most 0.7 mA | 0.421 mA | 0.421 mA | tt, code 32 |
+| swing | at least 90 % | 99.998 % worst | 99.998 % | every corner |
+| stability | at least 45 deg | 180 deg (no crossover) | 180 deg | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, every corner |
+| x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.8 dB ss, -17.1 dB ff | -13.2, -10.0, -17.4 dB | same static points |
+| jitter (stretch) | at most 200 ps | 352 ps tt, 423 ps ss, 374 ps ff, missed | 384, 442, 389 ps | every corner |
+| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.09 to 50.49 % | | osc_core alone at its nominal bias, every corner |
+| core_area (stretch) | none | 42355 um2 | | drawn core |
 
-The sign-off run is `signoff run signoff/aboard_tick.toml`, as `.ci/run` starts it; with the tests, `.ci/run` on a clean clone
-with an empty HOME took 1264 s on 8 cores and 158.9 min of user CPU (commit fb541d6; 1685 s on commit 43a0055, whose
-CPU time was not recorded). Worst means worst over the corners and conditions of the row.
+The moves of more than 0.5 % are these. drift and drift_temp rose. The extracted core's loop delay, about 8 ns
+a flip longer at tt, is now a larger share of the period, and R, whose temperature drift is cancelled, is 4.3 % shorter. How the
+delay moves with temperature and supply was not measured on its own. The start-up figure
+rose from 0.63 to 0.77 periods at ss, and the x_loop_peak at ss from -10.0 to -8.8 dB; neither move has been
+traced. The jitter estimate fell by 4 to 8 %; it was not traced either.
+
+These rows hold blocks that are not drawn, so the same schematics are simulated as before:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| dac_step | at most 1.0 % | 0.953 % worst (ff) | every corner, all 64 codes |
+| dac_monotonic | at least 0 % | 0.598 % worst (ss) | every corner, all 64 codes |
+| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.962 %, 0.590 % worst sample (sample 113) | 200 samples, tt |
+| x_current, z_current (design review R3) | at most 30 uA | 3.18 uA (ff), 19.68 uA (ss) worst | DVCCTA schematic alone, every corner |
+| ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | 0.618 %, 0.793 % (mean plus 3 sigma) | DVCCTA schematic alone, 30 samples |
+| ta_source_sink | within 6 % | -1.00 % worst bound | DVCCTA schematic alone, 30 samples |
+| level_up_function | 1 | 1 | every corner |
+| level_down_skew | within 1 ns | 0.292 ns worst | every corner |
+| trim_typ, model_agreement, logic and flow rows | | not built | signoff/pending |
+
+Longer runs, outside CI, on the schematic before the core was drawn:
+
+| Run | Limit | Figure | Run |
+|---|---|---|---|
+| span ends under mismatch | every sample on its side of 1.25 MHz | 1.2720 to 1.2898 MHz (code 63, ss); 1.2215 to 1.2365 MHz (code 0, ff) | 30 samples, `make span-mc`, commit 786dddf |
+| duty under the mismatch set (design review R12) | 47 to 53 % | code 0: mean 50.040 %, sigma 0.106, 3 sigma 49.72 to 50.36 %, worst 49.763 % (sample 74) and 50.336 % (sample 126); code 63: mean 50.127 %, sigma 0.094, 3 sigma 49.85 to 50.41 %, worst 49.878 % (sample 74) and 50.383 % (sample 100) | 200 samples, tt, `make mc`, commit 786dddf |
+| VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2875 against 1.2882 MHz, 0.05 % | tt, code 32, `make vmid`, commit 786dddf |
+| one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32, `make tb`, first macro |
+
+The planted faults are caught: fault_circuit (no I1 into the integrator) by the startup row, which reads 7.5 to
+9.58 periods, lower bounds, at tt, ss and ff on the schematic (sign-off run of commit 43a0055) and is caught
+again in the sign-off run of commit 58479b7, and fault_layout by LVS (Layout, below).
+
+`.ci/run` on a clean clone of commit 58479b7 with an empty HOME took 1778 s on 8 cores and 224.0 min of user
+CPU, against 1264 s and 158.9 min on the schematic (commit fb541d6). Worst means worst over the corners and
+conditions of the row.
 
 The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
-in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
+in signoff/pending with its reason. osc_core's own configuration, signoff/osc_core.toml, gives SIGNOFF PASS. Only
+SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -98,17 +126,40 @@ cells/aboard_tick.spice joins to VMID, so that the X loop can be broken on the d
 | Schmitt hysteresis | the Schmitt's O- current through R back to its own Y1 | osc and startup benches (rows swing, duty and startup) |
 | level_up latch | cross-coupled pair of each trim level shifter | levels bench, row level_up_function |
 
+## Layout
+
+osc_core is drawn from the kit's PCells by layout/osc_core.py, which places the DVCCTA cell of layout/dvccta.py
+twice and adds the state buffer, the rail stage and the output inverters (design notes, Drawn core). The
+integrator's and the Schmitt's PMOS source arrays, NMOS sink arrays and transconductance reference mirrors are
+common-centroid with dummies, and a substrate guard ring runs round each DVCCTA. Every bench that holds osc_core
+simulates the netlist that signoff extracts from it (capacitance only). R, C, the DAC, the level shifters and the
+routes between them are not drawn, so the top level keeps their estimated wire loads.
+
+![Drawn osc_core](doc/osc_core_layout.png)
+
+| Check | Limit | Figure | Run |
+|---|---|---|---|
+| DRC, the kit's KLayout deck | no violation | none | `signoff run signoff/osc_core.toml` in `.ci/run`, commit 58479b7 |
+| LVS in netgen against cells/osc_core.spice | match | match | same |
+| LU.b, N+ active to a substrate tie | at most 20 um | 9.65 um | tools/layout_rules.py in `.ci/run`, commit 58479b7 |
+| space beside wide Metal1 to Metal5 and TopMetal2 lines | 0.22, 0.24, 0.6 and 5 um | no violation | same |
+| core_duty, q on the core alone at its nominal bias currents | 47 to 53 % | 50.09 to 50.49 % | `signoff run signoff/osc_core.toml` in `.ci/run`, commit 58479b7 |
+| core_area (stretch) | none | 42355 um2 (262 by 161.66 um) | same |
+| fault_layout, a source_tail unit of the source array drawn as a source_out unit | caught | caught by LVS | same |
+
 ## Set-up
 
 The project needs these tools of the machine, which no package registry serves: `signoff` (the sign-off
 command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with the OSDI models of
-the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make and Python 3 with its standard library alone.
-On a fresh machine of this kind, two commands do all the set-up and work:
+the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), a Python interpreter with KLayout's `klayout` module as
+`$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, GNU make and Python 3 with its standard
+library alone. On a fresh machine of this kind, two commands do all the set-up and work:
 
-    make signoff      # the main job: signoff run on each configuration in signoff/
+    make signoff      # the main job: draws the core, then signoff run on each configuration in signoff/
     make test         # the project's own tests
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, runs `signoff run` on each configuration,
+`.ci/run` installs the Debian packages it uses, runs `make test`, draws the core (`make gds`), measures its
+latch-up ties and wide-metal spaces with tools/layout_rules.py, runs `signoff run` on each configuration, and
 prints signoff/pending and the run's time.
 
 ## Commands
@@ -123,10 +174,13 @@ prints signoff/pending and the run's time.
 | `make dvccta`, `make stab` | the DVCCTA comparator bench and the X-loop stability bench at every corner |
 | `make crossings` | the dac, dvccta, levels, rtc, osc, startup and stab benches at the four process crossings of benches/crossings.toml, outside CI |
 | `make mc` | the duty cycle with 200 fixed-seed mismatch samples at codes 0 and 63 |
-| `make test` | unit tests of the project's own measurement code and netlist rules |
-| `make signoff` | `signoff run` on each configuration |
+| `make gds` | draws osc_core into build/gds/osc_core.gds |
+| `make layout` | draws osc_core, measures LU.b and the wide-metal spaces on it, runs `signoff run signoff/osc_core.toml` (DRC, LVS in netgen, extraction, the core's own row and the layout fault), then the osc bench at tt, code 32, on the extracted core |
+| `make doc/osc_core_layout.png` | the picture of the drawn core below |
+| `make test` | unit tests of the project's own measurement code, netlist rules and layout rule script |
+| `make signoff` | draws the core, then `signoff run` on each configuration |
 
-`make layout`, `make trim` and `make datasheet` are not built yet and stand in signoff/pending.
+`make trim` and `make datasheet` are not built yet and stand in signoff/pending.
 
 ## Documents
 
