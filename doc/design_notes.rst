@@ -313,8 +313,8 @@ Stab bench memory
 -----------------
 
 Run at the four crossings side by side on the extracted core, the stab bench at ff, 125 C, 3.6 V was killed
-(ngspice exit code -9) with its log warning of 6 GB of vectors, while the machine has 23 GB (``make crossings``
-bench stab, commit 58479b7). Every dc sweep and ac point of the bench is a plot of its own, 224 in a run, and each
+(ngspice exit code -9) with its log warning of 6 GB of vectors, while the machine has 23 GB (stab bench with benches/crossings.toml at the
+four crossings, commit 58479b7 with the drawn core added to that configuration). Every dc sweep and ac point of the bench is a plot of its own, 224 in a run, and each
 held every node of the extracted core. The bench now saves only the seven vectors that it reads, and a run stays
 near 40 MB. The figures at ss did not move (-8.7666 dB, 180 degrees, trip window -7.8674 dB, stab bench at ss
 against the sign-off run of commit 58479b7).
