@@ -11,7 +11,7 @@ vhalf vmid_src 0 pwl(0 0 {tpower} {vdd/2})
 rmid vmid_src vmid 200
 
 * bias lines as the dac drives them at code 32, each with a pmos cascode's output resistance
-ii1 vdd_src i1 pwl(0 0 {tpower} 16.1u)
+ii1 vdd_src i1 pwl(0 0 {tpower} 16.5u)
 ri1 vdd_src i1 100meg
 ii2 vdd_src i2 pwl(0 0 {tpower} 10u)
 ri2 vdd_src i2 100meg

@@ -111,8 +111,8 @@ cells/aboard_tick.spice.
 
 VMID takes the X outputs of both DVCCTAs, I1, I2 and their reversal at every flip, and 9.5 pF of on-chip
 decoupling sits on it. The largest source resistance that the macro accepts on VMID is 1 kOhm: the stab bench
-runs the X loop at 200 Ohm and at 1 kOhm, and the osc bench at code 32 runs 0.10 % slower at 1 kOhm than at
-200 Ohm at tt, ss and ff (osc bench with `--at rvmid=200,1000`, commit 0d84b4c; design notes, X loop on VMID). osc_core brings each DVCCTA's X output and X sense
+runs the X loop at 200 Ohm and at 1 kOhm, and the osc bench at code 32 ran 0.10 % slower at 1 kOhm than at
+200 Ohm at tt, ss and ff on the schematic (osc bench with `--at rvmid=200,1000`, commit 0d84b4c; design notes, X loop on VMID). osc_core brings each DVCCTA's X output and X sense
 input out as ports of their own (`integrator_x`, `integrator_xs`, `schmitt_x`, `schmitt_xs`), which
 cells/aboard_tick.spice joins to VMID, so that the X loop can be broken on the drawn core too.
 
