@@ -153,7 +153,7 @@ Review of the plan for the drawn core, the model and the trim search
      - major
      - The circuit fault stays in cells/aboard_tick.spice, which is simulated as a schematic. The layout fault is a crossed drain in a matched array: one source_tail unit of the DVCCTA's source array is drawn as a source_out unit (tests/faults/source_array_pattern.patch, fault_layout).
      - [[fault]] fault_circuit against the startup row; [[fault]] fault_layout against LVS in signoff/osc_core.toml, with the GDS redrawn from the patched script.
-     - Met: in ``.ci/run`` on commit 58479b7 fault_circuit is caught by the startup row and fault_layout by LVS; both faults checks passed.
+     - Met: in ``.ci/run`` on commits 58479b7 and cfa8739 fault_circuit is caught by the startup row and fault_layout by LVS; both faults checks passed.
    * - R17
      - The logic bench could not trim the ss and ff models, because it runs once at tt with no corners.
      - major
@@ -165,7 +165,7 @@ Review of the plan for the drawn core, the model and the trim search
      - major
      - Corners and mismatch in one issue, the drawn core in the next, with the run time recorded each time.
      - The time of ``.ci/run`` on a clean clone.
-     - Met within the 30 minute aim: ``.ci/run`` on a clean clone of commit 58479b7 with an empty HOME took 1778 s on 8 cores and 224.0 min of user CPU, against 1264 s and 158.9 min on the schematic (commit fb541d6), 41 % more CPU. The sign-off configuration's spec check took 1709 s of it.
+     - Met within the 30 minute aim: ``.ci/run`` on a clean clone of commit 58479b7 with an empty HOME took 1778 s on 8 cores and 224.0 min of user CPU, against 1264 s and 158.9 min on the schematic (commit fb541d6), 41 % more CPU. The sign-off configuration's spec check took 1709 s of it. ``.ci/run`` on commit cfa8739, which also saves only the stab bench's own vectors, took 1641 s and 206.3 min of user CPU with the same figures.
 
 Process crossings
 -----------------

@@ -29,7 +29,8 @@ A 6-bit binary current DAC trims I1 in steps of one unit in 105.
 ## Results
 
 The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
-58479b7 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds osc_core
+cfa8739 with an empty HOME (the sign-off run; the run of commit 58479b7 gave the same figures), unless the table
+names another run. Every bench that holds osc_core
 simulates the netlist extracted from the drawn core (Layout, below), beside the schematics of the DAC, the level
 shifters and the clock buffer, which are not drawn. Because those blocks stay schematic, signoff's own tables mark
 such rows "met on the schematic". The schematic column gives the same row on the schematic with estimated wire
@@ -50,7 +51,7 @@ and R was then shortened by 4.3 % to put the span back where it was (design note
 | stability | at least 45 deg | 180 deg (no crossover) | 180 deg | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, every corner |
 | x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.8 dB ss, -17.1 dB ff | -13.2, -10.0, -17.4 dB | same static points |
 | jitter (stretch) | at most 200 ps | 352 ps tt, 423 ps ss, 374 ps ff, missed | 384, 442, 389 ps | every corner |
-| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.09 to 50.49 % | | osc_core alone at its nominal bias, every corner |
+| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.10 to 50.56 % | | osc_core alone at its nominal bias, every corner |
 | core_area (stretch) | none | 42355 um2 | | drawn core |
 
 The moves of more than 0.5 % are these. drift and drift_temp rose. The extracted core's loop delay, about 8 ns
@@ -84,10 +85,11 @@ Longer runs, outside CI, on the schematic before the core was drawn:
 
 The planted faults are caught: fault_circuit (no I1 into the integrator) by the startup row, which reads 7.5 to
 9.58 periods, lower bounds, at tt, ss and ff on the schematic (sign-off run of commit 43a0055) and is caught
-again in the sign-off run of commit 58479b7, and fault_layout by LVS (Layout, below).
+again in the sign-off run of commit cfa8739, and fault_layout by LVS (Layout, below).
 
-`.ci/run` on a clean clone of commit 58479b7 with an empty HOME took 1778 s on 8 cores and 224.0 min of user
-CPU, against 1264 s and 158.9 min on the schematic (commit fb541d6). Worst means worst over the corners and
+`.ci/run` on a clean clone of commit cfa8739 with an empty HOME took 1641 s on 8 cores and 206.3 min of user
+CPU (1778 s and 224.0 min on commit 58479b7), against 1264 s
+and 158.9 min on the schematic (commit fb541d6). Worst means worst over the corners and
 conditions of the row.
 
 The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
@@ -139,11 +141,11 @@ routes between them are not drawn, so the top level keeps their estimated wire l
 
 | Check | Limit | Figure | Run |
 |---|---|---|---|
-| DRC, the kit's KLayout deck | no violation | none | `signoff run signoff/osc_core.toml` in `.ci/run`, commit 58479b7 |
+| DRC, the kit's KLayout deck | no violation | none | `signoff run signoff/osc_core.toml` in `.ci/run`, commit cfa8739 |
 | LVS in netgen against cells/osc_core.spice | match | match | same |
-| LU.b, N+ active to a substrate tie | at most 20 um | 9.65 um | tools/layout_rules.py in `.ci/run`, commit 58479b7 |
+| LU.b, N+ active to a substrate tie | at most 20 um | 9.65 um | tools/layout_rules.py in `.ci/run`, commit cfa8739 |
 | space beside wide Metal1 to Metal5 and TopMetal2 lines | 0.22, 0.24, 0.6 and 5 um | no violation | same |
-| core_duty, q on the core alone at its nominal bias currents | 47 to 53 % | 50.09 to 50.49 % | `signoff run signoff/osc_core.toml` in `.ci/run`, commit 58479b7 |
+| core_duty, q on the core alone at its nominal bias currents | 47 to 53 % | 50.10 to 50.56 % | `signoff run signoff/osc_core.toml` in `.ci/run`, commit cfa8739 |
 | core_area (stretch) | none | 42355 um2 (262 by 161.66 um) | same |
 | fault_layout, a source_tail unit of the source array drawn as a source_out unit | caught | caught by LVS | same |
 
