@@ -51,10 +51,6 @@ class Device:
     def gate_y(self):
         return (self.gate_box[1] + self.gate_box[3]) / 2
 
-    @property
-    def top(self):
-        return self.gate_box[3]
-
     # via1 centres at either end of a source or drain strip
     @property
     def strip_top(self):
@@ -73,16 +69,17 @@ class Block:
         self.pins = {key: layout.layer(*value) for key, value in PIN.items()}
         self.texts = {key: layout.layer(*value) for key, value in TEXT.items()}
 
-    def rect(self, layer, x1, y1, x2, y2):
+    def box(self, x1, y1, x2, y2):
         dbu = self.layout.dbu
-        box = db.Box(round(snap(min(x1, x2)) / dbu), round(snap(min(y1, y2)) / dbu),
-                     round(snap(max(x1, x2)) / dbu), round(snap(max(y1, y2)) / dbu))
-        self.cell.shapes(self.layers[layer]).insert(box)
+        return db.Box(round(snap(min(x1, x2)) / dbu), round(snap(min(y1, y2)) / dbu),
+                      round(snap(max(x1, x2)) / dbu), round(snap(max(y1, y2)) / dbu))
 
-    def place(self, cell, x, y, mirror=False):
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layers[layer]).insert(self.box(x1, y1, x2, y2))
+
+    def place(self, cell, x, y):
         dbu = self.layout.dbu
-        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, round(snap(x) / dbu), round(snap(y) / dbu))
-        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(round(snap(x) / dbu), round(snap(y) / dbu))))
 
     # transistors
 
@@ -139,6 +136,11 @@ class Block:
         self.rect("activ", x1, y1, x2, y2)
         if kind == "p":
             self.rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        self.contacts(x1, y1, x2, y2)
+        self.rect("m1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+    def contacts(self, x1, y1, x2, y2):
+        """as many contacts as fit in the box with 0.07 um all round, centred"""
         nx = max(1, int((x2 - x1 - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
         ny = max(1, int((y2 - y1 - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
         sx = (x1 + x2 - ((nx - 1) * CONTACT_PITCH + CONTACT)) / 2
@@ -147,15 +149,13 @@ class Block:
             for j in range(ny):
                 cx, cy = sx + i * CONTACT_PITCH, sy + j * CONTACT_PITCH
                 self.rect("cont", cx, cy, cx + CONTACT, cy + CONTACT)
-        self.rect("m1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
 
     def label(self, net, layer, x, y, size=0.4):
         """a port: a pin shape and its text over drawn metal of this cell"""
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        dbu = self.layout.dbu
-        box = db.Box(round(snap(x - size / 2) / dbu), round(snap(y - size / 2) / dbu),
-                     round(snap(x + size / 2) / dbu), round(snap(y + size / 2) / dbu))
+        box = self.box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.cell.shapes(self.layers[layer]).insert(box)
         self.cell.shapes(self.pins[layer]).insert(box)
+        dbu = self.layout.dbu
         self.cell.shapes(self.texts[layer]).insert(db.Text(net, db.Trans(round(snap(x) / dbu), round(snap(y) / dbu))))
 
 

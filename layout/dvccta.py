@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import CONTACT, CONTACT_PITCH, VIA, VIA_ENCLOSURE, Block, snap
+from draw import VIA, VIA_ENCLOSURE, Block, snap
 
 WIDTH = 129.0
 EDGE = 0.3
@@ -433,15 +433,7 @@ def tie(block, kind, box, contacts=None):
     if kind == "p":
         block.rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
     block.rect("m1", x1, y1, x2, y2)
-    cx1, cy1, cx2, cy2 = contacts or (x1, y1, x2, y2)
-    nx = max(1, int((cx2 - cx1 - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
-    ny = max(1, int((cy2 - cy1 - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
-    sx = (cx1 + cx2 - ((nx - 1) * CONTACT_PITCH + CONTACT)) / 2
-    sy = (cy1 + cy2 - ((ny - 1) * CONTACT_PITCH + CONTACT)) / 2
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = snap(sx + i * CONTACT_PITCH), snap(sy + j * CONTACT_PITCH)
-            block.rect("cont", cx, cy, cx + CONTACT, cy + CONTACT)
+    block.contacts(*(contacts or (x1, y1, x2, y2)))
 
 
 def stack(block, x, y):
