@@ -1,0 +1,73 @@
+`timescale 1ns / 1fs
+
+module aboard_tick_model #(
+  // integrator current into the capacitor, A
+  parameter real I1_BASE = 13.0e-6,
+  parameter real I1_BIT0 = 0.124e-6,
+  parameter real I1_BIT1 = 0.248e-6,
+  parameter real I1_BIT2 = 0.496e-6,
+  parameter real I1_BIT3 = 0.992e-6,
+  parameter real I1_BIT4 = 1.984e-6,
+  parameter real I1_BIT5 = 3.968e-6,
+  // (source - sink) / mean of the integrator current
+  parameter real I1_ASYMMETRY = 0.0,
+  // schmitt current into the timing resistor, A
+  parameter real I2 = 10.3e-6,
+  parameter real R = 30.0e3,
+  parameter real C = 10.0e-12,
+  // loop delay from a threshold crossing to the reversal of the capacitor, s
+  parameter real TD_UPPER = 8.0e-9,
+  parameter real TD_LOWER = 8.0e-9,
+  // midpoint of both thresholds against mid-rail, V
+  parameter real OFFSET = 0.0
+) (
+  input  logic [5:0] trim,
+  output logic       clk
+);
+
+  real vc;
+  real upper;
+  real lower;
+  real source;
+  real sink;
+  real half;
+
+  function automatic real i1(input logic [5:0] code);
+    return I1_BASE + code[0] * I1_BIT0 + code[1] * I1_BIT1 + code[2] * I1_BIT2
+                   + code[3] * I1_BIT3 + code[4] * I1_BIT4 + code[5] * I1_BIT5;
+  endfunction
+
+  // vc is taken about mid-rail, and clk is high while the capacitor charges
+  initial begin
+    upper = OFFSET + I2 * R;
+    lower = OFFSET - I2 * R;
+    vc = OFFSET;
+    clk = 1'b0;
+
+    forever begin
+      // the code is read at each reversal and held for the half period
+      while ($isunknown(trim)) begin
+        clk = 1'bx;
+        @(trim);
+      end
+
+      source = i1(trim) * (1.0 + I1_ASYMMETRY / 2.0);
+      clk = 1'b1;
+      half = (upper - vc) * C / source + TD_UPPER;
+      #(half * 1.0e9);
+      vc = upper + source * TD_UPPER / C;
+
+      while ($isunknown(trim)) begin
+        clk = 1'bx;
+        @(trim);
+      end
+
+      sink = i1(trim) * (1.0 - I1_ASYMMETRY / 2.0);
+      clk = 1'b0;
+      half = (vc - lower) * C / sink + TD_LOWER;
+      #(half * 1.0e9);
+      vc = lower - sink * TD_LOWER / C;
+    end
+  end
+
+endmodule

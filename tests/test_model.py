@@ -1,0 +1,69 @@
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model" / "aboard_tick_model.sv", ROOT / "tb" / "model_period_tb.sv"]
+
+# round values, so that each term of 4 R C I2 / I1 + 4 td is easy to follow by hand
+KNOWN = {"I1_BASE": 15e-6, "I1_BIT0": 0.1e-6, "I1_BIT1": 0.3e-6, "I1_BIT2": 0.7e-6, "I1_BIT3": 1.1e-6,
+         "I1_BIT4": 1.9e-6, "I1_BIT5": 5e-6, "I1_ASYMMETRY": 0.0, "I2": 10e-6, "R": 30e3, "C": 10e-12,
+         "TD_UPPER": 5e-9, "TD_LOWER": 5e-9, "OFFSET": 0.0, "TRIM": 0}
+
+
+def run_model(**changes):
+    parameters = dict(KNOWN, **changes)
+    with tempfile.TemporaryDirectory() as folder:
+        command = ["iverilog", "-g2012", "-o", f"{folder}/model.vvp"]
+        for name, value in parameters.items():
+            command += ["-P", f"model_period_tb.{name}={value!r}"]
+        subprocess.run(command + [str(source) for source in SOURCES], check=True, capture_output=True, text=True)
+        done = subprocess.run(["vvp", "-n", f"{folder}/model.vvp"], capture_output=True, text=True, timeout=60)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    if done.returncode != 0 or "period_ns" not in figures:
+        raise RuntimeError(done.stdout + done.stderr)
+    return float(figures["period_ns"]), float(figures["high_ns"])
+
+
+class ModelPeriod(unittest.TestCase):
+    def assertPeriod(self, expected_ns, **changes):
+        period, _ = run_model(**changes)
+        self.assertAlmostEqual(period, expected_ns, places=3)
+
+    def test_known_answer(self):
+        # 4 * 30k * 10p * 10u / 15u = 800 ns, plus 4 * 5 ns
+        self.assertPeriod(820.0)
+
+    def test_each_term_counts_once(self):
+        self.assertPeriod(1620.0, R=60e3)
+        self.assertPeriod(1620.0, C=20e-12)
+        self.assertPeriod(1620.0, I2=20e-6)
+        self.assertPeriod(420.0, I1_BASE=30e-6)
+        self.assertPeriod(840.0, TD_UPPER=10e-9, TD_LOWER=10e-9)
+
+    def test_unequal_delays_add(self):
+        self.assertPeriod(826.0, TD_UPPER=8e-9, TD_LOWER=5e-9)
+        self.assertPeriod(826.0, TD_UPPER=5e-9, TD_LOWER=8e-9)
+
+    def test_bit_weights(self):
+        # code 41 adds bits 5, 3 and 0: 15 + 5 + 1.1 + 0.1 = 21.2 uA
+        self.assertPeriod(12e-3 / 21.2e-6 + 20.0, TRIM=41)
+        # code 22 adds bits 4, 2 and 1: 15 + 1.9 + 0.7 + 0.3 = 17.9 uA
+        self.assertPeriod(12e-3 / 17.9e-6 + 20.0, TRIM=22)
+
+    def test_halves_follow_source_and_sink(self):
+        # source 16.5 uA and sink 13.5 uA; each half carries its own delay and the other's overshoot
+        period, high = run_model(I1_ASYMMETRY=0.2)
+        self.assertAlmostEqual(high, 6e-3 / 16.5e-6 + 5.0 + 5.0 * 13.5 / 16.5, places=3)
+        self.assertAlmostEqual(period - high, 6e-3 / 13.5e-6 + 5.0 + 5.0 * 16.5 / 13.5, places=3)
+        period, high = run_model(I1_ASYMMETRY=-0.2)
+        self.assertAlmostEqual(high, 6e-3 / 13.5e-6 + 5.0 + 5.0 * 16.5 / 13.5, places=3)
+
+    def test_offset_moves_no_edge(self):
+        self.assertPeriod(820.0, OFFSET=0.05)
+
+
+if __name__ == "__main__":
+    unittest.main()
