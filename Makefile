@@ -105,3 +105,22 @@ crossings: $(GDS)
 
 clean:
 	rm -rf build
+
+# the datasheet, read from the sign-off runs of both configurations, which it never starts; it runs the two
+# drift points at 27 C that the sign-off leaves out, again whenever the sign-off run is newer
+DATASHEET_PYTHON ?= /usr/bin/python3
+DATASHEET_RUNS := --aboard build/signoff/aboard_tick --core build/signoff/osc_core
+DATASHEET_DRIFT := build/datasheet/drift_27
+DATASHEET_DRIFT_RUN := signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0$(comma)3.6 -j $(JOBS) --out $(DATASHEET_DRIFT)
+
+.PHONY: datasheet
+datasheet:
+	@$(DATASHEET_PYTHON) -c "import matplotlib" 2>/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-matplotlib; } || true
+	@$(DATASHEET_PYTHON) -c "import matplotlib" || { echo "datasheet: $(DATASHEET_PYTHON) has no matplotlib, and python3-matplotlib could not be installed"; exit 1; }
+	$(PYTHON) tools/datasheet.py check $(DATASHEET_RUNS)
+	@mkdir -p $(dir $(DATASHEET_DRIFT))
+	@$(PYTHON) tools/datasheet.py drift-ready $(DATASHEET_RUNS) --drift $(DATASHEET_DRIFT) >/dev/null 2>&1 || { \
+	  echo "$(DATASHEET_DRIFT_RUN)"; \
+	  $(DATASHEET_DRIFT_RUN) > $(DATASHEET_DRIFT).log 2>&1 || echo "datasheet: signoff sim exited with an error, see $(DATASHEET_DRIFT).log"; }
+	$(DATASHEET_PYTHON) tools/datasheet_plots.py --aboard build/signoff/aboard_tick --drift $(DATASHEET_DRIFT) --output doc
+	$(PYTHON) tools/datasheet.py write $(DATASHEET_RUNS) --drift $(DATASHEET_DRIFT) --drift-command "$(DATASHEET_DRIFT_RUN)" --output doc/datasheet.rst

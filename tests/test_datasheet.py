@@ -1,0 +1,278 @@
+import contextlib
+import io
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+ABOARD = CASES / "datasheet_aboard_tick"
+CORE = CASES / "datasheet_osc_core"
+DRIFT = CASES / "datasheet_drift_27"
+CONFIG = CASES / "datasheet_config"
+CORNERS = ["tt", "ss", "ff"]
+
+
+def case_copy(test):
+    """A copy of the three synthetic run folders and their configuration, for tests that damage them."""
+    folder = Path(tempfile.mkdtemp())
+    test.addCleanup(shutil.rmtree, folder)
+    for source in (ABOARD, CORE, DRIFT, CONFIG):
+        shutil.copytree(source, folder / source.name)
+    return folder
+
+
+def read_case(folder=CASES):
+    pending = datasheet.read_pending(CONFIG / "pending")
+    aboard = datasheet.read_run(folder / ABOARD.name, CONFIG / "aboard_tick.toml", pending)
+    core = datasheet.read_run(folder / CORE.name, CONFIG / "osc_core.toml", pending)
+    return aboard, core
+
+
+def by_name(run):
+    return {result.row.name: result for result in run["rows"]}
+
+
+class KnownTable(unittest.TestCase):
+    def test_row_table(self):
+        table = datasheet.read_table(ABOARD / "spec" / "table.md")
+        self.assertEqual(len(table), 14)
+        duty = table["duty cycle at the 1.2 V output, mean +- 3 sigma of mismatch"]
+        self.assertEqual(duty["limit"], "at least 47, at most 53")
+        self.assertEqual(duty["worst"], 50.456)
+        self.assertEqual(duty["where"], "tt trim=63, 3sigma of 4 samples")
+        self.assertEqual((duty["least"], duty["greatest"]), (49.878, 50.456))
+        self.assertEqual((duty["status"], duty["schematic"], duty["stretch"]), ("met", True, False))
+        stretch = table["frequency drift from 27 C over temperature at 3.3 V, code held"]
+        self.assertEqual((stretch["status"], stretch["stretch"], stretch["worst"]), ("missed", True, 1.113))
+        skew = table["rising minus falling delay of level_down"]
+        self.assertEqual((skew["least"], skew["greatest"]), (-0.15, 0.292))
+        flow = table["worst setup slack of the routed trim search, slow and fast corners, 5 % derate"]
+        self.assertEqual((flow["status"], flow["worst"], flow["unit"]), ("not measured", None, "ns"))
+
+    def test_values(self):
+        values = datasheet.read_values(ABOARD / "spec" / "values.csv")
+        self.assertEqual(len(values["drift"]), 12)
+        self.assertEqual(values["duty"][3], (50.45583179581273, "tt trim=63, 3sigma of 4 samples", "schematic"))
+        self.assertEqual(values["x_current"][0], (3.110174, "tt", "configured"))
+        self.assertNotIn("flow_setup", values)
+
+    def test_rows_of_a_run(self):
+        aboard, core = read_case()
+        rows = by_name(aboard)
+        self.assertEqual(list(rows)[:3], ["freq_mid_typ", "span_code63", "trim_typ"])
+        self.assertEqual(rows["drift"].worst, (1.44, "ss temp=125 vdd=3.0", 0.35, 1.44))
+        self.assertEqual(rows["level_down_skew"].worst, (0.292, "ss", -0.15, 0.292))
+        self.assertEqual(rows["drift_temp"].status, "missed")
+        self.assertEqual(rows["drift_temp"].reason, "stretch goal missed at ff, 125 C")
+        self.assertEqual(rows["flow_setup"].status, "pending")
+        self.assertEqual(rows["flow_setup"].reason, "the routed block has no timing report yet")
+        self.assertEqual(rows["flow_setup"].source, "not run")
+        self.assertEqual(rows["core_area"].status, "measured")
+        self.assertEqual(rows["span_code63"].source, "extracted core, schematic DAC and level shifters")
+        self.assertEqual(rows["model_agreement"].source, "model against extracted core, schematic DAC and level shifters")
+        self.assertEqual(rows["x_current"].source, "DVCCTA schematic alone")
+        self.assertEqual(rows["level_down_skew"].source, "schematic level shifters")
+        self.assertEqual(rows["logic_bench"].source, "RTL in Icarus")
+        self.assertEqual(by_name(core)["core_duty"].source, "extracted core alone")
+        self.assertEqual(by_name(core)["core_duty"].worst, (50.561, "ff", 50.097, 50.561))
+
+    def test_conditions(self):
+        rows = by_name(read_case()[0])
+        self.assertEqual(datasheet.conditions_text(rows["duty"], CORNERS),
+                         "tt, code 0 and 63, 4 mismatch samples, mean ± 3 sigma")
+        self.assertEqual(datasheet.conditions_text(rows["drift"], CORNERS), "tt, ss, ff, -40 and 125 C, 3.0 and 3.6 V")
+        self.assertEqual(datasheet.conditions_text(rows["logic_bench"], CORNERS), "no transistor corner")
+
+    def test_status_words(self):
+        rows = by_name(read_case()[0])
+        self.assertEqual(datasheet.status_text(rows["jitter"]),
+                         "missed (stretch): stretch goal missed, the noise is not broken down by source")
+        self.assertEqual(datasheet.status_text(rows["flow_setup"]), "pending: the routed block has no timing report yet")
+        self.assertEqual(datasheet.status_text(rows["freq_mid_typ"]), "met")
+
+
+class PlotInputs(unittest.TestCase):
+    def test_drift(self):
+        points, code, reference = datasheet.full_grid(datasheet.drift_points([ABOARD, DRIFT]))
+        self.assertEqual((code, reference), (28, (3.3, 27.0)))
+        self.assertEqual(len(points), 9)
+        found = {(vdd, temp): drift for vdd, temp, drift in points}
+        self.assertEqual(found[(3.0, -40.0)], -0.61)
+        self.assertEqual(found[(3.6, 125.0)], 0.52)
+        self.assertEqual(found[(3.0, 27.0)], -0.1318)
+        self.assertEqual(found[(3.3, 27.0)], 0.0)
+
+    def test_drift_needs_the_points_at_27(self):
+        with self.assertRaisesRegex(DatasheetError, "27 C, 3 V; 27 C, 3.6 V"):
+            datasheet.full_grid(datasheet.drift_points([ABOARD]))
+
+    def test_duty(self):
+        samples = datasheet.duty_samples(ABOARD / "spec")
+        self.assertEqual(samples, {0: [50.05, 50.12, 49.98, 50.09], 63: [50.2, 50.31, 50.14, 50.27]})
+
+    def test_model(self):
+        curves = datasheet.model_curves(ABOARD / "spec")
+        self.assertEqual(curves["tt"]["transistor"], [(0, 0.988), (32, 1.2865), (63, 1.5517)])
+        self.assertEqual(curves["ss"]["model"][0], (0, 0.822))
+        self.assertEqual(curves["ff"]["model"][-1], (63, 1.886))
+
+    def test_startup(self):
+        wave = datasheet.startup_wave(ABOARD / "spec")
+        self.assertEqual((wave["crossing_us"], wave["edge_us"], wave["periods"]), (9.0909, 9.3793, 0.3606))
+        self.assertEqual(len(wave["times"]), 28)
+        self.assertEqual(wave["clocks"][11], 1.2)
+
+    def test_figures(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        log = folder / "run.log"
+        log.write_text("t_first             =  4.030700e-06\nfreq_mhz = 1.29171\nduty_pct = nan\nfreq_mhz = 1.3\n")
+        self.assertEqual(datasheet.read_figures(log), {"t_first": 4.0307e-06, "freq_mhz": 1.3})
+
+
+class Document(unittest.TestCase):
+    def test_write(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        for name in datasheet.PLOTS.values():
+            (folder / name).write_bytes(b"png")
+        shutil.copy(ROOT / "doc" / "osc_core_layout.png", folder)
+        output = folder / "datasheet.rst"
+        with contextlib.redirect_stdout(io.StringIO()):
+            status = datasheet.main(["write", "--aboard", str(ABOARD), "--core", str(CORE), "--aboard-config",
+                                     str(CONFIG / "aboard_tick.toml"), "--core-config", str(CONFIG / "osc_core.toml"),
+                                     "--pending", str(CONFIG / "pending"), "--drift", str(DRIFT),
+                                     "--drift-command", "signoff sim probe", "--output", str(output)])
+        self.assertEqual(status, 0)
+        text = output.read_text()
+        self.assertTrue(text.startswith("Generated by tools/datasheet.py"))
+        self.assertIn("     - 50.456 %\n     - 49.878 to 50.456 %\n", text)
+        self.assertIn("pending: the routed block has no timing report yet", text)
+        self.assertIn("``signoff sim probe``", text)
+        self.assertIn("code 28", text)
+        self.assertIn("DRC passed (no violation) and LVS passed (103 devices and 14 ports match)", text)
+
+    def test_real_configuration_rows(self):
+        rows = {row.name: row for row in datasheet.load_config(ROOT / "signoff" / "aboard_tick.toml")["rows"]}
+        figures = {"model_agreement": "model.error_pct", "trim_typ": "trim.error_pct", "logic_bench": "logic.failures",
+                   "logic_reset": "logic.unknown_outputs", "flow_setup": "flow.setup_slack_ns",
+                   "flow_hold": "flow.hold_slack_ns", "flow_routed": "flow.violations"}
+        for name, figure in figures.items():
+            self.assertEqual(rows[name].figure, figure)
+        self.assertEqual((rows["drift"].high, rows["drift_temp"].high, rows["startup"].high), (2.0, 1.0, 3))
+        self.assertEqual((rows["duty"].low, rows["duty"].high, rows["duty"].samples), (47, 53, 30))
+
+
+class Failures(unittest.TestCase):
+    def expect(self, folder, pattern):
+        with self.assertRaisesRegex(DatasheetError, pattern):
+            read_case(folder)
+
+    def test_missing_run(self):
+        folder = case_copy(self)
+        shutil.rmtree(folder / ABOARD.name)
+        self.expect(folder, "datasheet_aboard_tick is missing")
+
+    def test_missing_values(self):
+        folder = case_copy(self)
+        (folder / ABOARD.name / "spec" / "values.csv").unlink()
+        self.expect(folder, "values.csv is missing")
+
+    def test_missing_report(self):
+        folder = case_copy(self)
+        (folder / CORE.name / "report.json").unlink()
+        self.expect(folder, "report.json is missing")
+
+    def test_garbled_value(self):
+        folder = case_copy(self)
+        with (folder / ABOARD.name / "spec" / "values.csv").open("a") as stream:
+            stream.write("startup,tt,0.36O6,,schematic\n")
+        self.expect(folder, r"values.csv:46: expected row, where, number")
+
+    def test_garbled_table_line(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "table.md"
+        path.write_text(path.read_text().replace("| 1.44 | % |", "| 1.44 |"))
+        self.expect(folder, r"table.md:6: expected 8 cells")
+
+    def test_unknown_status(self):
+        folder = case_copy(self)
+        path = folder / CORE.name / "spec" / "table.md"
+        path.write_text(path.read_text().replace("| met |", "| passed |"))
+        self.expect(folder, "unknown status")
+
+    def test_row_left_out_of_table(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "table.md"
+        path.write_text("".join(line for line in path.read_text().splitlines(True) if "level_down" not in line))
+        self.expect(folder, "has no row level_down_skew")
+
+    def test_row_without_values(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "values.csv"
+        path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("jitter")))
+        self.expect(folder, "has no value of row jitter")
+
+    def test_missing_model_codes(self):
+        folder = case_copy(self)
+        (folder / ABOARD.name / "spec" / "model" / "ss" / "model_codes.csv").unlink()
+        with self.assertRaisesRegex(DatasheetError, "model_codes.csv is missing"):
+            datasheet.model_curves(folder / ABOARD.name / "spec")
+
+    def test_garbled_model_codes(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "model" / "tt" / "model_codes.csv"
+        path.write_text(path.read_text().replace("32,1.2910", "32,1.29.10"))
+        with self.assertRaisesRegex(DatasheetError, "model_codes.csv:6: code and frequency must be numbers"):
+            datasheet.model_curves(folder / ABOARD.name / "spec")
+
+    def test_missing_transistor_figure(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "model" / "ff" / "command.log"
+        path.write_text(path.read_text().replace("f_transistor_code32_mhz", "f_transistor_code31_mhz"))
+        with self.assertRaisesRegex(DatasheetError, "printed no f_transistor_code32_mhz"):
+            datasheet.model_curves(folder / ABOARD.name / "spec")
+
+    def test_drift_codes_differ(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "drift" / "tt_temp_125_vdd_3.3" / "command.log"
+        path.write_text(path.read_text().replace("drift_code = 28", "drift_code = 29"))
+        with self.assertRaisesRegex(DatasheetError, r"different codes: \[28, 29\]"):
+            datasheet.drift_points([folder / ABOARD.name])
+
+    def test_missing_duty_figure(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "osc" / "tt_trim_63_sample_2" / "run.log"
+        path.write_text(path.read_text().replace("duty_pct = 50.31", "duty_pct = nan"))
+        with self.assertRaisesRegex(DatasheetError, "printed no duty_pct"):
+            datasheet.duty_samples(folder / ABOARD.name / "spec")
+
+    def test_garbled_waveform(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "startup" / "tt" / "startup.txt"
+        path.write_text(path.read_text().replace("9.3900000000e-06", "9.39OOOOOOOOe-06"))
+        with self.assertRaisesRegex(DatasheetError, "expected three numbers"):
+            datasheet.startup_wave(folder / ABOARD.name / "spec")
+
+    def test_garbled_pending(self):
+        folder = case_copy(self)
+        path = folder / CONFIG.name / "pending"
+        path.write_text(path.read_text() + "aboard_tick:spec:duty\n")
+        with self.assertRaisesRegex(DatasheetError, "a row without a reason"):
+            datasheet.read_pending(path)
+
+    def test_bad_document(self):
+        with self.assertRaisesRegex(DatasheetError, "not clean reStructuredText|datasheet.rst"):
+            datasheet.check_rst("Title\n===\n\n.. list-table::\n\n   * - a\n   * - b\n     - c\n", "datasheet.rst")
+
+
+if __name__ == "__main__":
+    unittest.main()
