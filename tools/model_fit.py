@@ -1,0 +1,489 @@
+#!/usr/bin/env python3
+"""Fit the real-number model to block benches at one corner, then compare it with the macro or trim on it."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from drift import DriftError, deck_body, figure, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+MODEL_SOURCES = [ROOT / "model" / "aboard_tick_model.sv", ROOT / "tb" / "model_period_tb.sv"]
+SEARCH_SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "aboard_tick_model.sv",
+                  ROOT / "tb" / "trim_search_tb.sv"]
+
+TARGET_MHZ = 1.25
+TARGET_COUNT = 1024
+TOP_CODE = 63
+COMPARE_CODES = (0, 32, TOP_CODE)
+FIT_CODE = 32
+BIT_CODES = tuple(1 << bit for bit in range(6))
+
+# first guesses, which only place the ramp bench's windows and apexes
+WIRING_GUESS = 0.1e-12
+LAG_GUESS = 30e-9
+APEX_ATTEMPTS = 2
+
+# ngspice's SG13G2 runs stop now and then on a timestep too small at a flip, at a point that moves with the
+# step limit, so a ramp run that stops so is taken again with finer limits
+STEP_LIMITS = (4e-9, 2e-9, 1e-9)
+
+RAMP_COLUMNS = ["time", "v(vc)", "v(vmid)", "i(vmeter_c)", "i(vmeter_r)"]
+RAMP_TIMES = ["t_high", "t_cap", "t_cap_end", "t_first", "t_apex1", "t_apex2", "t_apex3", "t_apex4", "t_apex5",
+              "t_last", "t_low", "t_slow_down_start", "t_slow_down_end", "t_slow_up_start", "t_slow_up_end"]
+
+
+class ApexTooEarly(DriftError):
+    pass
+
+
+# waveform arithmetic
+
+def read_waveform(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise DriftError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise DriftError(f"{path.name} does not hold the columns {' '.join(columns)}")
+    data = [[] for _ in columns]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise DriftError(f"{path.name} line {number} has {len(fields)} fields, not {len(columns)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DriftError(f"{path.name} line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DriftError(f"{path.name} line {number} is not finite")
+        for column, value in zip(data, values):
+            column.append(value)
+    if len(data[0]) < 3:
+        raise DriftError(f"{path.name} holds fewer than three samples")
+    if any(later <= earlier for earlier, later in zip(data[0], data[0][1:])):
+        raise DriftError(f"{path.name} has time running backwards")
+    return dict(zip(columns, data))
+
+
+def crossing(times, values, level, start, stop):
+    """First time in [start, stop] where values reach level, interpolated linearly."""
+    previous = None
+    for index, time in enumerate(times):
+        if time < start:
+            continue
+        if time > stop:
+            break
+        if previous is not None:
+            low, high = values[previous] - level, values[index] - level
+            if low == 0:
+                return times[previous]
+            if low * high < 0:
+                return times[previous] + (times[index] - times[previous]) * low / (low - high)
+        previous = index
+    raise DriftError(f"no crossing of {level:g} between {start:g} s and {stop:g} s")
+
+
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise DriftError(f"{time:g} s lies outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def mean_between(times, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    if not (times[0] <= start < stop <= times[-1]):
+        raise DriftError(f"the window {start:g} s to {stop:g} s lies outside the waveform")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def cumulative_charge(times, current):
+    charge = [0.0]
+    for index in range(1, len(times)):
+        charge.append(charge[-1] + (times[index] - times[index - 1]) * (current[index] + current[index - 1]) / 2)
+    return charge
+
+
+def settled_mean(times, values, start, stop, tolerance):
+    """Mean over the window, refused when its two halves differ by more than tolerance of it."""
+    middle = (start + stop) / 2
+    first, second = mean_between(times, values, start, middle), mean_between(times, values, middle, stop)
+    mean = (first + second) / 2
+    if mean == 0 or abs(second - first) > tolerance * abs(mean):
+        raise DriftError(f"not settled between {start:g} s and {stop:g} s ({first:g} against {second:g})")
+    return mean
+
+
+# fitted quantities
+
+def capacitance_from_admittance(real, imaginary, frequency):
+    """C of a capacitor from its admittance at one frequency; a lossy or inductive reading is refused."""
+    if frequency <= 0:
+        raise DriftError(f"frequency {frequency:g} is not positive")
+    if imaginary <= 0:
+        raise DriftError(f"the admittance {real:g} + j{imaginary:g} S is not capacitive")
+    if abs(real) > 0.01 * imaginary:
+        raise DriftError(f"the admittance {real:g} + j{imaginary:g} S is too lossy for a capacitor")
+    return imaginary / (2 * math.pi * frequency)
+
+
+def capacitance_from_ramps(current_up, current_down, slope):
+    """Node capacitance from the driving current at one voltage, ramping up and down at +-slope in one state."""
+    if slope <= 0:
+        raise DriftError(f"ramp rate {slope:g} is not positive")
+    value = (current_up - current_down) / (2 * slope)
+    if value <= 0:
+        raise DriftError(f"node capacitance {value:g} F is not positive")
+    return value
+
+
+def bit_currents(currents):
+    """Base current and the six bit currents from code 0 and each bit alone."""
+    missing = [code for code in (0,) + BIT_CODES if code not in currents]
+    if missing:
+        raise DriftError(f"no current at codes {missing}")
+    base = currents[0]
+    bits = [currents[code] - base for code in BIT_CODES]
+    if base <= 0 or any(bit <= 0 for bit in bits):
+        raise DriftError(f"base {base:g} A and bits {bits} must be positive")
+    return base, bits
+
+
+def loop_delay(times, level, current, leave, reach, capacitance, outward, inward, start, stop):
+    """Loop delay of one flip, from level crossing the threshold `leave` to the reversal that gives the same charge.
+
+    current is the core's current into the capacitor, outward and inward its settled magnitudes before and after
+    the flip. The charge from the crossing on is followed until it would carry the capacitor to the other threshold
+    `reach`; a model that reverses at once, td after the crossing, takes td (1 + outward / inward) plus
+    C |leave - reach| / inward for that."""
+    if outward <= 0 or inward <= 0 or capacitance <= 0:
+        raise DriftError("currents and capacitance must be positive")
+    crossed = crossing(times, level, leave, start, stop)
+    charge = cumulative_charge(times, current)
+    target = value_at(times, charge, crossed) + capacitance * (reach - leave)
+    reached = crossing(times, charge, target, crossed, stop)
+    return (reached - crossed - capacitance * abs(reach - leave) / inward) / (1 + outward / inward)
+
+
+def worst_error(pairs):
+    """Largest |model - transistor| / transistor in percent over (model, transistor) pairs."""
+    if not pairs:
+        raise DriftError("no frequencies to compare")
+    worst = 0.0
+    for model, transistor in pairs:
+        if not (transistor > 0 and math.isfinite(model)):
+            raise DriftError(f"cannot compare {model} with {transistor}")
+        worst = max(worst, abs(model - transistor) / transistor * 100)
+    return worst
+
+
+# ngspice runs
+
+class Corner:
+    def __init__(self, env, timeout):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not env.get(key):
+                raise DriftError(f"{key} is not set; run this through signoff")
+        self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        self.netlist_text = self.netlist.read_text()
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.timeout = timeout
+
+    def run(self, deck, name, parameters=None):
+        extra = "".join(f".param {key}={value!r}\n" for key, value in (parameters or {}).items())
+        body = deck_body(BENCHES / deck, self.netlist_text)
+        return simulate(self.folder, name, self.header, body, self.netlist, extra, self.timeout)
+
+
+def fit_dac(corner):
+    log = corner.run("fit_dac.sp", "fit_dac")
+    codes = (0,) + BIT_CODES + (TOP_CODE,)
+    i1 = {code: figure(log, f"i1_code{code}") for code in codes}
+    base, bits = bit_currents(i1)
+    return {"i1": i1, "base": base, "bits": bits, "i2": figure(log, "i2_code0"),
+            "superposition_pct": 100 * (base + sum(bits) - i1[TOP_CODE]) / i1[TOP_CODE]}
+
+
+def fit_rc(corner):
+    log = corner.run("fit_rc.sp", "fit_rc")
+    up, down = figure(log, "r_up_ohm"), figure(log, "r_down_ohm")
+    if up <= 0 or down <= 0:
+        raise DriftError(f"timing_r reads {up:g} and {down:g} Ohm")
+    capacitance = capacitance_from_admittance(figure(log, "c_admittance_real"), figure(log, "c_admittance_imag"),
+                                              figure(log, "c_frequency"))
+    return {"r": (up + down) / 2, "c_timing": capacitance}
+
+
+def ramp_run(corner, name, parameters):
+    """One run of the ramp bench, taken again with a finer step limit where ngspice stops on a timestep too small."""
+    for attempt, limit in enumerate(STEP_LIMITS, start=1):
+        run_name = name if attempt == 1 else f"{name}_step{attempt}"
+        waveform = corner.folder / "ramp.txt"
+        if waveform.exists():
+            waveform.unlink()
+        try:
+            log = corner.run("fit_ramp.sp", run_name, dict(parameters, max_step=limit))
+        except DriftError:
+            log_file = corner.folder / f"{run_name}.log"
+            text = log_file.read_text() if log_file.exists() else ""
+            if "Timestep too small" not in text or attempt == len(STEP_LIMITS):
+                raise
+            continue
+        return log, read_waveform(waveform, RAMP_COLUMNS)
+
+
+def fit_ramp(corner, dac, rc):
+    threshold = dac["i2"] * rc["r"]
+    slope = dac["i1"][FIT_CODE] / (rc["c_timing"] + WIRING_GUESS)
+    lag = LAG_GUESS
+    for attempt in range(1, APEX_ATTEMPTS + 1):
+        name = "fit_ramp" if attempt == 1 else f"fit_ramp_lag{attempt}"
+        log, data = ramp_run(corner, name, {"trim": FIT_CODE, "threshold": threshold, "slope": slope, "lag": lag})
+        schedule = {key: figure(log, key) for key in RAMP_TIMES}
+        for key, value in (("slope", slope), ("threshold", threshold)):
+            if not math.isclose(figure(log, key), value, rel_tol=1e-4):
+                raise DriftError(f"fit_ramp ran with {key} {figure(log, key):g}, not {value:g}")
+        try:
+            return ramp_figures(data, schedule, slope, rc["r"], rc["c_timing"])
+        except ApexTooEarly:
+            if attempt == APEX_ATTEMPTS:
+                raise
+        # the forced apexes came before the true reversals, so they move out for the next run
+        lag *= 2
+
+
+def flip_delay(times, level, current, leave, reach, capacitance, outward, inward, leg, return_leg, end):
+    """Loop delay of a forced flip, whose charge must reach the far threshold before the next forced flip reverses."""
+    crossing(times, level, leave, *leg)
+    returned = crossing(times, level, reach, *return_leg)
+    following = crossing(times, current, 0.0, returned, end)
+    try:
+        return loop_delay(times, level, current, leave, reach, capacitance, outward, inward, leg[0], following)
+    except DriftError:
+        raise ApexTooEarly(f"the flip at {leave:g} V did not carry its charge to {reach:g} V before the next flip")
+
+
+def ramp_figures(data, schedule, slope, resistance, c_timing):
+    times = data["time"]
+    level = [vc - mid for vc, mid in zip(data["v(vc)"], data["v(vmid)"])]
+    drive = data["i(vmeter_c)"]
+    resistor = data["i(vmeter_r)"]
+
+    # static currents at mid-rail in either state
+    hold = 0.3e-6
+    high, low = schedule["t_high"], schedule["t_low"]
+    source = -settled_mean(times, drive, high - hold, high, 2e-4)
+    sink = settled_mean(times, drive, low - hold, low, 2e-4)
+    i2_source = settled_mean(times, resistor, high - hold, high, 2e-4)
+    i2_sink = -settled_mean(times, resistor, low - hold, low, 2e-4)
+    if min(source, sink, i2_source, i2_sink) <= 0:
+        raise DriftError(f"static currents {source:g}, {sink:g}, {i2_source:g}, {i2_sink:g} A have the wrong sign")
+
+    # node capacitance from the small ramp up and down in the high state
+    quarter = value_at(times, level, schedule["t_cap"]) / 2
+    up = value_at(times, drive, crossing(times, level, quarter, high, schedule["t_cap"]))
+    down = value_at(times, drive, crossing(times, level, quarter, schedule["t_cap"], schedule["t_cap_end"]))
+    wiring = capacitance_from_ramps(up, down, slope)
+    capacitance = c_timing + wiring
+
+    # core current into the capacitor, the forcing source's current less that of the node's own capacitance
+    rate = [0.0] * len(times)
+    for index in range(1, len(times) - 1):
+        rate[index] = (level[index + 1] - level[index - 1]) / (times[index + 1] - times[index - 1])
+    core = [wiring * dv - i for dv, i in zip(rate, drive)]
+
+    # static thresholds, where the core current reverses on the slow ramps
+    lower_static = value_at(times, level, crossing(times, core, 0.0, schedule["t_slow_down_start"],
+                                                   schedule["t_slow_down_end"]))
+    upper_static = value_at(times, level, crossing(times, core, 0.0, schedule["t_slow_up_start"],
+                                                   schedule["t_slow_up_end"]))
+    offset = (upper_static + lower_static) / 2
+    i2 = (i2_source + i2_sink) / 2
+    upper, lower = offset + i2 * resistance, offset - i2 * resistance
+
+    # loop delays of the third and fourth flips, whose history is that of the running loop
+    mirrored = [-value for value in level]
+    td_upper = flip_delay(times, level, core, upper, lower, capacitance, source, sink,
+                          (schedule["t_apex2"], schedule["t_apex3"]), (schedule["t_apex3"], schedule["t_apex4"]),
+                          schedule["t_apex5"])
+    td_lower = flip_delay(times, mirrored, [-value for value in core], -lower, -upper, capacitance, sink, source,
+                          (schedule["t_apex3"], schedule["t_apex4"]), (schedule["t_apex4"], schedule["t_apex5"]),
+                          schedule["t_low"])
+
+    return {"source": source, "sink": sink, "i2": i2, "i2_source": i2_source, "i2_sink": i2_sink,
+            "wiring": wiring, "capacitance": capacitance,
+            "upper_static": upper_static, "lower_static": lower_static, "offset": offset,
+            "td_upper": td_upper, "td_lower": td_lower}
+
+
+def fit(corner):
+    dac = fit_dac(corner)
+    rc = fit_rc(corner)
+    ramp = fit_ramp(corner, dac, rc)
+    code_current = dac["i1"][FIT_CODE]
+    transfer = (ramp["source"] + ramp["sink"]) / 2 / code_current
+    parameters = {"I1_BASE": transfer * dac["base"]}
+    parameters.update({f"I1_BIT{bit}": transfer * current for bit, current in enumerate(dac["bits"])})
+    parameters.update({
+        "I1_ASYMMETRY": (ramp["source"] - ramp["sink"]) / ((ramp["source"] + ramp["sink"]) / 2),
+        "I2": ramp["i2"], "R": rc["r"], "C": ramp["capacitance"],
+        "TD_UPPER": ramp["td_upper"], "TD_LOWER": ramp["td_lower"], "OFFSET": ramp["offset"]})
+    step = ramp["upper_static"] - ramp["lower_static"]
+    figures = {
+        "i1_base_ua": 1e6 * parameters["I1_BASE"],
+        **{f"i1_bit{bit}_ua": 1e6 * parameters[f"I1_BIT{bit}"] for bit in range(6)},
+        "i1_asymmetry_pct": 100 * parameters["I1_ASYMMETRY"],
+        "i1_transfer_pct": 100 * (transfer - 1),
+        "dac_superposition_pct": dac["superposition_pct"],
+        "i2_ua": 1e6 * parameters["I2"],
+        "i2_dac_ua": 1e6 * dac["i2"],
+        "r_kohm": 1e-3 * parameters["R"],
+        "c_pf": 1e12 * parameters["C"],
+        "c_node_ff": 1e15 * ramp["wiring"],
+        "td_upper_ns": 1e9 * parameters["TD_UPPER"],
+        "td_lower_ns": 1e9 * parameters["TD_LOWER"],
+        "offset_mv": 1e3 * parameters["OFFSET"],
+        "upper_static_mv": 1e3 * ramp["upper_static"],
+        "lower_static_mv": 1e3 * ramp["lower_static"],
+        "threshold_step_mv": 1e3 * step,
+        "threshold_step_excess_pct": 100 * (step / (2 * parameters["I2"] * parameters["R"]) - 1),
+    }
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise DriftError(f"{name} = {value} is not finite")
+    for name in ("TD_UPPER", "TD_LOWER"):
+        if not 0 < parameters[name] < 200e-9:
+            raise DriftError(f"{name} = {parameters[name]:g} s is not a loop delay")
+    return parameters, figures
+
+
+# Icarus runs
+
+def icarus(top, sources, parameters, folder, timeout=120):
+    with tempfile.TemporaryDirectory(dir=folder) as work:
+        image = Path(work) / f"{top}.vvp"
+        command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+        for name, value in parameters.items():
+            command += ["-P", f"{top}.{name}={value!r}"]
+        compiled = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True,
+                                  timeout=timeout)
+        if compiled.returncode != 0:
+            raise DriftError(f"iverilog failed on {top}: {(compiled.stdout + compiled.stderr).strip()}")
+        done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=timeout)
+    if done.returncode != 0:
+        raise DriftError(f"{top} exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-500:]}")
+    return done.stdout
+
+
+def printed(text, name, kind=float):
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
+    if len(found) != 1:
+        raise DriftError(f"expected one '{name} = ' line, found {len(found)}")
+    try:
+        return kind(found[0])
+    except ValueError:
+        raise DriftError(f"{name} = {found[0]} is not a number") from None
+
+
+def model_frequency(parameters, code, folder):
+    text = icarus("model_period_tb", MODEL_SOURCES, dict(parameters, TRIM=code), folder)
+    value = printed(text, "freq_mhz")
+    if not value > 0:
+        raise DriftError(f"the model runs at {value} MHz at code {code}")
+    return value
+
+
+def trim_search(parameters, folder):
+    text = icarus("trim_search_tb", SEARCH_SOURCES, parameters, folder)
+    if printed(text, "failures", int) != 0:
+        raise DriftError("the trim search bench reported failures")
+    code, count, error = (printed(text, name, int) for name in ("search_code", "search_count", "search_error"))
+    if not 0 <= code <= TOP_CODE or error not in (0, 1):
+        raise DriftError(f"the trim search returned code {code} and error {error}")
+    return code, count, error
+
+
+def transistor_frequency(corner, code):
+    log = corner.run("osc.sp", f"osc_code{code}", {"trim": code})
+    return figure(log, "freq_mhz")
+
+
+def show(name, value):
+    print(f"{name} = {value:.7g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trim", action="store_true", help="trim on the fitted model and simulate the chosen code")
+    parser.add_argument("--code-file", help="file that receives the chosen code (with --trim)")
+    parser.add_argument("--timeout", type=float, default=900, help="seconds allowed for one ngspice run")
+    args = parser.parse_args(argv)
+    code_file = Path(args.code_file) if args.code_file else None
+    try:
+        # a failed run must not leave an earlier run's code behind
+        if code_file and code_file.exists():
+            code_file.unlink()
+        corner = Corner(os.environ, args.timeout)
+        parameters, figures = fit(corner)
+        for name, value in figures.items():
+            show(name, value)
+        code, count, error = trim_search(parameters, corner.folder)
+
+        if args.trim:
+            if error:
+                raise DriftError(f"the trim search flagged an error at code {code} (count {count})")
+            frequency = transistor_frequency(corner, code)
+            print(f"code = {code}")
+            print(f"search_count = {count}")
+            show("freq_mhz", frequency)
+            show("error_pct", abs(frequency - TARGET_MHZ) / TARGET_MHZ * 100)
+            if code_file:
+                code_file.parent.mkdir(parents=True, exist_ok=True)
+                code_file.write_text(f"{code}\n")
+            return 0
+
+        print(f"trim_code = {code}")
+        print(f"trim_count = {count}")
+        print(f"trim_miss_counts = {abs(count - TARGET_COUNT)}")
+        print(f"trim_error = {error}")
+
+        table = {code: model_frequency(parameters, code, corner.folder) for code in range(TOP_CODE + 1)}
+        (corner.folder / "model_codes.csv").write_text(
+            "code,freq_mhz\n" + "".join(f"{code},{value:.9f}\n" for code, value in table.items()))
+
+        pairs = []
+        for code in COMPARE_CODES:
+            transistor = transistor_frequency(corner, code)
+            pairs.append((table[code], transistor))
+            show(f"f_model_code{code}_mhz", table[code])
+            show(f"f_transistor_code{code}_mhz", transistor)
+            show(f"error_code{code}_pct", 100 * (table[code] - transistor) / transistor)
+        show("error_pct", worst_error(pairs))
+    except (DriftError, OSError, subprocess.TimeoutExpired) as problem:
+        print(f"model_fit: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
