@@ -16,7 +16,7 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings clean
+.PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow clean
 
 # rows of other codes are judged here too, so the figures decide the exit status, not the rows
 tb: $(GDS)
@@ -58,7 +58,7 @@ lock:
 define sim_figures
 	@mkdir -p build
 	-@signoff sim $(or $(3),$(CONFIG)) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1
-	@grep -E "^(osc|dac|dvccta|levels|rtc|stab|startup) " build/$(1).log
+	@grep -E "^(osc|dac|dvccta|levels|rtc|stab|startup|model|trim|code_step|logic) " build/$(1).log
 	@! grep -q "ngspice:\|gave no value" build/$(1).log
 endef
 
@@ -102,6 +102,29 @@ crossings: $(GDS)
 	$(call sim_figures,crossings_osc,osc $(CROSSING_CORNERS) --at trim=0$(comma)63,$(CROSSINGS))
 	$(call sim_figures,crossings_startup,startup $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_stab,stab $(CROSSING_CORNERS),$(CROSSINGS))
+
+# the model fitted at every corner against the transistor macro at codes 0, 32 and 63, and the trim search on each fit
+model: $(GDS)
+	$(call sim_figures,model,model --corner tt$(comma)ss$(comma)ff)
+
+# the trim search on the model fitted at tt, then the transistor macro at the chosen code, which goes to build/trim/code
+trim: $(GDS)
+	@rm -f build/trim/code
+	$(call sim_figures,trim_run,trim --corner tt)
+	@test -s build/trim/code || { echo "trim: no code was chosen, see build/trim_run.log"; exit 1; }
+	@echo "trim code at tt: $$(cat build/trim/code)"
+
+# the trim code changed twice while the macro runs, every period printed, which sets the trim search's settle time
+code-step: $(GDS)
+	$(call sim_figures,code_step,code_step --corner tt$(comma)ss$(comma)ff)
+	@for log in build/code_step/spec/code_step/*/run.log; do echo "$$log"; grep "^period" "$$log"; done
+
+# the trim search's bench cases and reset test in Icarus, and its stock flow
+logic:
+	$(call sim_figures,logic,logic)
+
+flow:
+	NUM_CORES=$(JOBS) $(PYTHON) tools/flow_report.py --out build/flow
 
 clean:
 	rm -rf build

@@ -42,11 +42,15 @@ xnext clk_next clk vddl 0 sg13g2_buf_1
 save v(clk)
 tran 1n 36u uic
 
-* every period from 3 us on, by its starting edge
+* every period from 3 us on, by its starting edge, until the run ends
+* a rise past the end of the run is not found and keeps the last value, which ends the loop
 let edge = 1
 let last = 0
-while edge <= 44
+while edge <= 60
   meas tran rise_at when v(clk)=$&half_logic rise=$&edge td=3u
+  if rise_at <= last
+    break
+  end
   if edge > 1
     let period_ns = 1e9*(rise_at - last)
     let start_us = 1e6*last
@@ -55,5 +59,7 @@ while edge <= 44
   let last = rise_at
   let edge = edge + 1
 end
+let periods = edge - 2
+echo "periods = $&periods"
 .endc
 .end

@@ -1,6 +1,6 @@
 module trim_search #(
   parameter int WINDOW = 8192,
-  parameter int SETTLE = 512,
+  parameter int SETTLE = 128,
   parameter int MAX_MISS = 12
 ) (
   input  logic        clk,
