@@ -318,3 +318,72 @@ four crossings, commit 58479b7 with the drawn core added to that configuration).
 held every node of the extracted core. The bench now saves only the seven vectors that it reads, and a run stays
 near 40 MB. The figures at ss did not move (-8.7666 dB, 180 degrees, trip window -7.8674 dB, stab bench at ss
 against the sign-off run of commit 58479b7).
+
+Trim search settling
+--------------------
+
+The trim search lets each new code settle before its counting window opens. The code_step bench runs the macro
+while its code changes from 32 to 31 (every bit flips) and then from 31 to 63 (bit 5 alone, the largest current
+step), and prints every period. The period that holds the first step is 21 to 36 % longer than its neighbours
+(970, 1146 and 873 ns at tt, ss and ff); why was not traced. From the first whole period after either step on,
+every period is within 0.02 % of the settled one, and from the second within 0.01 % (code_step bench at tt, ss
+and ff, commit f5172f9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 31, settled (ns)
+     - Code 63, settled (ns)
+     - First period after the two steps (ns)
+   * - tt
+     - 782.75
+     - 644.51
+     - 782.70, 644.45
+   * - ss
+     - 947.23
+     - 778.64
+     - 947.18, 778.56
+   * - ff
+     - 643.39
+     - 531.75
+     - 643.36, 531.84
+
+SETTLE is 128 reference cycles, 16 periods at 1.25 MHz. A settle error of 0.02 % over a few periods moves a
+count of 1024 by far less than one edge.
+
+The osc bench measures three periods from 5 us. At tt, code 32, those periods are 777.11, 777.38 and 777.44 ns,
+and the period settles at 777.45 ns from 8 us on (the code_step deck with its code held at 32, 16 us, run by hand
+in a scratch folder). The bench's frequency therefore reads 0.02 % high. This is well inside every row's margin
+and was left as it is, because a later window would lengthen every osc run.
+
+Trim search
+-----------
+
+rtl/trim_search.sv reuses counts that it has already taken. After the six bit trials the chosen code is always
+the last trial that was kept, and the next code up is always the last trial that was rejected, so the comparison
+of the two needs no further window. Only a search that rejects every bit counts code 0 in a window of its own. A
+search takes six windows of 8192 + 128 reference cycles (5.0 ms at 10 MHz), or seven when code 0 is counted. The
+nearer of the two codes is chosen by comparing the sum of the two counts with twice the target, which with the
+shorter miss test took the synthesised block from 1016 to 884 generic cells.
+
+rst_n clears every flop at once and is released through a two-flop synchroniser, because a release near a clock
+edge could free some flops a cycle before others. The release is then an ordinary path that static timing checks.
+
+Icarus 13 evaluates ``$isunknown`` of a concatenation as true inside an ``if`` on known values, although
+``$display`` of the same expression prints 0. The first reset test reported a false unknown output because of it,
+and the benches use an xor reduction compared with ``1'bx`` instead. Icarus 13 also cannot read the specify blocks
+of the kit's cell models, so the logic bench runs the reset test on the gate netlist with a run-time copy of the
+models that leaves them out.
+
+Flow
+----
+
+flow/run.sh takes the trim search through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries repaired together, a 5 % derate, and the settings of the flow notes of ``signoff help
+closing`` for IHP (clock tree clusters of 8, tracks on the cells' grid, fill cells without decaps before detailed
+routing, port delays taken from the built tree). Utilisation is 40 %. At 55 % the router took longer and the
+flow 4 min 17 s in all against 3 min 33 s on two cores (flow bench on the flow scripts as first written, before commit d0b70f6). osc and rst_n
+reach only their synchronisers, so each has a 5 ns bound on its wire and no hold check, and that bound gives the
+worst setup slack. The final timing reads one parasitics file, extracted once by the flow, for both library
+corners.

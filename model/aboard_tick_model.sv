@@ -15,9 +15,13 @@ module aboard_tick_model #(
   parameter real I2 = 10.3e-6,
   parameter real R = 30.0e3,
   parameter real C = 10.0e-12,
-  // loop delay from a threshold crossing to the reversal of the capacitor, s
+  // fixed part of the loop delay from a threshold crossing to the reversal of the capacitor, s
   parameter real TD_UPPER = 8.0e-9,
   parameter real TD_LOWER = 8.0e-9,
+  // overdrive past each threshold that the comparator needs to flip, V. The ramp takes OVERDRIVE C / I to
+  // build it, so the loop delay falls as the code rises.
+  parameter real OVERDRIVE_UPPER = 0.0,
+  parameter real OVERDRIVE_LOWER = 0.0,
   // midpoint of both thresholds against mid-rail, V
   parameter real OFFSET = 0.0
 ) (
@@ -53,9 +57,9 @@ module aboard_tick_model #(
 
       source = i1(trim) * (1.0 + I1_ASYMMETRY / 2.0);
       clk = 1'b1;
-      half = (upper - vc) * C / source + TD_UPPER;
+      half = (upper - vc) * C / source + TD_UPPER + OVERDRIVE_UPPER * C / source;
       #(half * 1.0e9);
-      vc = upper + source * TD_UPPER / C;
+      vc = upper + source * TD_UPPER / C + OVERDRIVE_UPPER;
 
       while ($isunknown(trim)) begin
         clk = 1'bx;
@@ -64,9 +68,9 @@ module aboard_tick_model #(
 
       sink = i1(trim) * (1.0 - I1_ASYMMETRY / 2.0);
       clk = 1'b0;
-      half = (vc - lower) * C / sink + TD_LOWER;
+      half = (vc - lower) * C / sink + TD_LOWER + OVERDRIVE_LOWER * C / sink;
       #(half * 1.0e9);
-      vc = lower - sink * TD_LOWER / C;
+      vc = lower - sink * TD_LOWER / C - OVERDRIVE_LOWER;
     end
   end
 

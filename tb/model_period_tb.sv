@@ -14,6 +14,8 @@ module model_period_tb #(
   parameter real C = 10.0e-12,
   parameter real TD_UPPER = 8.0e-9,
   parameter real TD_LOWER = 8.0e-9,
+  parameter real OVERDRIVE_UPPER = 0.0,
+  parameter real OVERDRIVE_LOWER = 0.0,
   parameter real OFFSET = 0.0,
   parameter int  TRIM = 32,
   parameter int  PERIODS = 8
@@ -28,7 +30,8 @@ module model_period_tb #(
   aboard_tick_model #(
     .I1_BASE(I1_BASE), .I1_BIT0(I1_BIT0), .I1_BIT1(I1_BIT1), .I1_BIT2(I1_BIT2),
     .I1_BIT3(I1_BIT3), .I1_BIT4(I1_BIT4), .I1_BIT5(I1_BIT5), .I1_ASYMMETRY(I1_ASYMMETRY),
-    .I2(I2), .R(R), .C(C), .TD_UPPER(TD_UPPER), .TD_LOWER(TD_LOWER), .OFFSET(OFFSET)
+    .I2(I2), .R(R), .C(C), .TD_UPPER(TD_UPPER), .TD_LOWER(TD_LOWER),
+    .OVERDRIVE_UPPER(OVERDRIVE_UPPER), .OVERDRIVE_LOWER(OVERDRIVE_LOWER), .OFFSET(OFFSET)
   ) model (
     .trim(trim),
     .clk(clk)

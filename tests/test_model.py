@@ -10,7 +10,8 @@ SOURCES = [ROOT / "model" / "aboard_tick_model.sv", ROOT / "tb" / "model_period_
 # round values, so that each term of 4 R C I2 / I1 + 4 td is easy to follow by hand
 KNOWN = {"I1_BASE": 15e-6, "I1_BIT0": 0.1e-6, "I1_BIT1": 0.3e-6, "I1_BIT2": 0.7e-6, "I1_BIT3": 1.1e-6,
          "I1_BIT4": 1.9e-6, "I1_BIT5": 5e-6, "I1_ASYMMETRY": 0.0, "I2": 10e-6, "R": 30e3, "C": 10e-12,
-         "TD_UPPER": 5e-9, "TD_LOWER": 5e-9, "OFFSET": 0.0, "TRIM": 0}
+         "TD_UPPER": 5e-9, "TD_LOWER": 5e-9, "OVERDRIVE_UPPER": 0.0, "OVERDRIVE_LOWER": 0.0, "OFFSET": 0.0,
+         "TRIM": 0}
 
 
 def run_model(**changes):
@@ -60,6 +61,24 @@ class ModelPeriod(unittest.TestCase):
         self.assertAlmostEqual(period - high, 6e-3 / 13.5e-6 + 5.0 + 5.0 * 16.5 / 13.5, places=3)
         period, high = run_model(I1_ASYMMETRY=-0.2)
         self.assertAlmostEqual(high, 6e-3 / 13.5e-6 + 5.0 + 5.0 * 16.5 / 13.5, places=3)
+
+    def test_overdrive_known_answer(self):
+        # 30 mV at each threshold takes 30m * 10p / 15u = 20 ns of ramp, twice a half period
+        self.assertPeriod(900.0, OVERDRIVE_UPPER=0.03, OVERDRIVE_LOWER=0.03)
+        self.assertPeriod(860.0, OVERDRIVE_UPPER=0.03)
+        self.assertPeriod(860.0, OVERDRIVE_LOWER=0.03)
+
+    def test_overdrive_scales_with_code(self):
+        # code 63 carries 24.1 uA, so the same 30 mV takes 12.448 ns
+        fixed = 12e-3 / 24.1e-6 + 20.0
+        self.assertPeriod(fixed + 4 * 0.3e-12 / 24.1e-6 * 1e9, TRIM=63, OVERDRIVE_UPPER=0.03, OVERDRIVE_LOWER=0.03)
+        self.assertPeriod(fixed + 2 * 0.3e-12 / 24.1e-6 * 1e9, TRIM=63, OVERDRIVE_UPPER=0.03)
+
+    def test_overdrive_follows_source_and_sink(self):
+        # the high half runs on the source current and builds both overdrives at it
+        period, high = run_model(I1_ASYMMETRY=0.2, OVERDRIVE_UPPER=0.03, OVERDRIVE_LOWER=0.01)
+        self.assertAlmostEqual(high, 6.4e-3 / 16.5e-6 + 5.0 + 5.0 * 13.5 / 16.5, places=3)
+        self.assertAlmostEqual(period - high, 6.4e-3 / 13.5e-6 + 5.0 + 5.0 * 16.5 / 13.5, places=3)
 
     def test_offset_moves_no_edge(self):
         self.assertPeriod(820.0, OFFSET=0.05)

@@ -82,6 +82,55 @@ class LoopDelay(unittest.TestCase):
             model_fit.loop_delay(times, level, current, 0.3, -0.3, 10e-12, 17e-6, 15e-6, 0.0, 300e-9)
 
 
+class TwoRates(unittest.TestCase):
+    # 15.2 ns fixed and 6.4 mV of overdrive at the rates of codes 0 and 63
+    SLOW, FAST = 1.29e6, 2.16e6
+
+    def delay(self, slope):
+        return 15.2e-9 + 6.4e-3 / slope
+
+    def test_known_answer(self):
+        fixed, overdrive = model_fit.two_rate_delay(self.SLOW, self.delay(self.SLOW), self.FAST,
+                                                    self.delay(self.FAST))
+        self.assertAlmostEqual(fixed, 15.2e-9, delta=1e-15)
+        self.assertAlmostEqual(overdrive, 6.4e-3, delta=1e-9)
+
+    def test_swapped_rates(self):
+        fixed, overdrive = model_fit.two_rate_delay(self.FAST, self.delay(self.FAST), self.SLOW,
+                                                    self.delay(self.SLOW))
+        self.assertAlmostEqual(fixed, 15.2e-9, delta=1e-15)
+        self.assertAlmostEqual(overdrive, 6.4e-3, delta=1e-9)
+
+    def test_swapped_delays_turn_the_sign(self):
+        fixed, overdrive = model_fit.two_rate_delay(self.SLOW, self.delay(self.FAST), self.FAST,
+                                                    self.delay(self.SLOW))
+        self.assertAlmostEqual(overdrive, -6.4e-3, delta=1e-9)
+        self.assertAlmostEqual(fixed, self.delay(self.FAST) + 6.4e-3 / self.SLOW, delta=1e-15)
+
+    def test_flat_delay_has_no_overdrive(self):
+        fixed, overdrive = model_fit.two_rate_delay(self.SLOW, 18e-9, self.FAST, 18e-9)
+        self.assertAlmostEqual(fixed, 18e-9, delta=1e-15)
+        self.assertAlmostEqual(overdrive, 0.0, delta=1e-12)
+
+    def test_equal_or_bad_rates_fail(self):
+        for first, second in ((self.SLOW, self.SLOW), (self.SLOW, 1.01 * self.SLOW), (0.0, self.FAST),
+                              (self.SLOW, -self.FAST)):
+            with self.assertRaises(DriftError, msg=f"{first} {second}"):
+                model_fit.two_rate_delay(first, 20e-9, second, 18e-9)
+
+    def test_delays_of_a_model_loop(self):
+        # loop delays taken from flip waveforms at both rates give back the overdrive
+        delays = []
+        for slope in (self.SLOW, self.FAST):
+            current = slope * 10e-12
+            times, level, flow = flip_waveform(self.delay(slope), current, current)
+            delays.append(model_fit.loop_delay(times, level, flow, 0.3, -0.3, 10e-12, current, current, 0.0,
+                                               times[-1]))
+        fixed, overdrive = model_fit.two_rate_delay(self.SLOW, delays[0], self.FAST, delays[1])
+        self.assertAlmostEqual(fixed, 15.2e-9, delta=0.05e-9)
+        self.assertAlmostEqual(overdrive, 6.4e-3, delta=0.05e-3)
+
+
 class Capacitance(unittest.TestCase):
     def test_known_admittance(self):
         frequency = 1e6
@@ -131,6 +180,28 @@ class BitCurrents(unittest.TestCase):
     def test_bit_below_base_fails(self):
         with self.assertRaises(DriftError):
             model_fit.bit_currents(dict(self.CURRENTS) | {4: 12.9e-6})
+
+
+class SplitTransfer(unittest.TestCase):
+    BITS = [0.12e-6, 0.25e-6, 0.49e-6, 1.0e-6, 1.98e-6, 3.96e-6]
+
+    def test_known_gains(self):
+        # gain 0.999 at code 0 and 0.997 on the 7.8 uA of bits
+        base, gain = model_fit.split_transfer(13.0e-6, self.BITS, 13.0e-6, 12.987e-6, 12.987e-6 + 0.997 * 7.8e-6)
+        self.assertAlmostEqual(base, 12.987e-6, delta=1e-15)
+        self.assertAlmostEqual(gain, 0.997, delta=1e-9)
+
+    def test_base_follows_the_dac_at_code_0(self):
+        # a dac bench that reads 0.1 % high at code 0 must not carry into the model
+        base, gain = model_fit.split_transfer(13.0e-6, self.BITS, 13.013e-6, 13.0e-6, 20.8e-6)
+        self.assertAlmostEqual(base, 13.0e-6 * 13.0 / 13.013, delta=1e-15)
+        self.assertAlmostEqual(gain, (20.8e-6 - base) / 7.8e-6, delta=1e-9)
+
+    def test_swapped_codes_fail(self):
+        with self.assertRaises(DriftError):
+            model_fit.split_transfer(13.0e-6, self.BITS, 13.0e-6, 20.8e-6, 13.0e-6)
+        with self.assertRaises(DriftError):
+            model_fit.split_transfer(13.0e-6, self.BITS, 0.0, 13.0e-6, 20.8e-6)
 
 
 class WorstError(unittest.TestCase):
@@ -262,11 +333,18 @@ class Model(unittest.TestCase):
         # 4 R C I2 / I1 + 4 td = 800 ns + 20 ns, as in the model's own known-answer test
         parameters = {"I1_BASE": 15e-6, "I1_BIT0": 0.1e-6, "I1_BIT1": 0.3e-6, "I1_BIT2": 0.7e-6, "I1_BIT3": 1.1e-6,
                       "I1_BIT4": 1.9e-6, "I1_BIT5": 5e-6, "I1_ASYMMETRY": 0.0, "I2": 10e-6, "R": 30e3, "C": 10e-12,
-                      "TD_UPPER": 5e-9, "TD_LOWER": 5e-9, "OFFSET": 0.0}
+                      "TD_UPPER": 5e-9, "TD_LOWER": 5e-9, "OVERDRIVE_UPPER": 0.0, "OVERDRIVE_LOWER": 0.0,
+                      "OFFSET": 0.0}
         with tempfile.TemporaryDirectory() as folder:
             self.assertAlmostEqual(model_fit.model_frequency(parameters, 0, folder), 1e3 / 820, places=6)
             self.assertAlmostEqual(model_fit.model_frequency(parameters, 41, folder), 1e3 / (12e-3 / 21.2e-6 + 20),
                                    places=6)
+            # 40 mV of overdrive in all adds 40m * 10p / I1 to each half period
+            parameters.update(OVERDRIVE_UPPER=0.03, OVERDRIVE_LOWER=0.01)
+            self.assertAlmostEqual(model_fit.model_frequency(parameters, 0, folder), 1e3 / (820 + 2 * 0.4e-3 / 15e-6),
+                                   places=6)
+            self.assertAlmostEqual(model_fit.model_frequency(parameters, 41, folder),
+                                   1e3 / (12.8e-3 / 21.2e-6 + 20), places=6)
 
 
 if __name__ == "__main__":

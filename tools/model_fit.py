@@ -22,7 +22,8 @@ TARGET_MHZ = 1.25
 TARGET_COUNT = 1024
 TOP_CODE = 63
 COMPARE_CODES = (0, 32, TOP_CODE)
-FIT_CODE = 32
+# the ramp bench runs at these two codes in turn, each flipped at its own loop's ramp rate
+RATE_CODES = (0, TOP_CODE)
 BIT_CODES = tuple(1 << bit for bit in range(6))
 
 # first guesses, which only place the ramp bench's windows and apexes
@@ -36,7 +37,9 @@ STEP_LIMITS = (4e-9, 2e-9, 1e-9)
 
 RAMP_COLUMNS = ["time", "v(vc)", "v(vmid)", "i(vmeter_c)", "i(vmeter_r)"]
 RAMP_TIMES = ["t_high", "t_cap", "t_cap_end", "t_first", "t_apex1", "t_apex2", "t_apex3", "t_apex4", "t_apex5",
-              "t_last", "t_low", "t_slow_down_start", "t_slow_down_end", "t_slow_up_start", "t_slow_up_end"]
+              "t_first_end", "t_switch", "t_second_high", "t_second_first",
+              "t_second1", "t_second2", "t_second3", "t_second4", "t_second5", "t_last", "t_low",
+              "t_slow_down_start", "t_slow_down_end", "t_slow_up_start", "t_slow_up_end"]
 
 
 class ApexTooEarly(DriftError):
@@ -184,6 +187,30 @@ def loop_delay(times, level, current, leave, reach, capacitance, outward, inward
     return (reached - crossed - capacitance * abs(reach - leave) / inward) / (1 + outward / inward)
 
 
+def two_rate_delay(first_slope, first_delay, second_slope, second_delay):
+    """Fixed delay and overdrive of td = fixed + overdrive / slope through loop delays at two ramp rates."""
+    if first_slope <= 0 or second_slope <= 0:
+        raise DriftError(f"ramp rates {first_slope:g} and {second_slope:g} V/s must be positive")
+    span = 1 / first_slope - 1 / second_slope
+    if abs(span) < 0.1 * max(1 / first_slope, 1 / second_slope):
+        raise DriftError(f"ramp rates {first_slope:g} and {second_slope:g} V/s are too close to part the delay")
+    overdrive = (first_delay - second_delay) / span
+    return first_delay - overdrive / first_slope, overdrive
+
+
+def split_transfer(base, bits, first_dac, first_core, second_core):
+    """Base current and the gain of the bit currents that carry the dac's base and bits to the core's currents.
+
+    first_dac and first_core are the dac's and the core's current at code 0, second_core the core's at code 63.
+    The base takes the gain at code 0 and the bits share what code 63 adds to it."""
+    if min(base, first_dac, first_core, second_core) <= 0 or sum(bits) <= 0:
+        raise DriftError("currents must be positive")
+    core_base = first_core / first_dac * base
+    if second_core <= core_base:
+        raise DriftError(f"the core carries {second_core:g} A at code 63, not more than {core_base:g} A at code 0")
+    return core_base, (second_core - core_base) / sum(bits)
+
+
 def worst_error(pairs):
     """Largest |model - transistor| / transistor in percent over (model, transistor) pairs."""
     if not pairs:
@@ -254,17 +281,19 @@ def ramp_run(corner, name, parameters):
 
 def fit_ramp(corner, dac, rc):
     threshold = dac["i2"] * rc["r"]
-    slope = dac["i1"][FIT_CODE] / (rc["c_timing"] + WIRING_GUESS)
+    slope, second_slope = (dac["i1"][code] / (rc["c_timing"] + WIRING_GUESS) for code in RATE_CODES)
     lag = LAG_GUESS
     for attempt in range(1, APEX_ATTEMPTS + 1):
         name = "fit_ramp" if attempt == 1 else f"fit_ramp_lag{attempt}"
-        log, data = ramp_run(corner, name, {"trim": FIT_CODE, "threshold": threshold, "slope": slope, "lag": lag})
+        settings = {"trim": RATE_CODES[0], "second_trim": RATE_CODES[1], "threshold": threshold, "slope": slope,
+                    "second_slope": second_slope, "lag": lag}
+        log, data = ramp_run(corner, name, settings)
         schedule = {key: figure(log, key) for key in RAMP_TIMES}
-        for key, value in (("slope", slope), ("threshold", threshold)):
-            if not math.isclose(figure(log, key), value, rel_tol=1e-4):
-                raise DriftError(f"fit_ramp ran with {key} {figure(log, key):g}, not {value:g}")
+        for key in ("trim", "second_trim", "slope", "second_slope", "threshold"):
+            if not math.isclose(figure(log, key), settings[key], rel_tol=1e-4):
+                raise DriftError(f"fit_ramp ran with {key} {figure(log, key):g}, not {settings[key]:g}")
         try:
-            return ramp_figures(data, schedule, slope, rc["r"], rc["c_timing"])
+            return ramp_figures(data, schedule, slope, second_slope, rc["r"], rc["c_timing"])
         except ApexTooEarly:
             if attempt == APEX_ATTEMPTS:
                 raise
@@ -283,25 +312,29 @@ def flip_delay(times, level, current, leave, reach, capacitance, outward, inward
         raise ApexTooEarly(f"the flip at {leave:g} V did not carry its charge to {reach:g} V before the next flip")
 
 
-def ramp_figures(data, schedule, slope, resistance, c_timing):
+def ramp_figures(data, schedule, slope, second_slope, resistance, c_timing):
     times = data["time"]
     level = [vc - mid for vc, mid in zip(data["v(vc)"], data["v(vmid)"])]
     drive = data["i(vmeter_c)"]
     resistor = data["i(vmeter_r)"]
 
-    # static currents at mid-rail in either state
+    # static currents at mid-rail in either state at both codes
     hold = 0.3e-6
-    high, low = schedule["t_high"], schedule["t_low"]
-    source = -settled_mean(times, drive, high - hold, high, 2e-4)
-    sink = settled_mean(times, drive, low - hold, low, 2e-4)
-    i2_source = settled_mean(times, resistor, high - hold, high, 2e-4)
-    i2_sink = -settled_mean(times, resistor, low - hold, low, 2e-4)
-    if min(source, sink, i2_source, i2_sink) <= 0:
-        raise DriftError(f"static currents {source:g}, {sink:g}, {i2_source:g}, {i2_sink:g} A have the wrong sign")
+    states = {"first": (schedule["t_high"], schedule["t_switch"]),
+              "second": (schedule["t_second_high"], schedule["t_low"])}
+    currents, i2_source, i2_sink = {}, [], []
+    for stage, (high, low) in states.items():
+        currents[stage] = (-settled_mean(times, drive, high - hold, high, 2e-4),
+                          settled_mean(times, drive, low - hold, low, 2e-4))
+        i2_source.append(settled_mean(times, resistor, high - hold, high, 2e-4))
+        i2_sink.append(-settled_mean(times, resistor, low - hold, low, 2e-4))
+    i2_source, i2_sink = sum(i2_source) / 2, sum(i2_sink) / 2
+    if min(*currents["first"], *currents["second"], i2_source, i2_sink) <= 0:
+        raise DriftError(f"static currents {currents}, {i2_source:g}, {i2_sink:g} A have the wrong sign")
 
     # node capacitance from the small ramp up and down in the high state
     quarter = value_at(times, level, schedule["t_cap"]) / 2
-    up = value_at(times, drive, crossing(times, level, quarter, high, schedule["t_cap"]))
+    up = value_at(times, drive, crossing(times, level, quarter, schedule["t_high"], schedule["t_cap"]))
     down = value_at(times, drive, crossing(times, level, quarter, schedule["t_cap"], schedule["t_cap_end"]))
     wiring = capacitance_from_ramps(up, down, slope)
     capacitance = c_timing + wiring
@@ -321,39 +354,59 @@ def ramp_figures(data, schedule, slope, resistance, c_timing):
     i2 = (i2_source + i2_sink) / 2
     upper, lower = offset + i2 * resistance, offset - i2 * resistance
 
-    # loop delays of the third and fourth flips, whose history is that of the running loop
+    # loop delays of the third and fourth flips at each code, whose history is that of the running loop
     mirrored = [-value for value in level]
-    td_upper = flip_delay(times, level, core, upper, lower, capacitance, source, sink,
-                          (schedule["t_apex2"], schedule["t_apex3"]), (schedule["t_apex3"], schedule["t_apex4"]),
-                          schedule["t_apex5"])
-    td_lower = flip_delay(times, mirrored, [-value for value in core], -lower, -upper, capacitance, sink, source,
-                          (schedule["t_apex3"], schedule["t_apex4"]), (schedule["t_apex4"], schedule["t_apex5"]),
-                          schedule["t_low"])
+    sunk = [-value for value in core]
+    flips = {"first": ("t_apex2", "t_apex3", "t_apex4", "t_apex5", "t_switch"),
+             "second": ("t_second2", "t_second3", "t_second4", "t_second5", "t_low")}
+    delays = {}
+    for stage, apexes in flips.items():
+        a, b, c, d, e = (schedule[key] for key in apexes)
+        source, sink = currents[stage]
+        delays[f"td_upper_{stage}"] = flip_delay(times, level, core, upper, lower, capacitance, source, sink,
+                                                (a, b), (b, c), d)
+        delays[f"td_lower_{stage}"] = flip_delay(times, mirrored, sunk, -lower, -upper, capacitance, sink, source,
+                                                (b, c), (c, d), e)
+    td_upper, overdrive_upper = two_rate_delay(slope, delays["td_upper_first"], second_slope,
+                                               delays["td_upper_second"])
+    td_lower, overdrive_lower = two_rate_delay(slope, delays["td_lower_first"], second_slope,
+                                               delays["td_lower_second"])
 
-    return {"source": source, "sink": sink, "i2": i2, "i2_source": i2_source, "i2_sink": i2_sink,
+    return {"currents": currents, "i2": i2, "i2_source": i2_source, "i2_sink": i2_sink,
             "wiring": wiring, "capacitance": capacitance,
             "upper_static": upper_static, "lower_static": lower_static, "offset": offset,
-            "td_upper": td_upper, "td_lower": td_lower}
+            "td_upper": td_upper, "td_lower": td_lower,
+            "overdrive_upper": overdrive_upper, "overdrive_lower": overdrive_lower, **delays}
 
 
 def fit(corner):
     dac = fit_dac(corner)
     rc = fit_rc(corner)
     ramp = fit_ramp(corner, dac, rc)
-    code_current = dac["i1"][FIT_CODE]
-    transfer = (ramp["source"] + ramp["sink"]) / 2 / code_current
-    parameters = {"I1_BASE": transfer * dac["base"]}
-    parameters.update({f"I1_BIT{bit}": transfer * current for bit, current in enumerate(dac["bits"])})
+
+    # the core's current follows the dac's with a gain that moves with the code
+    cores, transfers, asymmetries = [], [], []
+    for code, (source, sink) in zip(RATE_CODES, (ramp["currents"]["first"], ramp["currents"]["second"])):
+        cores.append((source + sink) / 2)
+        transfers.append(cores[-1] / dac["i1"][code])
+        asymmetries.append((source - sink) / ((source + sink) / 2))
+    base, bit_transfer = split_transfer(dac["base"], dac["bits"], dac["i1"][RATE_CODES[0]], *cores)
+    parameters = {"I1_BASE": base}
+    parameters.update({f"I1_BIT{bit}": bit_transfer * current for bit, current in enumerate(dac["bits"])})
     parameters.update({
-        "I1_ASYMMETRY": (ramp["source"] - ramp["sink"]) / ((ramp["source"] + ramp["sink"]) / 2),
+        "I1_ASYMMETRY": sum(asymmetries) / 2,
         "I2": ramp["i2"], "R": rc["r"], "C": ramp["capacitance"],
-        "TD_UPPER": ramp["td_upper"], "TD_LOWER": ramp["td_lower"], "OFFSET": ramp["offset"]})
+        "TD_UPPER": ramp["td_upper"], "TD_LOWER": ramp["td_lower"],
+        "OVERDRIVE_UPPER": ramp["overdrive_upper"], "OVERDRIVE_LOWER": ramp["overdrive_lower"],
+        "OFFSET": ramp["offset"]})
     step = ramp["upper_static"] - ramp["lower_static"]
     figures = {
         "i1_base_ua": 1e6 * parameters["I1_BASE"],
         **{f"i1_bit{bit}_ua": 1e6 * parameters[f"I1_BIT{bit}"] for bit in range(6)},
         "i1_asymmetry_pct": 100 * parameters["I1_ASYMMETRY"],
-        "i1_transfer_pct": 100 * (transfer - 1),
+        "i1_transfer_pct": 100 * (sum(transfers) / 2 - 1),
+        **{f"i1_transfer_code{code}_pct": 100 * (value - 1) for code, value in zip(RATE_CODES, transfers)},
+        "i1_bit_transfer_pct": 100 * (bit_transfer - 1),
         "dac_superposition_pct": dac["superposition_pct"],
         "i2_ua": 1e6 * parameters["I2"],
         "i2_dac_ua": 1e6 * dac["i2"],
@@ -362,6 +415,10 @@ def fit(corner):
         "c_node_ff": 1e15 * ramp["wiring"],
         "td_upper_ns": 1e9 * parameters["TD_UPPER"],
         "td_lower_ns": 1e9 * parameters["TD_LOWER"],
+        "overdrive_upper_mv": 1e3 * parameters["OVERDRIVE_UPPER"],
+        "overdrive_lower_mv": 1e3 * parameters["OVERDRIVE_LOWER"],
+        **{f"td_{edge}_code{code}_ns": 1e9 * ramp[f"td_{edge}_{stage}"]
+           for edge in ("upper", "lower") for code, stage in zip(RATE_CODES, ("first", "second"))},
         "offset_mv": 1e3 * parameters["OFFSET"],
         "upper_static_mv": 1e3 * ramp["upper_static"],
         "lower_static_mv": 1e3 * ramp["lower_static"],
@@ -374,6 +431,9 @@ def fit(corner):
     for name in ("TD_UPPER", "TD_LOWER"):
         if not 0 < parameters[name] < 200e-9:
             raise DriftError(f"{name} = {parameters[name]:g} s is not a loop delay")
+    for name in ("OVERDRIVE_UPPER", "OVERDRIVE_LOWER"):
+        if not abs(parameters[name]) < 0.1:
+            raise DriftError(f"{name} = {parameters[name]:g} V is not a comparator overdrive")
     return parameters, figures
 
 
