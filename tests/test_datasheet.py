@@ -234,6 +234,13 @@ class Failures(unittest.TestCase):
         with self.assertRaisesRegex(DatasheetError, "model_codes.csv:6: code and frequency must be numbers"):
             datasheet.model_curves(folder / ABOARD.name / "spec")
 
+    def test_other_columns_of_model_codes(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "model" / "tt" / "model_codes.csv"
+        path.write_text(path.read_text().replace("code,freq_mhz", "code,period_ns"))
+        with self.assertRaisesRegex(DatasheetError, "expected the columns code,freq_mhz"):
+            datasheet.model_curves(folder / ABOARD.name / "spec")
+
     def test_missing_transistor_figure(self):
         folder = case_copy(self)
         path = folder / ABOARD.name / "spec" / "model" / "ff" / "command.log"

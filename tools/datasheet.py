@@ -30,7 +30,6 @@ PLOTS = {
     "startup": "datasheet_startup.png",
 }
 PLOT_BYTES = 100_000
-MODEL_COLUMNS = ("model_mhz", "model_freq_mhz", "freq_model_mhz", "f_model_mhz")
 CELL_WORDS = {"osc_core": "core", "bias_dac": "DAC", "level_up": "level shifters", "level_down": "level shifters",
               "dvccta": "DVCCTA"}
 
@@ -360,9 +359,9 @@ def read_model_codes(path):
     if not lines:
         raise DatasheetError(f"{path} is empty")
     header = [word.strip() for word in lines[0]]
-    column = next((name for name in MODEL_COLUMNS if name in header), None)
-    if "code" not in header or column is None:
-        raise DatasheetError(f"{path}: expected a code column and one of {', '.join(MODEL_COLUMNS)}, read {header}")
+    column = "freq_mhz"
+    if header != ["code", column]:
+        raise DatasheetError(f"{path}: expected the columns code,{column}, read {','.join(header)}")
     pairs = []
     for index, words in enumerate(lines[1:], 2):
         if len(words) != len(header):
@@ -641,6 +640,17 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         ]),
         "The subcircuit is ``aboard_tick vdd vss vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk`` in "
         "cells/aboard_tick.spice.",
+        "",
+        "Trimming",
+        "--------",
+        "",
+        "Each part is trimmed on the tester by the trim search of rtl/trim_search.sv, clocked by the tester's 10 MHz "
+        "reference with CLK on its osc input and its trim output on TRIM[5:0]. It counts rising CLK edges over 8192 "
+        "reference cycles (1024 at 1.25 MHz) after letting each code settle for 128 cycles, sets the bits from 5 to "
+        "0 by successive approximation, and keeps the nearer of the chosen code and the next one up. The tester fuses "
+        "the code into TRIM[5:0] when done rises with error low. error is raised for a window with no edge, code 63 "
+        "still below the target, code 0 still above it, or a final miss of more than 12 counts. A search takes about "
+        "5 ms.",
         "",
         "Operating conditions",
         "--------------------",
