@@ -319,6 +319,71 @@ held every node of the extracted core. The bench now saves only the seven vector
 near 40 MB. The figures at ss did not move (-8.7666 dB, 180 degrees, trip window -7.8674 dB, stab bench at ss
 against the sign-off run of commit 58479b7).
 
+Model
+-----
+
+model/aboard_tick_model.sv steps the capacitor voltage from reversal to reversal. Each half period is the time
+to ramp from the last reversal to the threshold at I1 / C, plus the loop delay, and the capacitor reverses past
+the threshold by what it ramped in that delay. The loop delay is a fixed part TD plus the time that the ramp
+takes to build the comparator's overdrive, OVERDRIVE C / I1, at each threshold. With matched source and sink
+currents the period is 4 R C I2 / I1 + 2 (TD_UPPER + TD_LOWER) + 2 C (OVERDRIVE_UPPER + OVERDRIVE_LOWER) / I1.
+
+tools/model_fit.py fits every parameter at the run's corner on the configured netlists. benches/fit_dac.sp gives
+the DAC's base and bit currents, benches/fit_rc.sp gives R in both current directions and timing_c from its
+admittance at 1 MHz, and benches/fit_ramp.sp forces vc on the drawn osc_core with its DAC. Static holds give I1
+as delivered at source and sink, and I2 through a meter in series with R. A small ramp gives the capacitance of
+the vc node itself (about 107 fF at tt, added to timing_c). Five flips at the loop's own rate, at code 0 and then
+at code 63, give the loop delay at each threshold, and slow ramps give the static thresholds and OFFSET.
+
+The first fit took the reversal where the integrator current crosses zero on one ramp out of a static hold, and
+the model ran 0.29 % fast at tt, code 32 (1.2903 against 1.2865 MHz). After each reversal the integrator's sink
+current comes back about 2.5 % short and recovers over roughly 100 ns, and that charge never reaches C. The bench
+now forces five flips in a row, so each measured flip has the history of the running loop, and the delay is
+taken by charge from the threshold crossing to the point where the current would have carried the capacitor to
+the other threshold.
+
+With one loop delay fitted at code 32's rate the model was within 0.014 % at code 32 but +0.34 % at code 0 and
+-0.38 % at code 63 at tt, and -0.46 % at code 63 at ff (model bench at tt, ss and ff, before commit 26b6c1d). The
+loop delay falls as the current rises: the upper delay was 20.12, 19.01 and 18.27 ns at the rates of codes 0, 32
+and 63 at tt. Flipping at code 0's and code 63's rates with the trim held at 32 still left -0.095 % at code 63,
+because the upper delay follows the code's own current as well as the ramp rate (19.60 ns with the trim at 32
+against 20.14 ns with the trim at 0). The bench now switches the trim between its two flip groups, and the model
+holds TD and OVERDRIVE at each threshold. At ff the core's current followed the DAC's with a gain of -0.034 % at
+code 0 and -0.230 % at code 63, which left -0.136 % at code 0 with one mean gain. The base current now takes the
+gain at code 0, and the bits are scaled so that code 63 matches the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model against transistors at codes 0, 32 and 63 (%)
+     - TD_UPPER (ns), OVERDRIVE_UPPER (mV)
+     - TD_LOWER (ns), OVERDRIVE_LOWER (mV)
+     - C (pF)
+   * - tt
+     - -0.003, +0.008, -0.013
+     - 15.118, 6.462
+     - 13.516, 3.948
+     - 10.120
+   * - ss
+     - -0.011, +0.006, +0.001
+     - 16.504, 5.016
+     - 13.970, 3.315
+     - 11.123
+   * - ff
+     - -0.045, -0.058, -0.091
+     - 14.528, 7.352
+     - 13.414, 4.653
+     - 9.124
+
+These come from the model bench at each corner on the working tree before commit f097ff6, with SETTLE at 512
+in the trim search's bench. The -0.09 % left at ff, code 63, was not traced. In the ramp bench the delivered I1
+was still 0.44 % low 5 us after power-up and 0.07 % low at 6 us, so the fits start after 8 us.
+
+At tt the first ramp run always stops with "timestep too small" at 22.04 us, during the slow upward threshold
+ramp, and ff does so now and then. The script runs the ramp again with a step limit of 2 ns, and 1 ns if needed,
+and only on that message.
+
 Trim search settling
 --------------------
 

@@ -59,13 +59,13 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - Skip the next-code step at 63; an error output for a zero count, code 63 below target, code 0 above target, or a final miss of more than 12 counts.
      - Logic bench cases: clock held low, f(63) = 1.20 MHz, f(0) = 1.30 MHz, exact trims at codes 0 and 63.
-     - Not built yet: the trim search stands in signoff/pending.
+     - Met: tests/cases holds the five cases and six more (trims near both span ends, mid-span, a reference 300 ppm slow and 500 ppm fast, reset in the middle of a search). In the sign-off run of commit 3b45a66 the logic bench reports no failed check (row logic_bench) and no unknown output after reset (logic_reset). The stuck clock gives code 63 with error raised, f(63) = 1.20 MHz gives 63 with error, f(0) = 1.30 MHz gives 0 with error, and the exact trims give codes 0 and 63 with a count of 1024 and no error (logic bench in the same run). fault_logic, the nearer-code comparison reversed, is caught with 9 failed checks.
    * - R8
      - The CPU estimate left out planted faults and start-up, so the whole run came to 25 to 43 minutes on 8 cores before layout and flow.
      - major
      - A table of runs in the plan, faults aimed at three-point rows, drift at 4 transients a point, CI aiming at 30 minutes.
      - The CI log records the whole run's time and the number of simulations of each bench.
-     - Partly met: one macro transient takes 37.3 s of user CPU on one core (``make tb``, tt, the whole command, first macro), and the CI log prints the run's time (1264 s on 8 cores and 158.9 min of user CPU with fault_circuit, commit fb541d6) and the number of simulations of each bench. One of the four faults is planted.
+     - Missed by 47 s: ``.ci/run`` on a clean clone of commit 3b45a66 took 1847 s on 8 cores and 228.9 min of user CPU with all four faults planted and the flow run, against the 30 minute aim. The faults are aimed at short rows (startup, dac_step, logic_bench and LVS) and took 67 s of the run. The log counts 69 osc runs (9 + 60 for duty), 72 drift transients, 3 start-up runs and 10 macro transients in the model and trim commands, as the plan's table has them, beside 203 DC runs of the dac bench (200 mismatch samples). The CPU time divided by 8 cores is 28.6 minutes, so the aim needs less CPU rather than a better order of runs.
    * - R9
      - One 10 pF cap_cmim is an 81.6 um square (6660 um2), over MIM.g's 5625 um2.
      - minor
@@ -147,19 +147,19 @@ Review of the plan for the drawn core, the model and the trim search
      - blocker
      - A half period is C 2 I2 R / I1 + 2 td, td is fitted as the whole loop from crossing to reversal, and C as the whole vc node.
      - A known-answer test of the model's period; row model_agreement at every corner.
-     - Open: the model is not built yet (signoff/pending).
+     - Met: tests/test_model.py checks the period against known answers, each term doubled in turn. With a loop delay that grows by an overdrive at each threshold (design notes, Model), model_agreement reads 0.013 % at tt, 0.011 % at ss and 0.091 % at ff, worst of codes 0, 32 and 63 (sign-off run of commit 3b45a66), and the trim row reads 0.131 % at code 28.
    * - R16
      - The planted faults would not be caught as planned: a slip in the core's schematic after drawing changes only the LVS reference, and two crossed gate lines of one net in a matched array leave LVS matching.
      - major
      - The circuit fault stays in cells/aboard_tick.spice, which is simulated as a schematic. The layout fault is a crossed drain in a matched array: one source_tail unit of the DVCCTA's source array is drawn as a source_out unit (tests/faults/source_array_pattern.patch, fault_layout).
      - [[fault]] fault_circuit against the startup row; [[fault]] fault_layout against LVS in signoff/osc_core.toml, with the GDS redrawn from the patched script.
-     - Met: in ``.ci/run`` on commits 58479b7 and cfa8739 fault_circuit is caught by the startup row and fault_layout by LVS; both faults checks passed.
+     - Met: in ``.ci/run`` on commits 58479b7, cfa8739 and 3b45a66 fault_circuit is caught by the startup row and fault_layout by LVS. On 3b45a66 the two later faults are caught too: fault_circuit_model (a DAC bit of 33 units, which moves the model's fitted bit current) by the dac_step row, and fault_logic by the logic_bench row.
    * - R17
      - The logic bench could not trim the ss and ff models, because it runs once at tt with no corners.
      - major
      - The model command, which runs at every corner, also runs the trim search on its own fit and prints the code and the miss.
      - A project row on the trim search's miss at every corner.
-     - Open: the model and the trim search are not built yet (signoff/pending).
+     - Met: the model command prints the trim search's code and miss on its own fit at every corner, held by the rows trim_miss (at most 12 counts) and trim_error_flag. In the sign-off run of commit 3b45a66 the search chose code 28 at tt (miss 1), 58 at ss (miss 0) and 2 at ff (miss 3), with no error.
    * - R18
      - The drawn core was estimated to make each macro transient about 40 % slower and CI to approach 28 minutes.
      - major

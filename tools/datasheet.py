@@ -487,9 +487,14 @@ def relative(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def tree_changes(own):
+    """Files of the tree that differ from its commit, less the datasheet's own outputs."""
+    return [line[3:] for line in git("status", "--porcelain").splitlines() if line[3:] not in own]
+
+
 def tree_note(report, own):
     commit = git("rev-parse", "--short=10", "HEAD").strip()
-    changes = [line[3:] for line in git("status", "--porcelain").splitlines() if line[3:] not in own]
+    changes = tree_changes(own)
     words = [f"commit {commit}"]
     if changes:
         words.append(f"with {len(changes)} changed or untracked {'file' if len(changes) == 1 else 'files'} in the tree")
@@ -582,6 +587,12 @@ def layout_checks(report):
         texts = "; ".join(item["text"] for item in found["items"])
         words.append(f"{name} {'passed' if found['status'] == 'pass' else 'failed'} ({texts})")
     return " and ".join(words)
+
+
+def changes_sentence(changes):
+    if not changes:
+        return ""
+    return f" The files that differed from that commit when the datasheet was built are {', '.join(changes)}."
 
 
 def write_document(aboard, core, drift_points_found, drift_command, drift_folder):
@@ -677,7 +688,7 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         f"signoff/osc_core.toml (folder {core['folder']}, {core['tree']}). Worst is the value nearest its limit "
         "over the row's corners, conditions and samples, and Range spans every value. Source names what was "
         f"simulated. Stretch rows gate nothing. The first run ended SIGNOFF {aboard['report']['verdict']} and the "
-        f"second SIGNOFF {core['report']['verdict']}.",
+        f"second SIGNOFF {core['report']['verdict']}.{changes_sentence(aboard['changes'])}",
         "",
         "Rows of the specification",
         "~~~~~~~~~~~~~~~~~~~~~~~~~",
@@ -796,6 +807,7 @@ def main(argv=None):
         found_drift = full_grid(drift_points([args.aboard, args.drift]))
         own = {relative(output), *(relative(output.parent / name) for name in PLOTS.values())}
         aboard["tree"] = tree_note(aboard["report"], own)
+        aboard["changes"] = tree_changes(own)
         core["tree"] = tree_note(core["report"], own)
         text = write_document(aboard, core, found_drift, args.drift_command, args.drift)
         check_rst(text, str(output))

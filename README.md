@@ -29,8 +29,8 @@ A 6-bit binary current DAC trims I1 in steps of one unit in 105.
 ## Results
 
 The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
-cfa8739 with an empty HOME (the sign-off run; the run of commit 58479b7 gave the same figures), unless the table
-names another run. Every bench that holds osc_core
+3b45a66 with an empty HOME (the sign-off run; the runs of commits cfa8739 and 58479b7 gave the same figures for
+every row that they held), unless the table names another run. Every bench that holds osc_core
 simulates the netlist extracted from the drawn core (Layout, below), beside the schematics of the DAC, the level
 shifters and the clock buffer, which are not drawn. Because those blocks stay schematic, signoff's own tables mark
 such rows "met on the schematic". The schematic column gives the same row on the schematic with estimated wire
@@ -51,6 +51,10 @@ and R was then shortened by 4.3 % to put the span back where it was (design note
 | stability | at least 45 deg | 180 deg (no crossover) | 180 deg | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, every corner |
 | x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.8 dB ss, -17.1 dB ff | -13.2, -10.0, -17.4 dB | same static points |
 | jitter (stretch) | at most 200 ps | 352 ps tt, 423 ps ss, 374 ps ff, missed | 384, 442, 389 ps | every corner |
+| model_agreement | at most 1 % | 0.013 % tt, 0.011 % ss, 0.091 % ff | | model against transistors, codes 0, 32 and 63, every corner |
+| trim_typ | at most 1.5 % | 0.131 % (code 28, 1.25164 MHz) | | tt, code chosen by the trim search on the model fitted at tt |
+| trim_miss (design review R17) | at most 12 counts | 1 tt (code 28), 0 ss (code 58), 3 ff (code 2) | | trim search on the model fitted at each corner |
+| trim_error_flag (design review R17) | 0 | 0 | | same |
 | core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.10 to 50.56 % | | osc_core alone at its nominal bias, every corner |
 | core_area (stretch) | none | 42355 um2 | | drawn core |
 
@@ -72,7 +76,16 @@ These rows hold blocks that are not drawn, so the same schematics are simulated 
 | ta_source_sink | within 6 % | -1.00 % worst bound | DVCCTA schematic alone, 30 samples |
 | level_up_function | 1 | 1 | every corner |
 | level_down_skew | within 1 ns | 0.292 ns worst | every corner |
-| trim_typ, model_agreement, logic and flow rows | | not built | signoff/pending |
+
+The trim search's rows are judged on the RTL in Icarus and on the routed block of the stock flow:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| logic_bench | no failed check | 0 | self-checking bench around the model, 11 parameter sets of tests/cases |
+| logic_reset | no unknown output bit after reset | 0 | reset test on the RTL and on a gate netlist of the kit's cells |
+| flow_setup | at least 0 ns | 4.595 ns | routed block, slow and fast libraries, 5 % derate |
+| flow_hold | at least 0 ns | 0.107 ns | same |
+| flow_routed | no violation | 0 | routing DRC and antenna checks of the routed block |
 
 Longer runs, outside CI, on the schematic before the core was drawn:
 
@@ -83,18 +96,23 @@ Longer runs, outside CI, on the schematic before the core was drawn:
 | VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2875 against 1.2882 MHz, 0.05 % | tt, code 32, `make vmid`, commit 786dddf |
 | one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32, `make tb`, first macro |
 
-The planted faults are caught: fault_circuit (no I1 into the integrator) by the startup row, which reads 7.5 to
-9.58 periods, lower bounds, at tt, ss and ff on the schematic (sign-off run of commit 43a0055) and is caught
-again in the sign-off run of commit cfa8739, and fault_layout by LVS (Layout, below).
+The planted faults are caught in the sign-off run of commit 3b45a66. fault_circuit (no I1 into the integrator)
+is caught by the startup row, which reads 7.5 to 9.58 periods, lower bounds, at tt, ss and ff. fault_circuit_model
+(bit 5 of the trim DAC drawn with 33 units, which moves the model's fitted bit current by one unit: I1 at code 32
+read 17.116 against 16.992 uA in the dac bench at tt) is caught by the dac_step row at 1.469 to 1.472 %.
+fault_logic (the trim search's nearer-code comparison reversed) is caught by the logic_bench row with 9 failed
+checks. fault_layout is caught by LVS (Layout, below).
 
-`.ci/run` on a clean clone of commit cfa8739 with an empty HOME took 1641 s on 8 cores and 206.3 min of user
-CPU (1778 s and 224.0 min on commit 58479b7), against 1264 s
-and 158.9 min on the schematic (commit fb541d6). Worst means worst over the corners and
-conditions of the row.
+`.ci/run` on a clean clone of commit 3b45a66 with an empty HOME took 1847 s on 8 cores and 228.9 min of user CPU,
+47 s over the 30 minute aim. The sign-off configuration's spec check took 1741 s of it. The model bench started
+about 18 minutes into that check and ran 4 to 5 minutes a corner, and the whole CPU time divided by 8 cores
+is already 28.6 minutes, so a shorter run needs less CPU rather than a better order. The same job took 1641 s and
+206.3 min on commit cfa8739, before the model, trim, logic and flow benches, and 1264 s and 158.9 min on the
+schematic (commit fb541d6). Worst means worst over the corners and conditions of the row.
 
-The whole macro's verdict is SIGNOFF OPEN: every row above that is not met, and every part not built yet, stands
-in signoff/pending with its reason. osc_core's own configuration, signoff/osc_core.toml, gives SIGNOFF PASS. Only
-SIGNOFF PASS is signed off.
+The whole macro's verdict is SIGNOFF PASS, and osc_core's own configuration, signoff/osc_core.toml, gives SIGNOFF
+PASS too. Only SIGNOFF PASS is signed off. Two stretch rows are missed (drift_temp and jitter); they gate nothing
+and stand in signoff/pending with their figures and reasons.
 
 ## Ports
 
@@ -127,6 +145,50 @@ cells/aboard_tick.spice joins to VMID, so that the X loop can be broken on the d
 | relaxation loop | integrator, C, Schmitt, R | osc, startup and jitter benches |
 | Schmitt hysteresis | the Schmitt's O- current through R back to its own Y1 | osc and startup benches (rows swing, duty and startup) |
 | level_up latch | cross-coupled pair of each trim level shifter | levels bench, row level_up_function |
+
+## Model
+
+model/aboard_tick_model.sv is a timed real-number model of the macro with its ports TRIM[5:0] and CLK. It steps
+the capacitor voltage from reversal to reversal, so each half period is C (threshold - vc) / I1 plus the loop
+delay, and the capacitor reverses past the threshold by what it ramped in that delay (design notes, Model).
+
+| Parameter | Meaning |
+|---|---|
+| I1_BASE, I1_BIT0 to I1_BIT5 | integrator current into C at code 0, and the current of each trim bit, A |
+| I1_ASYMMETRY | (source - sink) / mean of the integrator current |
+| I2, R | Schmitt current into the timing resistor, A, and the resistor, Ohm |
+| C | the whole vc node, timing_c with the wiring and device capacitance on it, F |
+| TD_UPPER, TD_LOWER | fixed part of the loop delay from a threshold crossing to the reversal, s |
+| OVERDRIVE_UPPER, OVERDRIVE_LOWER | overdrive past each threshold that the comparator needs, V; the ramp takes OVERDRIVE C / I1 to build it |
+| OFFSET | midpoint of both thresholds against VMID, V |
+
+The model bench (`make model`, and the row model_agreement in sign-off) fits every parameter at the run's corner
+from block benches on the configured netlists, runs the model in Icarus at codes 0, 32 and 63, simulates the
+transistor macro at the same codes, and prints the worst difference. It then runs the trim search on its own fit.
+
+## Trim search
+
+rtl/trim_search.sv is the production trim search. The tester runs it against its 10 MHz reference with the
+macro's CLK on osc, and fuses the code into TRIM[5:0] when done rises with error low.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | tester reference, 10 MHz |
+| rst_n | input | asynchronous reset, released through a two-flop synchroniser |
+| start | input | starts a search from IDLE |
+| osc | input | the macro's CLK, synchronised by two flops |
+| target[15:0] | input | rising CLK edges expected in a window, 1024 for 1.25 MHz |
+| trim[5:0] | output | drives TRIM during the search, and holds the chosen code after it |
+| busy | output | high during a search |
+| done | output | rises at the end of a search |
+| error | output | the search found no code to fuse |
+| count[15:0] | output | window count of the chosen code |
+
+Each window counts rising edges of osc over 8192 reference cycles, after 128 cycles in which the new code
+settles (design notes, Trim search settling). Bits are set from 5 to 0 by successive approximation, a bit being
+kept while the count stays at or below the target, and the chosen code is then compared with the next code up
+and the nearer kept. error is raised for a window that counts no edge, code 63 still below the target, code 0
+still above it, or a final miss of more than 12 counts.
 
 ## Layout
 
