@@ -65,7 +65,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - A table of runs in the plan, faults aimed at three-point rows, drift at 4 transients a point, CI aiming at 30 minutes.
      - The CI log records the whole run's time and the number of simulations of each bench.
-     - Missed by 47 s: ``.ci/run`` on a clean clone of commit 3b45a66 took 1847 s on 8 cores and 228.9 min of user CPU with all four faults planted and the flow run, against the 30 minute aim. The faults are aimed at short rows (startup, dac_step, logic_bench and LVS) and took 67 s of the run. The log counts 69 osc runs (9 + 60 for duty), 72 drift transients, 3 start-up runs and 10 macro transients in the model and trim commands, as the plan's table has them, beside 203 DC runs of the dac bench (200 mismatch samples). The CPU time divided by 8 cores is 28.6 minutes, so the aim needs less CPU rather than a better order of runs.
+     - Met with little room: ``.ci/run`` on a clean clone of commit 771ac9a took 1742 s on 8 cores and 215.7 min of user CPU with all four faults planted and the flow run, and on commit 3b45a66 1847 s and 228.9 min, 47 s over the 30 minute aim, with the same figures. The faults are aimed at short rows (startup, dac_step, logic_bench and LVS) and took 67 s of the run. The log counts 69 osc runs (9 + 60 for duty), 72 drift transients, 3 start-up runs and 10 macro transients in the model and trim commands, as the plan's table has them, beside 203 DC runs of the dac bench (200 mismatch samples). The CPU time divided by 8 cores is 28.6 minutes, so the aim needs less CPU rather than a better order of runs.
    * - R9
      - One 10 pF cap_cmim is an 81.6 um square (6660 um2), over MIM.g's 5625 um2.
      - minor

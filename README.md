@@ -103,10 +103,11 @@ read 17.116 against 16.992 uA in the dac bench at tt) is caught by the dac_step 
 fault_logic (the trim search's nearer-code comparison reversed) is caught by the logic_bench row with 9 failed
 checks. fault_layout is caught by LVS (Layout, below).
 
-`.ci/run` on a clean clone of commit 3b45a66 with an empty HOME took 1847 s on 8 cores and 228.9 min of user CPU,
-47 s over the 30 minute aim. The sign-off configuration's spec check took 1741 s of it. The model bench started
-about 18 minutes into that check and ran 4 to 5 minutes a corner, and the whole CPU time divided by 8 cores
-is already 28.6 minutes, so a shorter run needs less CPU rather than a better order. The same job took 1641 s and
+`.ci/run` on a clean clone of commit 771ac9a with an empty HOME took 1742 s on 8 cores and 215.7 min of user CPU,
+within the 30 minute aim, with the same figures. On commit 3b45a66 the same job took 1847 s and 228.9 min, 47 s
+over the aim, and its spec check took 1741 s. The model bench started
+about 18 minutes into that check and ran 4 to 5 minutes a corner. The user CPU time divided by 8 cores is 27.0
+and 28.6 minutes, so the run stays near its aim until it needs less CPU. The same job took 1641 s and
 206.3 min on commit cfa8739, before the model, trim, logic and flow benches, and 1264 s and 158.9 min on the
 schematic (commit fb541d6). Worst means worst over the corners and conditions of the row.
 
