@@ -430,7 +430,7 @@ the last trial that was kept, and the next code up is always the last trial that
 of the two needs no further window. Only a search that rejects every bit counts code 0 in a window of its own. A
 search takes six windows of 8192 + 128 reference cycles (5.0 ms at 10 MHz), or seven when code 0 is counted. The
 nearer of the two codes is chosen by comparing the sum of the two counts with twice the target, which with the
-shorter miss test took the synthesised block from 1016 to 884 generic cells.
+shorter miss test took the block from 1016 to 884 generic cells in a yosys synthesis run while the search was written (not kept as a bench).
 
 rst_n clears every flop at once and is released through a two-flop synchroniser, because a release near a clock
 edge could free some flops a cycle before others. The release is then an ordinary path that static timing checks.
