@@ -2,6 +2,8 @@ aboard-tick trim code changed while the oscillator runs
 .include ../cells/aboard_tick.spice
 
 .param rvmid=200
+.param ifm=0
+.param fm=0
 .param tpower=200n
 .param tstep1=6u
 .param tstep2=21u
@@ -17,6 +19,13 @@ ibias_src vdd_src ibias pwl(0 0 {tpower} 10u)
 rbias_shunt vdd_src ibias 10meg
 cbias_shunt vdd_src ibias 1p
 
+* fm current and mode, sunk and driven as ibias and the trim bits are
+ifm_src vdd_src ifm pwl(0 0 {tpower} {ifm})
+rfm_shunt vdd_src ifm 10meg
+cfm_shunt vdd_src ifm 1p
+vfm fm_level 0 {vddl*fm}
+rfm fm_level fm 1k
+
 * code 32, then 31 at tstep1 (every bit flips), then 63 at tstep2 (bit 5 alone, the largest current step)
 vtrim5 s5 0 pwl(0 0 {tpower} {vddl} {tstep1} {vddl} {tstep1+tedge} 0 {tstep2} 0 {tstep2+tedge} {vddl})
 vtrim4 s4 0 pwl(0 0 {tstep1} 0 {tstep1+tedge} {vddl})
@@ -31,7 +40,7 @@ rtrim2 s2 trim2 1k
 rtrim1 s1 trim1 1k
 rtrim0 s0 trim0 1k
 
-xdut vdd 0 vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk aboard_tick
+xdut vdd 0 vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk aboard_tick
 
 cclk clk 0 50f
 xnext clk_next clk vddl 0 sg13g2_buf_1

@@ -2,6 +2,8 @@ aboard-tick oscillator, whole macro
 .include ../cells/aboard_tick.spice
 
 .param trim=32
+.param ifm=0
+.param fm=0
 .param rvmid=200
 .param tpower=200n
 
@@ -18,6 +20,13 @@ ibias_src vdd_src ibias pwl(0 0 {tpower} 10u)
 rbias_shunt vdd_src ibias 10meg
 cbias_shunt vdd_src ibias 1p
 
+* fm current and mode, sunk and driven as ibias and the trim bits are
+ifm_src vdd_src ifm pwl(0 0 {tpower} {ifm})
+rfm_shunt vdd_src ifm 10meg
+cfm_shunt vdd_src ifm 1p
+vfm fm_level 0 {vddl*fm}
+rfm fm_level fm 1k
+
 * static trim code from vddl levels
 vtrim5 s5 0 {vddl*floor(trim/32)}
 vtrim4 s4 0 {vddl*(floor(trim/16)-2*floor(trim/32))}
@@ -32,7 +41,7 @@ rtrim2 s2 trim2 1k
 rtrim1 s1 trim1 1k
 rtrim0 s0 trim0 1k
 
-xdut vdd 0 vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk aboard_tick
+xdut vdd 0 vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk aboard_tick
 
 * next stage on clk
 cclk clk 0 50f

@@ -2,6 +2,8 @@ aboard-tick start-up on a 10 us supply ramp
 .include ../cells/aboard_tick.spice
 
 .param trim=32
+.param ifm=0
+.param fm=0
 .param tramp=10u
 
 * supply, mid-rail and bias all follow the ramp
@@ -14,6 +16,13 @@ rmid vmid_src vmid 200
 ibias_src vdd_src ibias pwl(0 0 {tramp} 10u)
 rbias_shunt vdd_src ibias 10meg
 cbias_shunt vdd_src ibias 1p
+
+* fm current and mode, sunk and driven as ibias and the trim bits are
+ifm_src vdd_src ifm pwl(0 0 {tramp} {ifm})
+rfm_shunt vdd_src ifm 10meg
+cfm_shunt vdd_src ifm 1p
+vfm fm_level 0 {vddl*fm}
+rfm fm_level fm 1k
 
 vtrim5 s5 0 {vddl*floor(trim/32)}
 vtrim4 s4 0 {vddl*(floor(trim/16)-2*floor(trim/32))}
@@ -28,7 +37,7 @@ rtrim2 s2 trim2 1k
 rtrim1 s1 trim1 1k
 rtrim0 s0 trim0 1k
 
-xdut vdd 0 vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk aboard_tick
+xdut vdd 0 vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk aboard_tick
 
 cclk clk 0 50f
 xnext clk_next clk vddl 0 sg13g2_buf_1

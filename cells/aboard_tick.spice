@@ -2,9 +2,10 @@
 .include bias_dac.spice
 .include level_up.spice
 .include level_down.spice
+.include fm_input.spice
 .include timing.spice
 
-.subckt aboard_tick vdd vss vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk
+.subckt aboard_tick vdd vss vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk
 
 * trim bits into the vdd domain
 xup5 trim5 t5 t5b vddl vdd vss level_up
@@ -13,9 +14,13 @@ xup3 trim3 t3 t3b vddl vdd vss level_up
 xup2 trim2 t2 t2b vddl vdd vss level_up
 xup1 trim1 t1 t1b vddl vdd vss level_up
 xup0 trim0 t0 t0b vddl vdd vss level_up
+xup_fm fm fm_select fm_dump vddl vdd vss level_up
 
 * bias and trim dac
 xbias ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd vss bias_dac
+
+* fm current, added to i1 while fm is high
+xfm ifm fm_select fm_dump i1 vdd vss fm_input
 
 * oscillator core with its timing r and c, both returned to vmid
 * each x output and x sense input joins vmid here, so that the x loop can still be broken on the drawn core
