@@ -2,6 +2,8 @@ CONFIG := signoff/aboard_tick.toml
 CORNER ?= tt
 TEMP ?=
 TRIM ?= 32
+IFM ?=
+FM ?=
 JOBS ?= 2
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
@@ -13,17 +15,26 @@ SIM := signoff sim $(CONFIG)
 # the drawn core, rebuilt from its scripts whenever one changes
 GDS := build/gds/osc_core.gds
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
+# its extraction with parallel fingers folded, which every bench that holds osc_core simulates
+MERGED := build/merged/osc_core.spice
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow clean
+.PHONY: tb test gds merged layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow clean
 
-# rows of other codes are judged here too, so the figures decide the exit status, not the rows
-tb: $(GDS)
+# signoff sim also judges rows of other codes and settings, so its exit status is ignored here and the run
+# fails only where one of the four figures is missing
+TB_FIGURES := freq_mhz duty_pct idd_ma swing_pct
+TB_SETTINGS := $(if $(TEMP),--at temp=$(TEMP)) --at trim=$(TRIM) $(if $(IFM),--at ifm=$(IFM)) $(if $(FM),--at fm=$(FM))
+
+tb: $(MERGED)
 	@mkdir -p build
-	-@$(SIM) osc --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --at trim=$(TRIM) --samples 0 -j 1 --out build/tb > build/tb.log 2>&1
-	@grep "^osc " build/tb.log | tr ',' '\n' | grep -E "freq_mhz|duty_pct|idd_ma|swing_pct|^osc"
-	@grep -q "freq_mhz=" build/tb.log
+	@$(SIM) osc --corner $(CORNER) $(TB_SETTINGS) --samples 0 -j 1 --out build/tb > build/tb.log 2>&1 || true
+	@grep "^osc " build/tb.log | sed 's/:.*//'
+	@status=0; for figure in $(TB_FIGURES); do \
+	  value=$$(grep "^osc " build/tb.log | tr ',' '\n' | sed -n "s/^ *$$figure=\([-+0-9.eE]*\)$$/\1/p"); \
+	  if [ -n "$$value" ]; then echo "$$figure = $$value"; else echo "$$figure missing, see build/tb.log"; status=1; fi; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -34,8 +45,16 @@ $(GDS): $(LAYOUT_SCRIPTS)
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/osc_core.py $@
 
+# signoff extract refuses a configuration whose extracted file is missing, so merged is emptied for it, and its
+# log goes to build/extract rather than to the sign-off run's folder, which it would empty
+merged: $(MERGED)
+
+$(MERGED): $(GDS) tools/merge_extracted.py cells/osc_core.spice cells/dvccta.spice
+	signoff extract -D merged= --out build/extract signoff/osc_core.toml osc_core
+	$(PYTHON) tools/merge_extracted.py build/extracted/osc_core.spice $@
+
 # drc, lvs in netgen, extraction and the core's own rows, then the macro's osc bench at tt on the extracted core
-layout: $(GDS)
+layout: $(MERGED)
 	$(PYTHON_EXE) tools/layout_rules.py $(GDS) osc_core
 	signoff run signoff/osc_core.toml -j $(JOBS)
 	$(call sim_figures,layout_osc,osc --corner tt --at trim=32 --samples 0)
@@ -45,7 +64,7 @@ doc/osc_core_layout.png: $(LAYOUT_SCRIPTS)
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/osc_core.py $(GDS) --png $@
 
-signoff: $(GDS)
+signoff: $(MERGED)
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 lock:
@@ -57,22 +76,22 @@ lock:
 # a third argument names another configuration
 define sim_figures
 	@mkdir -p build
-	-@signoff sim $(or $(3),$(CONFIG)) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1
+	@signoff sim $(or $(3),$(CONFIG)) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1 || true
 	@grep -E "^(osc|dac|dvccta|levels|rtc|stab|startup|model|trim|code_step|logic) " build/$(1).log
 	@! grep -q "ngspice:\|gave no value" build/$(1).log
 endef
 
 # trim span at both process extremes
-span: $(GDS)
+span: $(MERGED)
 	$(call sim_figures,span,osc --corner ss$(comma)ff --at trim=0$(comma)63 --samples 0)
 
 # span ends under mismatch, 30 samples at ss code 63 and at ff code 0
-span-mc: $(GDS)
+span-mc: $(MERGED)
 	$(call sim_figures,span_mc_ss,osc --corner ss --at trim=63 --samples 30)
 	$(call sim_figures,span_mc_ff,osc --corner ff --at trim=0 --samples 30)
 
 # mid-rail source impedance, 200 ohm against 1 ohm
-vmid: $(GDS)
+vmid: $(MERGED)
 	$(call sim_figures,vmid,osc --corner tt --at trim=32 --at rvmid=200$(comma)1 --samples 0)
 
 # timing resistor alone over temperature
@@ -82,11 +101,11 @@ rtc:
 dvccta:
 	$(call sim_figures,dvccta,dvccta --corner tt$(comma)ss$(comma)ff --samples 0)
 
-stab: $(GDS)
+stab: $(MERGED)
 	$(call sim_figures,stab,stab --corner tt$(comma)ss$(comma)ff)
 
 # duty cycle with 200 mismatch samples at both trim ends
-mc: $(GDS)
+mc: $(MERGED)
 	$(call sim_figures,mc,osc --corner tt --at trim=0$(comma)63 --samples 200)
 
 # crossings of process, passives, temperature and supply that the locked corners leave out
@@ -94,7 +113,7 @@ mc: $(GDS)
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := --corner ss_hot$(comma)ff_cold$(comma)ss_bcs$(comma)ff_wcs
 
-crossings: $(GDS)
+crossings: $(MERGED)
 	$(call sim_figures,crossings_dac,dac $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_dvccta,dvccta $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_levels,levels $(CROSSING_CORNERS),$(CROSSINGS))
@@ -104,18 +123,18 @@ crossings: $(GDS)
 	$(call sim_figures,crossings_stab,stab $(CROSSING_CORNERS),$(CROSSINGS))
 
 # the model fitted at every corner against the transistor macro at codes 0, 32 and 63, and the trim search on each fit
-model: $(GDS)
+model: $(MERGED)
 	$(call sim_figures,model,model --corner tt$(comma)ss$(comma)ff)
 
 # the trim search on the model fitted at tt, then the transistor macro at the chosen code, which goes to build/trim/code
-trim: $(GDS)
+trim: $(MERGED)
 	@rm -f build/trim/code
 	$(call sim_figures,trim_run,trim --corner tt)
 	@test -s build/trim/code || { echo "trim: no code was chosen, see build/trim_run.log"; exit 1; }
 	@echo "trim code at tt: $$(cat build/trim/code)"
 
 # the trim code changed twice while the macro runs, every period printed, which sets the trim search's settle time
-code-step: $(GDS)
+code-step: $(MERGED)
 	$(call sim_figures,code_step,code_step --corner tt$(comma)ss$(comma)ff)
 	@for log in build/code_step/spec/code_step/*/run.log; do echo "$$log"; grep "^period" "$$log"; done
 
@@ -137,7 +156,7 @@ DATASHEET_DRIFT := build/datasheet/drift_27
 DATASHEET_DRIFT_RUN := signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0$(comma)3.6 -j $(JOBS) --out $(DATASHEET_DRIFT)
 
 .PHONY: datasheet
-datasheet:
+datasheet: $(MERGED)
 	@$(DATASHEET_PYTHON) -c "import matplotlib" 2>/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-matplotlib; } || true
 	@$(DATASHEET_PYTHON) -c "import matplotlib" || { echo "datasheet: $(DATASHEET_PYTHON) has no matplotlib, and python3-matplotlib could not be installed"; exit 1; }
 	$(PYTHON) tools/datasheet.py check $(DATASHEET_RUNS)
