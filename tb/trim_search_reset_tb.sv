@@ -4,6 +4,8 @@ module trim_search_reset_tb;
 
   localparam int OUTPUT_BITS = 25;
   localparam int SEARCH_CYCLES = 20000;
+  // seven windows of 8192 + 128 cycles and the finishing steps
+  localparam int WHOLE_SEARCH_CYCLES = 7 * (8192 + 128) + 16;
 
   logic        reference = 1'b0;
   logic        rst_n = 1'b1;
@@ -74,7 +76,25 @@ module trim_search_reset_tb;
     #30 rst_n = 1'b1;
   endtask
 
+  task automatic wait_done(input string when);
+    int cycles = 0;
+    while (done !== 1'b1 && cycles < WHOLE_SEARCH_CYCLES) begin
+      @(posedge reference);
+      cycles++;
+    end
+    #1;
+    if (done !== 1'b1) begin
+      failures++;
+      $display("failure %s: no done within %0d reference cycles", when, WHOLE_SEARCH_CYCLES);
+    end
+    $display("search_code = %0d", trim);
+    $display("search_count = %0d", count);
+    $display("search_error = %0d", error);
+  endtask
+
   int unknown_outputs;
+  logic [5:0]  ordinary_trim;
+  logic [15:0] ordinary_count;
 
   initial begin
     // power-up with every flop unknown, then reset with start low
@@ -94,11 +114,46 @@ module trim_search_reset_tb;
     reset_pulse("during a search");
     repeat (20) @(posedge reference);
 
-    // reset with start held high
+    // reset with start held high, dropped before the synchroniser releases
     start = 1'b1;
     reset_pulse("with start high");
     @(negedge reference) start = 1'b0;
     repeat (200) @(posedge reference);
+
+    // a whole search from a start pulse, which the next case must repeat
+    @(negedge reference) start = 1'b1;
+    @(negedge reference) start = 1'b0;
+    wait_done("after a start pulse");
+    ordinary_trim = trim;
+    ordinary_count = count;
+    repeat (20) @(posedge reference);
+
+    // start held high through the release of reset: the search must wait for the synchroniser, start on the
+    // first edge after it, and then run exactly as from a start pulse
+    @(negedge reference) start = 1'b1;
+    reset_pulse("with start held through the release");
+    repeat (2) @(posedge reference);
+    #1 expect_reset_values("before the synchroniser releases, start high");
+    @(posedge reference);
+    #1 if (busy !== 1'b1 || done !== 1'b0 || trim !== 6'b100000) begin
+      failures++;
+      $display("failure: no search began on the first edge after the release: trim %b busy %b done %b",
+               trim, busy, done);
+    end
+    repeat (8) @(negedge reference);
+    start = 1'b0;
+    wait_done("with start held through the release");
+    // the window opens at another phase of the oscillator, so the count may differ by one edge
+    if (trim !== ordinary_trim || error !== 1'b0 || count > ordinary_count + 16'd1 || count + 16'd1 < ordinary_count) begin
+      failures++;
+      $display("failure: start held through the release gave code %0d count %0d error %b, a start pulse code %0d count %0d",
+               trim, count, error, ordinary_trim, ordinary_count);
+    end
+    repeat (200) @(posedge reference);
+    #1 if (busy !== 1'b0 || done !== 1'b1) begin
+      failures++;
+      $display("failure: a second search began after start was dropped: busy %b done %b", busy, done);
+    end
 
     unknown_outputs = 0;
     for (int index = 0; index < OUTPUT_BITS; index++) unknown_outputs += ever_unknown[index];

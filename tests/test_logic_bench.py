@@ -3,6 +3,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,11 +105,32 @@ class BenchRuns(unittest.TestCase):
         endmodule
         """
         with tempfile.TemporaryDirectory() as folder:
-            failures, unknown, _ = logic_bench.run_reset(Path(folder), "stand_in", [write(folder, "stand_in.sv", stand_in)])
+            failures, unknown, _, _ = logic_bench.run_reset(Path(folder), "stand_in", [write(folder, "stand_in.sv", stand_in)])
             self.assertEqual(unknown, 16)
             self.assertGreater(failures, 0)
-            failures, unknown, _ = logic_bench.run_reset(Path(folder), "rtl", [logic_bench.RTL])
+            failures, unknown, results, _ = logic_bench.run_reset(Path(folder), "rtl", [logic_bench.RTL])
             self.assertEqual((failures, unknown), (0, 0))
+            self.assertEqual([code for code, _, _ in results], ["29", "29"])
+
+    def test_reset_test_catches_start_before_the_release(self):
+        # the search state leaves reset with rst_n itself, so start held through the release acts too early
+        text = logic_bench.RTL.read_text()
+        early = text.replace("always_ff @(posedge clk or negedge reset_n) begin\n    if (!reset_n) begin\n      state <= IDLE;",
+                             "always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      state <= IDLE;")
+        self.assertNotEqual(early, text)
+        with tempfile.TemporaryDirectory() as folder:
+            failures, unknown, _, lines = logic_bench.run_reset(Path(folder), "early", [write(folder, "early.sv", early)])
+        self.assertEqual(unknown, 0)
+        self.assertGreater(failures, 0)
+        self.assertTrue(any("before the synchroniser releases" in line for line in lines), lines)
+
+    def test_reset_test_without_searches_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = write(folder, "short_tb.sv", logic_bench.RESET_BENCH.read_text().replace(
+                '$display("search_code = %0d", trim);', ""))
+            with unittest.mock.patch.object(logic_bench, "RESET_BENCH", bench):
+                with self.assertRaises(logic_bench.BenchError):
+                    logic_bench.run_reset(Path(folder), "rtl", [logic_bench.RTL])
 
     def test_command_fails_without_cases(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -20,6 +20,7 @@ CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 # a case runs in about a second; these only stop a hung simulator
 RUN_LIMIT_S = 300
+RESET_SEARCHES = 2
 NAME = r"[A-Z][A-Z0-9_]*"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -121,9 +122,17 @@ def run_case(folder, case):
 
 
 def run_reset(folder, name, sources):
-    """(failures, unknown output bits, [failure lines]) of the reset test on the given design sources."""
+    """(failures, unknown output bits, [(code, count, error)], [failure lines]) of the reset test on the given
+    design sources. The test runs two whole searches, one from a start pulse and one with start held through
+    the release of reset."""
     text = simulate(folder, name, "trim_search_reset_tb", list(sources) + [MODEL, RESET_BENCH])
-    return read_figure(text, "failures"), read_figure(text, "unknown_outputs"), re.findall(r"(?m)^failure .*$", text)
+    # printed as they are, because a broken design may leave them unknown, which the failures then count
+    columns = [re.findall(rf"(?m)^search_{key} = (\S+)$", text) for key in ("code", "count", "error")]
+    if any(len(column) != RESET_SEARCHES for column in columns):
+        raise BenchError(f"the reset test {name} did not print {RESET_SEARCHES} whole searches, see {folder / name}.log")
+    results = list(zip(*columns))
+    return (read_figure(text, "failures"), read_figure(text, "unknown_outputs"), results,
+            re.findall(r"(?m)^failure .*$", text))
 
 
 def main():
@@ -152,10 +161,12 @@ def main():
     unknown = 0
     netlist = synthesise(pdk, folder)
     for name, sources in (("reset_rtl", [RTL]), ("reset_netlist", [netlist] + cell_models(pdk, folder))):
-        found, bits, lines = run_reset(folder, name, sources)
+        found, bits, results, lines = run_reset(folder, name, sources)
         for line in lines:
             print(f"  {name}: {line}")
-        print(f"case {name}: {bits} output bits unknown after reset; failures {found}")
+        summary = ", ".join(f"code {code} count {count} error {error}" for code, count, error in results)
+        print(f"case {name}: {bits} output bits unknown after reset; after a start pulse and with start held "
+              f"through the release: {summary}; failures {found}")
         failures += found
         unknown += bits
 
