@@ -111,7 +111,7 @@ mc: $(MERGED)
 # crossings of process, passives, temperature and supply that the locked corners leave out
 # benches/crossings.toml holds no rows, so its figures are compared with the specification's rows by hand
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := --corner ss_hot$(comma)ff_cold$(comma)ss_bcs$(comma)ff_wcs
+CROSSING_CORNERS := --corner ss_hot$(comma)ff_cold$(comma)ss_bcs$(comma)ff_wcs$(comma)ss_wide$(comma)ff_wide
 
 crossings: $(MERGED)
 	$(call sim_figures,crossings_dac,dac $(CROSSING_CORNERS),$(CROSSINGS))

@@ -4,6 +4,10 @@ dvccta comparator testbench
 .param slew=1.6e6
 .param span=0.1
 .param ramp={2*span/slew}
+* integrator current, 16 uA at code 32 and 23 uA at code 63 with full-scale fm
+.param i1=16u
+* common mode of the ramped y inputs about vmid
+.param ycm=0
 
 * supplies
 vsupply supply 0 {vdd}
@@ -14,8 +18,8 @@ vhalf half 0 {vdd/2}
 rmid half vmid 200
 rmid_aux half vmid_aux 200
 
-* bias currents, 16 uA and 10 uA for the two ta currents of the core
-ita 0 ita 16u
+* bias currents, i1 and 10 uA for the two ta currents of the core
+ita 0 ita {i1}
 rita ita 0 10meg
 cita ita 0 1p
 iidv 0 idv 10u
@@ -27,19 +31,19 @@ cita_low ita_low 0 1p
 iidv_low 0 idv_low 10u
 ridv_low idv_low 0 10meg
 cidv_low idv_low 0 1p
-ita_copy 0 ita_copy 16u
+ita_copy 0 ita_copy {i1}
 rita_copy ita_copy 0 10meg
 cita_copy ita_copy 0 1p
 iidv_copy 0 idv_copy 10u
 ridv_copy idv_copy 0 10meg
 cidv_copy idv_copy 0 1p
-ita_source 0 ita_source 16u
+ita_source 0 ita_source {i1}
 rita_source ita_source 0 10meg
 cita_source ita_source 0 1p
 iidv_source 0 idv_source 10u
 ridv_source idv_source 0 10meg
 cidv_source idv_source 0 1p
-ita_sink 0 ita_sink 16u
+ita_sink 0 ita_sink {i1}
 rita_sink ita_sink 0 10meg
 cita_sink ita_sink 0 1p
 iidv_sink 0 idv_sink 10u
@@ -47,19 +51,20 @@ ridv_sink idv_sink 0 10meg
 cidv_sink idv_sink 0 1p
 
 * y1 ramps through y2 and back
-vramp y1 0 pwl(0 {vdd/2-span} 100n {vdd/2-span} {100n+ramp} {vdd/2+span} {400n+ramp} {vdd/2+span} {400n+2*ramp} {vdd/2-span})
+vy2 y2 0 {vdd/2+ycm}
+vramp y1 0 pwl(0 {vdd/2+ycm-span} 100n {vdd/2+ycm-span} {100n+ramp} {vdd/2+ycm+span} {400n+ramp} {vdd/2+ycm+span} {400n+2*ramp} {vdd/2+ycm-span})
 
 * devices under test, z open as in the core, om held near vmid
-xdut y1 half x_dut x_dut z om ita idv vmid vdd 0 dvccta
+xdut y1 y2 x_dut x_dut z om ita idv vmid vdd 0 dvccta
 vprobe_x x_dut vmid 0
 vprobe_om om om_hold 0
-xdut_low y1 half x_low x_low z_low om_low ita_low idv_low vmid_aux vdd_aux 0 dvccta
+xdut_low y1 y2 x_low x_low z_low om_low ita_low idv_low vmid_aux vdd_aux 0 dvccta
 vprobe_x_low x_low vmid_aux 0
 vprobe_om_low om_low om_hold 0
 vhold om_hold 0 {vdd/2}
 
 * copy with z held at vmid, for the z branch current
-xcopy y1 half x_copy x_copy z_copy om_copy ita_copy idv_copy vmid_aux vdd_aux 0 dvccta
+xcopy y1 y2 x_copy x_copy z_copy om_copy ita_copy idv_copy vmid_aux vdd_aux 0 dvccta
 vprobe_x_copy x_copy vmid_aux 0
 vprobe_z z_copy vmid_aux 0
 vprobe_om_copy om_copy om_hold 0
@@ -75,9 +80,13 @@ vprobe_x_sink x_sink vmid_aux 0
 vprobe_om_sink om_sink om_sweep 0
 vsweep om_sweep 0 {vdd/2}
 
+.csparam i1_amps={i1}
+
 .control
-save v(y1) v(half) v(ita) v(ita_low) i(vprobe_x) i(vprobe_z) i(vprobe_om) i(vprobe_om_low) i(vsupply) v(om_sweep) i(vprobe_om_source) i(vprobe_om_sink)
-tran 0.05n 1100n
+save v(y1) v(y2) v(half) v(ita) v(ita_low) i(vprobe_x) i(vprobe_z) i(vprobe_om) i(vprobe_om_low) i(vsupply) v(om_sweep) i(vprobe_om_source) i(vprobe_om_sink)
+* the x and z current peaks carry the trapezoidal rule's point-to-point ringing, which a step above 0.05 ns
+* lets grow by up to 1 %, so the step stays and the run ends once the second flip has settled
+tran 0.05n 700n
 
 let x_current = abs(i(vprobe_x))
 let z_current = abs(i(vprobe_z))
@@ -85,8 +94,8 @@ meas tran x_peak max x_current
 meas tran z_peak max z_current
 
 * output current reversal after each crossing
-meas tran cross_up when v(y1)=v(half) rise=1
-meas tran cross_down when v(y1)=v(half) fall=1
+meas tran cross_up when v(y1)=v(y2) rise=1
+meas tran cross_down when v(y1)=v(y2) fall=1
 meas tran flip_up when i(vprobe_om)=0 cross=1
 meas tran flip_down when i(vprobe_om)=0 cross=2
 meas tran flip_up_low when i(vprobe_om_low)=0 cross=1
@@ -103,7 +112,7 @@ meas tran idd_sink avg i(vsupply) from=50n to=90n
 meas tran idd_source avg i(vsupply) from=350n to=390n
 
 * the ta diodes take the source current less the 10 meg shunt
-let ita_amps = 16e-6-ita_volts/10e6
+let ita_amps = i1_amps-ita_volts/10e6
 let ita_low_amps = 10e-6-ita_low_volts/10e6
 let ix_max_ua = x_peak*1e6
 let iz_max_ua = z_peak*1e6

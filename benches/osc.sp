@@ -51,7 +51,7 @@ xnext clk_next clk vddl 0 sg13g2_buf_1
 .csparam logic={vddl}
 
 .control
-save v(clk) i(vsupply)
+save v(clk) i(vsupply) v(xdut.vc) v(vmid)
 tran 1n 10.5u uic
 
 * three periods once the bias lines have settled from power-up, which takes up to about 4 us
@@ -67,13 +67,22 @@ let t_low = t_first + 3*period/4
 meas tran clk_high find v(clk) at=$&t_high
 meas tran clk_low find v(clk) at=$&t_low
 
+* capacitor swing about vmid, both peaks
+let vc_swing = v(xdut.vc) - v(vmid)
+meas tran vc_top max vc_swing from=$&t_first to=$&t_last
+meas tran vc_bottom min vc_swing from=$&t_first to=$&t_last
+
 let freq = 1e-6/period
 let duty = 100*(t_fall - t_first)/period
 let idd = -1e3*i_mean
 let swing = 100*(clk_high - clk_low)/$&logic
+let vc_high = 1e3*vc_top
+let vc_low = 1e3*vc_bottom
 echo "freq_mhz = $&freq"
 echo "duty_pct = $&duty"
 echo "idd_ma = $&idd"
 echo "swing_pct = $&swing"
+echo "vc_high_mv = $&vc_high"
+echo "vc_low_mv = $&vc_low"
 .endc
 .end
