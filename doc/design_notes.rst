@@ -452,3 +452,198 @@ flow 4 min 17 s in all against 3 min 33 s on two cores (flow bench on the flow s
 reach only their synchronisers, so each has a 5 ns bound on its wire and no hold check, and that bound gives the
 worst setup slack. The final timing reads one parasitics file, extracted once by the flow, for both library
 corners.
+
+Repairs from the review of the signed-off macro
+-----------------------------------------------
+
+Folded extraction
+~~~~~~~~~~~~~~~~~
+
+Magic writes one device for each finger, so the extraction of osc_core holds 221 transistors and 738
+capacitors. tools/merge_extracted.py folds transistors that share model, size, gate, bulk and the pair of drain
+and source nets into one device with w and ng summed, drops the 32 shorted dummies and keeps every capacitor,
+which leaves 103 transistors. ``make merged`` extracts the core and writes build/merged/osc_core.spice, and the
+osc_core cell of every configuration names that file as its extracted netlist. The kit's MOS cards take w as
+the width of all fingers together: four 7u/12u fingers and one device of w=28u ng=4 carried the same drain
+current to ten digits, where a single 28u finger differed by 3 % (scratch ngspice deck, hv nmos at tt).
+
+Where fingers alternate, a finger whose drain is the group's source adds its drain area and perimeter to the
+group's source. The first fold summed the perimeters too, and a case of four alternating fingers then read
+0.45 % low in drain admittance at 1 MHz. The kit's cards set PSP's SWJUNCAP to 3, so each finger's gate edge
+(W/NF - 2 WOT) is taken out of ps and pd and only the rest is charged as STI edge, never less than zero. Magic
+gives a strip shared by two fingers less perimeter than its gate edge (4.38 um on a 7 um finger), so such a side
+carries no STI edge at all, and a plain sum gives the folded device edge that its fingers never had. The fold
+now writes the folded gate edge plus the sum of the fingers' own STI edges, and a finger written with as=0 first
+takes the areas and perimeters that the kit computes for it. tests/test_merge_extracted.py holds the known
+answer and simulates the case beside its fold, where the currents and the off-state admittances agree within
+1e-4.
+
+PSP's gate resistance does not fall with ng as that of parallel fingers does: one hv nmos of 4u/1u with ng=2
+has 37.8 Ohm, and each of two 2u/1u fingers 40.7 Ohm (ngspice ``show`` at tt, gate at 3.3 V). With an ideal
+gate source this raises the on-state drain admittance at 1 MHz by up to 3 %, through gm times the gate
+resistance. The schematic's multi-finger devices behave the same way, and every gate in the core is driven
+from a node of some kOhm or more, beside which a few tens of Ohm do not count, so this was left as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of osc_core
+     - Transistors
+     - Frequency, duty cycle
+     - User CPU
+   * - Magic's extraction
+     - 221
+     - 1.2865 MHz, 50.15 %
+     - 66.9 s
+   * - folded
+     - 103
+     - 1.2863 MHz, 50.14 %
+     - 44.7 s
+
+Both runs are the osc bench at tt, code 32, made side by side on commit 241a5ee, the first with a copy of
+signoff/aboard_tick.toml that has no extracted key. On commit 1b6d1f0, with the machine otherwise idle, Magic's
+netlist took 68.7 s. ``signoff run signoff/osc_core.toml`` passed on the folded netlist (commit 5a232e2): LVS
+matched 103 devices and 14 ports, pex counted 1863 fF of wiring, core_duty read 50.221, 50.065 and 50.583 % at
+tt, ss and ff, and the layout fault was caught by LVS on Magic's extraction of the patched layout.
+
+``signoff extract`` refuses a configuration whose extracted file is not there yet, so signoff/osc_core.toml
+names the folded netlist through the variable merged, which ``make merged`` sets empty for the extraction. The
+extraction also empties its log folder, which is the sign-off run's folder unless ``--out`` is given, so its log
+goes to build/extract.
+
+Reset with start held
+~~~~~~~~~~~~~~~~~~~~~
+
+The reset test (design review R20) also holds start high from before rst_n falls until eight reference cycles
+after the synchroniser releases. Every output must keep its reset value until the synchroniser releases, and
+the search must then begin on the next reference edge, end with the code of a search started by a pulse (the
+count within one edge, because the window opens at another phase of the oscillator) and error low, and not
+start again. On the RTL and on the gate netlist both searches gave code 29, with counts of 1025 and 1026 (logic
+bench, commit 08312e3). A copy of the RTL whose search state leaves reset with rst_n itself fails this case and
+no other (tests/test_logic_bench.py).
+
+Y input range and capacitor swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dvccta bench takes the common mode of its ramped Y inputs about VMID from the parameter ycm (design review
+R21). At ss, -40 C, 3.0 V the ramp delay moves by at most 0.02 ns over VMID plus or minus 0.40 V (dvccta bench at
+ss, ``--at ycm=0.4,-0.4`` and the ss runs at ycm = 0, commit 241a5ee):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator current
+     - td at VMID + 0.40 V (ns)
+     - td at VMID (ns)
+     - td at VMID - 0.40 V (ns)
+   * - 16 uA
+     - 4.1590
+     - 4.1605
+     - 4.1792
+   * - 23 uA
+     - 4.1802
+     - 4.1816
+     - 4.2005
+
+The osc bench prints the capacitor's largest excursion above and below VMID (vc_high_mv, vc_low_mv), and its
+arithmetic is tested on a stand-in triangle (tests/test_osc_deck.py). At ss the capacitor reached +352.0 and
+-349.1 mV at code 32, and +360.5 and -356.6 mV at code 63 with FM high and 10 uA into IFM, which leaves about
+40 mV to the edge of the Y range (osc bench at ss, commit 241a5ee). The same runs gave 1.0628 and 1.4247 MHz.
+
+Largest I1
+~~~~~~~~~~
+
+At code 63 with FM high and 10 uA into IFM the integrator current is 23.4, 22.9 and 23.8 uA at tt, ss and ff
+(i1_full_ua of the stab bench, commit 241a5ee), against about 16.7 to 17.2 uA at code 32. The dvccta bench takes
+its integrator current from the parameter i1, and the rows x_current, z_current and the new om_swing run at 16
+and 23 uA at every corner (design review R28). om_swing holds the largest change of the sourced or sunk O-
+current from its value at VMID over VMID plus or minus 0.45 V, which takes in the capacitor's largest swing,
+within the 0.3 % that the drift budget gives the I1/I2 ratio. The PMOS sources and the sink tail stay saturated
+across that range (dvccta bench at tt, ss and ff, commit 241a5ee):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, integrator current
+     - om_swing (%)
+     - td (ns)
+     - Largest X and Z current (uA)
+   * - tt, 16 uA
+     - 0.014
+     - 4.2924
+     - 3.110, 19.162
+   * - tt, 23 uA
+     - 0.048
+     - 4.2934
+     - 3.109, 19.162
+   * - ss, 16 uA
+     - 0.018
+     - 4.1605
+     - 2.955, 19.683
+   * - ss, 23 uA
+     - 0.058
+     - 4.1816
+     - 2.955, 19.683
+   * - ff, 16 uA
+     - 0.019
+     - 4.5772
+     - 3.177, 18.504
+   * - ff, 23 uA
+     - 0.042
+     - 4.5787
+     - 3.177, 18.504
+
+The locked stability row has no ``at``, so the stab bench covers both bias states in one run: code 32 with FM
+low and no FM current, then code 63 with FM high and 10 uA into IFM through fm_input. It prints every figure for
+each state and gives pm_deg, peak_db and the trip-window figures as the worst of both. tests/test_stab_deck.py
+checks that choice with the worst case in either state (stab bench at tt, ss and ff, commit 241a5ee):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_deg, code 32 and code 63 with FM
+     - peak_db, code 32 and code 63 with FM
+     - Trip window, code 32 and code 63 with FM
+   * - tt
+     - 180, 180
+     - -12.51, -12.52
+     - 180 degrees at -4.83 dB, 180 degrees at -11.49 dB
+   * - ss
+     - 180, 180
+     - -8.75, -8.79
+     - 180 degrees at -7.81 dB, 38.2 degrees at +0.62 dB
+   * - ff
+     - 180, 180
+     - -17.13, -17.13
+     - 180 degrees at -9.27 dB, 180 degrees at -11.51 dB
+
+At ss with code 63 and full-scale FM the points within 20 uV of the integrator's trip point cross unity with a
+margin of 38 degrees. No row holds the trip window, which stays open in the design review (X loop on VMID,
+above), and this case has not been looked at in a transient with VMID through 1 kOhm; with VMID through 200 Ohm
+the macro ran at 1.4247 MHz and 49.99 % duty cycle (osc bench at ss, commit 241a5ee).
+
+DVCCTA bench time
+~~~~~~~~~~~~~~~~~
+
+The dvccta transient ran to 1100 ns, while the second flip has settled by about 600 ns. It now stops at 700 ns,
+and a run at tt takes 32.9 s of user CPU against 46.3 s, with every printed figure the same to five digits
+(dvccta bench at tt, commit 08312e3 against the deck of commit 241a5ee). The 0.05 ns step was kept. The X and Z
+current peaks carry the trapezoidal rule's point-to-point ringing: at steps of 0.1, 0.2, 0.5 and 1 ns the X peak
+read 3.117, 3.146, 3.113 and 3.131 uA, against 3.110 uA at 0.05 ns and 3.109 uA at 0.025 ns, while the delays
+moved by 2 ps at most (copies of the tt deck of commit 08312e3 in a scratch folder). CI now makes 36 dvccta runs
+of about 33 s, where it made 33 of about 46 s, because the rows at 23 uA add one run at each corner. The stab
+bench takes 197 s at tt for both bias states, where one took 93 s (stab bench at tt, commits 241a5ee and
+08312e3).
+
+Clock bench and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make tb`` takes IFM (in A) and FM beside CORNER, TEMP and TRIM. It ignores the exit status of signoff sim, which
+also judges the rows of other codes, prints only the run's settings and its four figures, and fails only where a
+figure is missing. ``make tb CORNER=tt TRIM=32 IFM=10e-6 FM=1`` printed 1.4649 MHz, 50.177 %, 0.44674 mA and
+100 % (commit 241a5ee).
+
+benches/crossings.toml and ``make crossings`` gain ss_wide (ss, -40 C) and ff_wide (ff, 125 C), both at 3.6 V
+with VDDL at 1.08 V, where the level shifters have the most to do (design review R22). They have not been run
+yet.
