@@ -23,9 +23,13 @@ module aboard_tick_model #(
   parameter real OVERDRIVE_UPPER = 0.0,
   parameter real OVERDRIVE_LOWER = 0.0,
   // midpoint of both thresholds against mid-rail, V
-  parameter real OFFSET = 0.0
+  parameter real OFFSET = 0.0,
+  // integrator current added for each ampere of ifm while fm is high
+  parameter real FM_RATIO = 0.25
 ) (
   input  logic [5:0] trim,
+  input  logic       fm,
+  input  real        ifm,
   output logic       clk
 );
 
@@ -36,9 +40,10 @@ module aboard_tick_model #(
   real sink;
   real half;
 
-  function automatic real i1(input logic [5:0] code);
+  function automatic real i1(input logic [5:0] code, input logic mode, input real current);
     return I1_BASE + code[0] * I1_BIT0 + code[1] * I1_BIT1 + code[2] * I1_BIT2
-                   + code[3] * I1_BIT3 + code[4] * I1_BIT4 + code[5] * I1_BIT5;
+                   + code[3] * I1_BIT3 + code[4] * I1_BIT4 + code[5] * I1_BIT5
+                   + (mode ? FM_RATIO * current : 0.0);
   endfunction
 
   // vc is taken about mid-rail, and clk is high while the capacitor charges
@@ -49,24 +54,24 @@ module aboard_tick_model #(
     clk = 1'b0;
 
     forever begin
-      // the code is read at each reversal and held for the half period
-      while ($isunknown(trim)) begin
+      // the code, fm and ifm are read at each reversal and held for the half period
+      while ($isunknown(trim) || $isunknown(fm)) begin
         clk = 1'bx;
-        @(trim);
+        @(trim or fm);
       end
 
-      source = i1(trim) * (1.0 + I1_ASYMMETRY / 2.0);
+      source = i1(trim, fm, ifm) * (1.0 + I1_ASYMMETRY / 2.0);
       clk = 1'b1;
       half = (upper - vc) * C / source + TD_UPPER + OVERDRIVE_UPPER * C / source;
       #(half * 1.0e9);
       vc = upper + source * TD_UPPER / C + OVERDRIVE_UPPER;
 
-      while ($isunknown(trim)) begin
+      while ($isunknown(trim) || $isunknown(fm)) begin
         clk = 1'bx;
-        @(trim);
+        @(trim or fm);
       end
 
-      sink = i1(trim) * (1.0 - I1_ASYMMETRY / 2.0);
+      sink = i1(trim, fm, ifm) * (1.0 - I1_ASYMMETRY / 2.0);
       clk = 1'b0;
       half = (vc - lower) * C / sink + TD_LOWER + OVERDRIVE_LOWER * C / sink;
       #(half * 1.0e9);

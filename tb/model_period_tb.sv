@@ -17,11 +17,16 @@ module model_period_tb #(
   parameter real OVERDRIVE_UPPER = 0.0,
   parameter real OVERDRIVE_LOWER = 0.0,
   parameter real OFFSET = 0.0,
+  parameter real FM_RATIO = 0.25,
   parameter int  TRIM = 32,
+  parameter bit  FM = 1'b0,
+  parameter real IFM = 0.0,
   parameter int  PERIODS = 8
 );
 
   logic [5:0] trim = TRIM;
+  logic       fm = FM;
+  real        ifm = IFM;
   logic       clk;
   realtime    first;
   realtime    last;
@@ -31,9 +36,12 @@ module model_period_tb #(
     .I1_BASE(I1_BASE), .I1_BIT0(I1_BIT0), .I1_BIT1(I1_BIT1), .I1_BIT2(I1_BIT2),
     .I1_BIT3(I1_BIT3), .I1_BIT4(I1_BIT4), .I1_BIT5(I1_BIT5), .I1_ASYMMETRY(I1_ASYMMETRY),
     .I2(I2), .R(R), .C(C), .TD_UPPER(TD_UPPER), .TD_LOWER(TD_LOWER),
-    .OVERDRIVE_UPPER(OVERDRIVE_UPPER), .OVERDRIVE_LOWER(OVERDRIVE_LOWER), .OFFSET(OFFSET)
+    .OVERDRIVE_UPPER(OVERDRIVE_UPPER), .OVERDRIVE_LOWER(OVERDRIVE_LOWER), .OFFSET(OFFSET),
+    .FM_RATIO(FM_RATIO)
   ) model (
     .trim(trim),
+    .fm(fm),
+    .ifm(ifm),
     .clk(clk)
   );
 

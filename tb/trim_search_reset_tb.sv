@@ -28,6 +28,8 @@ module trim_search_reset_tb;
     .I2(10.3e-6), .R(30.4e3), .C(10.1e-12), .TD_UPPER(8.0e-9), .TD_LOWER(8.0e-9)
   ) model (
     .trim(trim),
+    .fm(1'b0),
+    .ifm(0.0),
     .clk(osc)
   );
 

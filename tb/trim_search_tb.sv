@@ -18,6 +18,8 @@ module trim_search_tb #(
   parameter real OVERDRIVE_UPPER = 0.0,
   parameter real OVERDRIVE_LOWER = 0.0,
   parameter real OFFSET = 0.0,
+  // the search runs with fm low, so this ratio never acts
+  parameter real FM_RATIO = 0.25,
 
   // search
   parameter int TARGET = 1024,
@@ -58,9 +60,12 @@ module trim_search_tb #(
     .I1_BASE(I1_BASE), .I1_BIT0(I1_BIT0), .I1_BIT1(I1_BIT1), .I1_BIT2(I1_BIT2),
     .I1_BIT3(I1_BIT3), .I1_BIT4(I1_BIT4), .I1_BIT5(I1_BIT5), .I1_ASYMMETRY(I1_ASYMMETRY),
     .I2(I2), .R(R), .C(C), .TD_UPPER(TD_UPPER), .TD_LOWER(TD_LOWER),
-    .OVERDRIVE_UPPER(OVERDRIVE_UPPER), .OVERDRIVE_LOWER(OVERDRIVE_LOWER), .OFFSET(OFFSET)
+    .OVERDRIVE_UPPER(OVERDRIVE_UPPER), .OVERDRIVE_LOWER(OVERDRIVE_LOWER), .OFFSET(OFFSET),
+    .FM_RATIO(FM_RATIO)
   ) model (
     .trim(trim),
+    .fm(1'b0),
+    .ifm(0.0),
     .clk(model_clk)
   );
 
