@@ -1,5 +1,9 @@
-bias_dac output currents at code 0, each bit alone and code 63, loaded as in the macro
+bias_dac output currents at code 0, each bit alone and code 63, and the fm current added at code 32, loaded as in the macro
 .include ../cells/bias_dac.spice
+.include ../cells/fm_input.spice
+
+.param ifm_low=1u
+.param ifm_high=10u
 
 * supply and bias source
 vsupply vdd 0 {vdd}
@@ -35,6 +39,20 @@ rt0 t0_drive t0 1k
 rt0b t0b_drive t0b 1k
 
 xdac ibias t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b i1 i2 ib1 ib2 vdd 0 bias_dac
+
+* fm source metered at the pin, and the mode at vdd levels as its level_up delivers it
+ifm_source vdd ifm_node 0
+rfm_shunt vdd ifm_node 10meg
+cfm_shunt vdd ifm_node 1p
+vmeter_ifm ifm_node ifm 0
+vselect select_drive 0 0
+vdump dump_drive 0 {vdd}
+rselect select_drive select 1k
+rdump dump_drive dump 1k
+xfm ifm select dump i1 vdd 0 fm_input
+
+.csparam ifm_low={ifm_low}
+.csparam ifm_high={ifm_high}
 
 * the core's input diodes, the ta diode on i1 and i2 and the dvcc bias diode on ib1 and ib2
 vmeter_i1 i1 i1_load 0
@@ -84,6 +102,55 @@ foreach code 0 1 2 4 8 16 32 63
   echo "ib1_code$code = $&ib1_value"
   echo "ib2_code$code = $&ib2_value"
   destroy all
+end
+
+* code 32 with fm low, then fm high with the source off the pin, at the low and the high fm current, and fm low
+* at the high current
+alter vbit5 dc = $rail
+alter vcomplement5 dc = 0
+foreach bit 4 3 2 1 0
+  alter vbit$bit dc = 0
+  alter vcomplement$bit dc = $rail
+end
+let ifm_values = vector(5)
+let ifm_values[0] = 0
+let ifm_values[1] = 0
+let ifm_values[2] = ifm_low
+let ifm_values[3] = ifm_high
+let ifm_values[4] = ifm_high
+let shunt_values = vector(5)
+let shunt_values[0] = 1e15
+let shunt_values[1] = 1e15
+let shunt_values[2] = 10e6
+let shunt_values[3] = 10e6
+let shunt_values[4] = 10e6
+let mode_values = vector(5)
+let mode_values[0] = 0
+let mode_values[1] = 1
+let mode_values[2] = 1
+let mode_values[3] = 1
+let mode_values[4] = 0
+let point = 0
+foreach name base zero low high off
+  let current = ifm_values[point]
+  let select_level = mode_values[point] * $rail
+  let dump_level = (1 - mode_values[point]) * $rail
+  let shunt = shunt_values[point]
+  alter rfm_shunt = $&shunt
+  alter ifm_source dc = $&current
+  alter vselect dc = $&select_level
+  alter vdump dc = $&dump_level
+  op
+  let unsettled = abs(i(vmeter_settle))
+  if unsettled > 1e-12
+    echo "Error: the operating point with fm $name did not settle"
+  end
+  let i1_value = i(vmeter_i1)
+  let ifm_value = i(vmeter_ifm)
+  echo "i1_fm_$name = $&i1_value"
+  echo "ifm_fm_$name = $&ifm_value"
+  destroy all
+  let point = point + 1
 end
 .endc
 

@@ -267,6 +267,9 @@ class StubCorner:
 
 DAC_LOG = "".join(f"i1_code{code} = {13.0e-6 + 0.1205e-6 * code!r}\ni2_code{code} = 1.03e-05\n"
                   for code in (0, 1, 2, 4, 8, 16, 32, 63))
+# code 32 carries 16.856 uA, and a quarter of the pin current is added with fm high
+DAC_LOG += ("i1_fm_base = 1.6856e-05\ni1_fm_zero = 1.6856e-05\ni1_fm_low = 1.71735e-05\nifm_fm_low = 1.27e-06\n"
+            "i1_fm_high = 1.94185e-05\nifm_fm_high = 1.025e-05\ni1_fm_off = 1.6856e-05\n")
 RC_LOG = ("r_up_ohm = 28835.9\nr_down_ohm = 28836\nc_admittance_real = 5.9e-11\n"
           "c_admittance_imag = 6.29195e-05\nc_frequency = 1e+06\n")
 
@@ -276,6 +279,9 @@ class Logs(unittest.TestCase):
         dac = model_fit.fit_dac(StubCorner(DAC_LOG))
         self.assertAlmostEqual(dac["bits"][5], 32 * 0.1205e-6, delta=1e-15)
         self.assertAlmostEqual(dac["superposition_pct"], 0.0, places=9)
+        self.assertAlmostEqual(dac["fm_ratio"], 0.25, places=9)
+        self.assertAlmostEqual(dac["fm_ratio_low"], 0.25, places=9)
+        self.assertAlmostEqual(dac["fm_zero_pct"], 0.0, places=9)
         rc = model_fit.fit_rc(StubCorner(RC_LOG))
         self.assertAlmostEqual(rc["r"], 28835.95, places=6)
         self.assertAlmostEqual(rc["c_timing"], 6.29195e-05 / (2 * math.pi * 1e6), delta=1e-18)
@@ -283,6 +289,8 @@ class Logs(unittest.TestCase):
     def test_missing_figure_fails(self):
         with self.assertRaises(DriftError):
             model_fit.fit_dac(StubCorner(DAC_LOG.replace("i1_code8 =", "i1_code9 =")))
+        with self.assertRaises(DriftError):
+            model_fit.fit_dac(StubCorner(DAC_LOG.replace("ifm_fm_high =", "ifm_high =")))
         with self.assertRaises(DriftError):
             model_fit.fit_rc(StubCorner(RC_LOG.replace("c_frequency", "frequency")))
 
@@ -306,10 +314,68 @@ class Logs(unittest.TestCase):
             model_fit.printed("search_code = x\n", "search_code", int)
 
 
+class FmRatio(unittest.TestCase):
+    def test_known_ratio(self):
+        self.assertAlmostEqual(model_fit.fm_ratio(16e-6, 18.5e-6, 10e-6), 0.25, places=12)
+        self.assertAlmostEqual(model_fit.fm_ratio(16e-6, 16.25e-6, 1e-6), 0.25, places=12)
+
+    def test_swapped_or_broken_currents_fail(self):
+        for base, added, current in ((18.5e-6, 16e-6, 10e-6), (16e-6, 18.5e-6, 0.0), (0.0, 2.5e-6, 10e-6),
+                                     (16e-6, 28e-6, 10e-6)):
+            with self.assertRaises(DriftError, msg=f"{base} {added} {current}"):
+                model_fit.fm_ratio(base, added, current)
+
+
+def stepped_macro(stretches, logic=1.2, leak=0.27e-6):
+    """Sampled run of the stepped macro: (code, fm, source, period in ns) held for three whole periods each."""
+    times, rising, changes = [], [6000], []
+    for number, (_, _, _, period) in enumerate(stretches):
+        if number:
+            changes.append(rising[-1] + period // 10)
+        rising += [rising[-1] + period * (index + 1) for index in range(3)]
+    end = rising[-1] + 2
+    columns = {name: [] for name in model_fit.MACRO_COLUMNS}
+    for time in range(end + 1):
+        stretch = stretches[sum(1 for change in changes if change <= time)]
+        code, mode, source, period = stretch
+        level = 0.0
+        for edge in rising:
+            if edge - 1 <= time <= edge + period // 2:
+                level = logic * min(1.0, (time - edge + 1) / 2)
+        columns["time"].append(time * 1e-9)
+        columns["v(clk)"].append(level)
+        columns["i(vmeter_source)"].append(source)
+        columns["i(vmeter_ifm)"].append(source + leak if source else 0.0)
+        columns["v(fm_level)"].append(mode * logic)
+        for bit in range(6):
+            columns[f"v(s{bit})"].append(logic * ((code >> bit) & 1))
+    return columns
+
+
+class MacroPoints(unittest.TestCase):
+    STRETCHES = [(0, 0, 0.0, 1000), (16, 0, 0.0, 900), (48, 0, 0.0, 720), (63, 0, 0.0, 650), (32, 0, 0.0, 780),
+                 (32, 1, 1e-6, 766), (32, 1, 10e-6, 684)]
+
+    def test_known_points(self):
+        points = model_fit.macro_points(stepped_macro(self.STRETCHES), 1.2)
+        self.assertEqual(sorted(points), sorted([(0, 0, 0), (16, 0, 0), (48, 0, 0), (63, 0, 0), (32, 0, 0),
+                                                 (32, 1, 1000), (32, 1, 10000)]))
+        self.assertAlmostEqual(points[(48, 0, 0)][0], 1e3 / 720, places=6)
+        self.assertAlmostEqual(points[(16, 0, 0)][0], 1e3 / 900, places=6)
+        frequency, current = points[(32, 1, 10000)]
+        self.assertAlmostEqual(frequency, 1e3 / 684, places=6)
+        self.assertAlmostEqual(current, 10.27e-6, delta=1e-12)
+
+    def test_repeated_point_fails(self):
+        with self.assertRaises(DriftError):
+            model_fit.macro_points(stepped_macro(self.STRETCHES + [(32, 0, 0.0, 780)]), 1.2)
+
+
 class Environment(unittest.TestCase):
     def test_missing_variable_fails_without_figures(self):
-        for missing in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "."}
+        for missing in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDL"):
+            env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": ".",
+                   "SIGNOFF_VDDL": "1.2"}
             del env[missing]
             out, err = io.StringIO(), io.StringIO()
             with mock.patch.dict(os.environ, env, clear=True), redirect_stdout(out), redirect_stderr(err):
@@ -345,6 +411,14 @@ class Model(unittest.TestCase):
                                    places=6)
             self.assertAlmostEqual(model_fit.model_frequency(parameters, 41, folder),
                                    1e3 / (12.8e-3 / 21.2e-6 + 20), places=6)
+
+    def test_fm_point(self):
+        # a quarter of 4 uA adds 1 uA to code 0, and fm low leaves it out
+        parameters = {"I1_BASE": 15e-6, "I2": 10e-6, "R": 30e3, "C": 10e-12, "TD_UPPER": 5e-9, "TD_LOWER": 5e-9,
+                      "FM_RATIO": 0.25}
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertAlmostEqual(model_fit.model_frequency(parameters, 0, folder, 1, 4e-6), 1e3 / 770, places=6)
+            self.assertAlmostEqual(model_fit.model_frequency(parameters, 0, folder, 0, 4e-6), 1e3 / 820, places=6)
 
 
 if __name__ == "__main__":

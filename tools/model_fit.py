@@ -10,6 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+import fm_bench
 from drift import DriftError, deck_body, figure, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +22,12 @@ SEARCH_SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "aboard_tick
 TARGET_MHZ = 1.25
 TARGET_COUNT = 1024
 TOP_CODE = 63
-COMPARE_CODES = (0, 32, TOP_CODE)
+COMPARE_CODES = (0, 16, 32, 48, TOP_CODE)
+# fm points of the comparison, at code 32 with fm high, named by the source's setting in uA
+FM_CODE = 32
+FM_POINTS = (1, 10)
+# the model's frequency against ifm at code 32 with fm high, for the datasheet
+FM_TABLE_UA = [step / 2 for step in range(21)]
 # the ramp bench runs at these two codes in turn, each flipped at its own loop's ramp rate
 RATE_CODES = (0, TOP_CODE)
 BIT_CODES = tuple(1 << bit for bit in range(6))
@@ -35,6 +41,7 @@ APEX_ATTEMPTS = 2
 # step limit, so a ramp run that stops so is taken again with finer limits
 STEP_LIMITS = (4e-9, 2e-9, 1e-9)
 
+MACRO_COLUMNS = fm_bench.FM_COLUMNS + fm_bench.BITS
 RAMP_COLUMNS = ["time", "v(vc)", "v(vmid)", "i(vmeter_c)", "i(vmeter_r)"]
 RAMP_TIMES = ["t_high", "t_cap", "t_cap_end", "t_first", "t_apex1", "t_apex2", "t_apex3", "t_apex4", "t_apex5",
               "t_first_end", "t_switch", "t_second_high", "t_second_first",
@@ -227,7 +234,7 @@ def worst_error(pairs):
 
 class Corner:
     def __init__(self, env, timeout):
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDL"):
             if not env.get(key):
                 raise DriftError(f"{key} is not set; run this through signoff")
         self.header = Path(env["SIGNOFF_HEADER"]).read_text()
@@ -235,6 +242,9 @@ class Corner:
         self.netlist_text = self.netlist.read_text()
         self.folder = Path(env["SIGNOFF_DIR"])
         self.timeout = timeout
+        self.logic = float(env.get("SIGNOFF_VDDL") or "nan")
+        if not self.logic > 0:
+            raise DriftError("SIGNOFF_VDDL is not set; run this through signoff")
 
     def run(self, deck, name, parameters=None):
         extra = "".join(f".param {key}={value!r}\n" for key, value in (parameters or {}).items())
@@ -242,13 +252,29 @@ class Corner:
         return simulate(self.folder, name, self.header, body, self.netlist, extra, self.timeout)
 
 
+def fm_ratio(base, added, current):
+    """Share of the fm pin current that reaches i1."""
+    if not (base > 0 and current > 0):
+        raise DriftError(f"i1 of {base:g} A and an fm current of {current:g} A give no ratio")
+    ratio = (added - base) / current
+    if not 0 < ratio < 1:
+        raise DriftError(f"the fm current adds {ratio:g} of itself to i1")
+    return ratio
+
+
 def fit_dac(corner):
     log = corner.run("fit_dac.sp", "fit_dac")
     codes = (0,) + BIT_CODES + (TOP_CODE,)
     i1 = {code: figure(log, f"i1_code{code}") for code in codes}
     base, bits = bit_currents(i1)
+    fm = {name: figure(log, f"i1_fm_{name}") for name in ("base", "zero", "low", "high", "off")}
+    pin = {name: figure(log, f"ifm_fm_{name}") for name in ("low", "high")}
     return {"i1": i1, "base": base, "bits": bits, "i2": figure(log, "i2_code0"),
-            "superposition_pct": 100 * (base + sum(bits) - i1[TOP_CODE]) / i1[TOP_CODE]}
+            "superposition_pct": 100 * (base + sum(bits) - i1[TOP_CODE]) / i1[TOP_CODE],
+            "fm_ratio": fm_ratio(fm["base"], fm["high"], pin["high"]),
+            "fm_ratio_low": fm_ratio(fm["base"], fm["low"], pin["low"]),
+            "fm_zero_pct": 100 * (fm["zero"] / fm["base"] - 1),
+            "fm_off_pct": 100 * (fm["off"] / fm["base"] - 1)}
 
 
 def fit_rc(corner):
@@ -398,7 +424,8 @@ def fit(corner):
         "I2": ramp["i2"], "R": rc["r"], "C": ramp["capacitance"],
         "TD_UPPER": ramp["td_upper"], "TD_LOWER": ramp["td_lower"],
         "OVERDRIVE_UPPER": ramp["overdrive_upper"], "OVERDRIVE_LOWER": ramp["overdrive_lower"],
-        "OFFSET": ramp["offset"]})
+        "OFFSET": ramp["offset"],
+        "FM_RATIO": bit_transfer * dac["fm_ratio"]})
     step = ramp["upper_static"] - ramp["lower_static"]
     figures = {
         "i1_base_ua": 1e6 * parameters["I1_BASE"],
@@ -408,6 +435,11 @@ def fit(corner):
         **{f"i1_transfer_code{code}_pct": 100 * (value - 1) for code, value in zip(RATE_CODES, transfers)},
         "i1_bit_transfer_pct": 100 * (bit_transfer - 1),
         "dac_superposition_pct": dac["superposition_pct"],
+        "fm_ratio": parameters["FM_RATIO"],
+        "fm_ratio_dac": dac["fm_ratio"],
+        "fm_ratio_low_dac": dac["fm_ratio_low"],
+        "i1_fm_zero_pct": dac["fm_zero_pct"],
+        "i1_fm_off_pct": dac["fm_off_pct"],
         "i2_ua": 1e6 * parameters["I2"],
         "i2_dac_ua": 1e6 * dac["i2"],
         "r_kohm": 1e-3 * parameters["R"],
@@ -465,8 +497,8 @@ def printed(text, name, kind=float):
         raise DriftError(f"{name} = {found[0]} is not a number") from None
 
 
-def model_frequency(parameters, code, folder):
-    text = icarus("model_period_tb", MODEL_SOURCES, dict(parameters, TRIM=code), folder)
+def model_frequency(parameters, code, folder, fm=0, ifm=0.0):
+    text = icarus("model_period_tb", MODEL_SOURCES, dict(parameters, TRIM=code, FM=fm, IFM=ifm), folder)
     value = printed(text, "freq_mhz")
     if not value > 0:
         raise DriftError(f"the model runs at {value} MHz at code {code}")
@@ -486,6 +518,36 @@ def trim_search(parameters, folder):
 def transistor_frequency(corner, code):
     log = corner.run("osc.sp", f"osc_code{code}", {"trim": code})
     return figure(log, "freq_mhz")
+
+
+def bits_code(segment, logic):
+    return sum(1 << (5 - index) for index, name in enumerate(fm_bench.BITS) if segment.stimulus[name] > logic / 2)
+
+
+def macro_points(data, logic):
+    """Settled frequency and pin current of every stretch of the stepped macro run, by code, fm mode and setting."""
+    points = {}
+    for segment in fm_bench.segments(data, logic, [fm_bench.SOURCE, fm_bench.MODE] + fm_bench.BITS):
+        key = (bits_code(segment, logic), int(fm_bench.high(segment, logic)), fm_bench.setting(segment))
+        if key in points:
+            raise DriftError(f"code {key[0]} with fm {key[1]} at {key[2]} nA is held twice")
+        points[key] = (1e-6 / segment.settled, fm_bench.pin_current(data, segment))
+    return points
+
+
+def transistor_points(corner):
+    """The transistor macro at every compared code with fm low, and at the fm points, from one stepped run."""
+    name = "fit_macro"
+    table = corner.folder / f"{name}.txt"
+    if table.exists():
+        table.unlink()
+    corner.run(f"{name}.sp", name)
+    points = macro_points(fm_bench.read_waveform(table, MACRO_COLUMNS), corner.logic)
+    wanted = [(code, 0, 0) for code in COMPARE_CODES] + [(FM_CODE, 1, 1000 * point) for point in FM_POINTS]
+    missing = [key for key in wanted if key not in points]
+    if missing:
+        raise DriftError(f"the stepped macro run holds no settled period for {missing}")
+    return points
 
 
 def show(name, value):
@@ -530,15 +592,30 @@ def main(argv=None):
         table = {code: model_frequency(parameters, code, corner.folder) for code in range(TOP_CODE + 1)}
         (corner.folder / "model_codes.csv").write_text(
             "code,freq_mhz\n" + "".join(f"{code},{value:.9f}\n" for code, value in table.items()))
+        sweep = {current: model_frequency(parameters, FM_CODE, corner.folder, 1, current * 1e-6)
+                 for current in FM_TABLE_UA}
+        (corner.folder / "model_fm.csv").write_text(
+            "ifm_ua,freq_mhz\n" + "".join(f"{current:g},{value:.9f}\n" for current, value in sweep.items()))
 
+        transistors = transistor_points(corner)
         pairs = []
         for code in COMPARE_CODES:
-            transistor = transistor_frequency(corner, code)
+            transistor = transistors[(code, 0, 0)][0]
             pairs.append((table[code], transistor))
             show(f"f_model_code{code}_mhz", table[code])
             show(f"f_transistor_code{code}_mhz", transistor)
             show(f"error_code{code}_pct", 100 * (table[code] - transistor) / transistor)
+        fm_pairs = []
+        for point in FM_POINTS:
+            transistor, current = transistors[(FM_CODE, 1, 1000 * point)]
+            model = model_frequency(parameters, FM_CODE, corner.folder, 1, current)
+            fm_pairs.append((model, transistor))
+            show(f"ifm_fm{point}_ua", 1e6 * current)
+            show(f"f_model_fm{point}_mhz", model)
+            show(f"f_transistor_fm{point}_mhz", transistor)
+            show(f"error_fm{point}_pct", 100 * (model - transistor) / transistor)
         show("error_pct", worst_error(pairs))
+        show("fm_error_pct", worst_error(fm_pairs))
     except (DriftError, OSError, subprocess.TimeoutExpired) as problem:
         print(f"model_fit: {problem}", file=sys.stderr)
         return 1
