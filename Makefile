@@ -16,7 +16,7 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow clean
+.PHONY: tb test gds layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow fm clean
 
 # rows of other codes are judged here too, so the figures decide the exit status, not the rows
 tb: $(GDS)
@@ -118,6 +118,17 @@ trim: $(GDS)
 code-step: $(GDS)
 	$(call sim_figures,code_step,code_step --corner tt$(comma)ss$(comma)ff)
 	@for log in build/code_step/spec/code_step/*/run.log; do echo "$$log"; grep "^period" "$$log"; done
+
+# the fm benches at tt, ss and ff, each run's figures as its post script printed them
+FM_BENCHES := fm_static fm_sweep fm_step
+
+fm: $(GDS)
+	@mkdir -p build
+	-@for bench in $(FM_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt$(comma)ss$(comma)ff -j $(JOBS) --out build/$$bench > build/$$bench.log 2>&1; \
+	done
+	@for log in $(foreach bench,$(FM_BENCHES),build/$(bench)/spec/$(bench)/*/post.log); do echo "$$log"; cat "$$log"; done
+	@! grep -q "ngspice:\|gave no value" $(foreach bench,$(FM_BENCHES),build/$(bench).log)
 
 # the trim search's bench cases and reset test in Icarus, and its stock flow
 logic:
