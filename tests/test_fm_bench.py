@@ -238,6 +238,19 @@ class Step(unittest.TestCase):
             self.run_steps((0.0,) * 3, (0.0,) * 3, phases=(0.125, 0.375, 0.625))
 
 
+class Levels(unittest.TestCase):
+    def test_edge_sample_does_not_set_the_level(self):
+        # the last sample of the edge reads 0.7 % short of the level that follows it
+        times = [index * 1e-9 for index in range(200)]
+        values = [0.0] * 100 + [0.993e-6] + [1e-6] * 99
+        runs = fm_bench.levels(times, values, 10e-9)
+        self.assertEqual(len(runs), 2)
+        self.assertEqual(runs[1][2], 1e-6)
+        found, _ = fm_bench.changes(times, values)
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 99e-9 + 1e-9 * 0.5 / 0.993, delta=1e-15)
+
+
 class Files(unittest.TestCase):
     def test_missing_or_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:

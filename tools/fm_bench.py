@@ -105,12 +105,14 @@ def _value_at(times, values, time):
 # stimulus
 
 def levels(times, values, tolerance):
-    """Runs (start, end, value) where a stimulus holds within tolerance for SHORTEST_LEVEL or longer."""
+    """Runs (start, end, value) where a stimulus holds within tolerance for SHORTEST_LEVEL or longer.
+
+    A run may begin on the last sample of an edge, so its value is taken from its middle sample."""
     runs, first = [], 0
     for index in range(1, len(times) + 1):
         if index == len(times) or abs(values[index] - values[first]) > tolerance:
             if times[index - 1] - times[first] >= SHORTEST_LEVEL:
-                runs.append((times[first], times[index - 1], values[first]))
+                runs.append((times[first], times[index - 1], values[(first + index - 1) // 2]))
             first = index
     return runs
 
