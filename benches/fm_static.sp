@@ -21,8 +21,8 @@ rbias_shunt vdd_src ibias 10meg
 cbias_shunt vdd_src ibias 1p
 
 * fm source, metered on its own and at the pin
-* with ifm at zero the source is taken off the pin: its 10 MOhm shunt alone would feed about 0.3 uA into it,
-* which moves f by about 0.4 % with fm high
+* with no fm current the source is taken off the pin by raising its shunt, because the 10 MOhm alone would feed
+* about 0.3 uA into the pin and move f by about 0.4 % with fm high
 ifm_src vdd_src source_meter pwl(0 0 1 0)
 vmeter_source source_meter ifm_source 0
 rfm_shunt vdd_src ifm_source 1e15

@@ -452,3 +452,147 @@ flow 4 min 17 s in all against 3 min 33 s on two cores (flow bench on the flow s
 reach only their synchronisers, so each has a 5 ns bound on its wire and no hold check, and that bound gives the
 worst setup slack. The final timing reads one parasitics file, extracted once by the flow, for both library
 corners.
+
+FM input mode
+-------------
+
+The model adds FM_RATIO times ifm to I1 while fm is high, and reads fm and ifm at each reversal as it reads the
+code. An unknown fm makes clk unknown. FM_RATIO is fitted at each corner on benches/fit_dac.sp, which holds
+fm_input beside the DAC with its select and dump inputs at VDD levels and its pin fed from a 10 MOhm and 1 pF
+source through a meter. At code 32 the I1 added at 10 uA of source setting is divided by the metered pin
+current, and the bits' transfer gain carries the ratio to the core. The trim search runs its model with fm low
+and ifm at zero.
+
+The model bench compares the model with one stepped macro run, benches/fit_macro.sp, instead of one osc run per
+code. The run holds codes 0, 16, 48, 63 and 32 with fm low, then fm high at 1 and 10 uA of source setting, each
+for the period that holds the change and two whole periods, and the second whole period is compared. The fm
+points are compared at the metered pin current. model_agreement reads the worst code and fm_model the worst fm
+point. Where no other run is named, the figures below come from ``signoff sim`` of the model and fm benches at
+tt, ss and ff with no mismatch, on commit af0d050.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FM_RATIO
+     - fit_dac ratio at 1 and 10 uA of source setting
+     - Model against transistors at codes 0, 16, 32, 48 and 63 (%)
+     - At fm 1 and 10 uA (%)
+   * - tt
+     - 0.2505
+     - 0.2658, 0.2508
+     - +0.001, +0.021, +0.028, +0.013, -0.007
+     - -0.075, +0.012
+   * - ss
+     - 0.2399
+     - 0.2549, 0.2402
+     - -0.001, +0.008, +0.011, +0.007, +0.006
+     - -0.088, +0.008
+   * - ff
+     - 0.2556
+     - 0.2724, 0.2571
+     - -0.012, -0.014, -0.021, -0.038, -0.031
+     - -0.130, -0.033
+
+The fm benches run the macro at code 32 and change the fm source or mode while the run is paused on a rising
+edge of clk. Each change is written into the pwl of its source so that it falls at a chosen phase of the period
+that has just begun, and the run then waits a counted number of rising edges. tools/fm_bench.py splits the
+written waveform at every change. From each stretch it takes the period that holds the change, the first whole
+period after it and, where the stretch holds two whole periods, the second as the settled period. The fm current
+is the pin current through the meter, so it includes the 0.23 to 0.31 uA that the source's shunt adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Rows
+     - CPU at tt, ss, ff (s)
+   * - fm_static
+     - fm low with no source on the pin, fm high with no source, fm low at 10 uA
+     - fm_zero, fm_off
+     - 86, 90, 78
+   * - fm_sweep
+     - fm high at 1, 3.25, 5.5, 7.75 and 10 uA, then fm low and high at 10 uA, twice each way
+     - fm_linearity, fm_sensitivity, fm_duty, fm_edge
+     - 165, 170, 137
+   * - fm_step
+     - 1 and 10 uA in turn, each way at 1/8, 3/8, 5/8 and 7/8 of the period
+     - fm_step
+     - 162, 146, 117
+   * - model
+     - fits, trim search and the stepped macro run
+     - model_agreement, fm_model, trim_miss
+     - 230, 225, 157
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - fm_linearity (% of full scale)
+     - 1 at most
+     - 0.895
+     - 1.073
+     - 0.964
+   * - fm_sensitivity (kHz/uA)
+     - not set yet
+     - 17.23
+     - 14.04
+     - 20.73
+   * - fm_zero (%)
+     - -0.05 to 0.05
+     - +0.0055
+     - +0.0052
+     - +0.0055
+   * - fm_off (%)
+     - -0.05 to 0.05
+     - -0.00002
+     - +0.0009
+     - -0.0035
+   * - fm_step (%)
+     - -1 to 1
+     - -1.681
+     - -0.681
+     - -4.221
+   * - fm_edge (%)
+     - 1 at most
+     - 5.54
+     - 3.73
+     - 5.63
+   * - fm_duty (%)
+     - 47 to 53
+     - 50.24
+     - 50.02
+     - 50.55
+   * - fm_model (%)
+     - 1 at most
+     - 0.075
+     - 0.088
+     - 0.130
+
+With the source set to zero and left on the pin, fm high ran 0.41 % fast against fm low at tt (774.29 against
+777.45 ns, fm_static at tt with the source's shunt in place, on the working tree before commit 1d029b2). The
+source's 10 MOhm shunt to VDD feeds about 0.28 uA into the pin at a zero setting, and a quarter of it reaches
+i1. For no fm current the bench now raises the shunt to 1e15 Ohm, which leaves nothing on the pin, and the pin
+then carries 2.5 to 5.2 nA, the tail of the charge that the shunt's 1 pF couples in at power-up.
+
+fm_linearity misses at ss. The frequency lies above the line through the ends of the sweep. The dc transfer of
+fm_input adds 0.266 of the pin current to I1 at 1.27 uA and 0.251 at 10.25 uA (fit_dac at tt), and a dc sweep of
+the fit_dac circuit over nine fm currents bows by 0.69 % of full scale at 5.75 uA (a copy of the deck in a
+scratch folder, cells of commit af0d050, tt). The model, whose fm term is straight, bows by 0.24 % through the
+loop delay alone (model_fm.csv at tt). The rest lies in fm_input, whose cause has not been traced. fm_input
+has not been changed here.
+
+fm_step misses at tt and ff. The worst step falls at 7/8 of the period, where the first whole period carries
+nearly all of the change. At tt the period that holds a step at 7/8 moved by 0.02 % while the first whole period
+after it moved by 1.3 %, so the fm current reaches the core at least an eighth of a period, about 95 ns, after
+the source steps. The lag has not been broken down between the pin's 1 pF, fm_input's input diode at 1 uA and
+the core's ita diode on i1, and no fix has been tried.
+
+fm_edge misses at every corner, as design review R27 expects of the select and dump overlap in fm_input. The
+period that holds an fm edge runs long, most of all for an edge early in the period: 5.54 % at tt at 0.36 of the
+period and none at 0.89, and 9.5 % at 0.1 of the period with no fm current (fm_static at tt).

@@ -242,9 +242,10 @@ class Corner:
         self.netlist_text = self.netlist.read_text()
         self.folder = Path(env["SIGNOFF_DIR"])
         self.timeout = timeout
-        self.logic = float(env.get("SIGNOFF_VDDL") or "nan")
-        if not self.logic > 0:
-            raise DriftError("SIGNOFF_VDDL is not set; run this through signoff")
+        try:
+            self.logic = float(env["SIGNOFF_VDDL"])
+        except ValueError:
+            raise DriftError(f"SIGNOFF_VDDL is {env['SIGNOFF_VDDL']!r}, not a voltage") from None
 
     def run(self, deck, name, parameters=None):
         extra = "".join(f".param {key}={value!r}\n" for key, value in (parameters or {}).items())
