@@ -120,9 +120,17 @@ class PlotInputs(unittest.TestCase):
 
     def test_model(self):
         curves = datasheet.model_curves(ABOARD / "spec")
-        self.assertEqual(curves["tt"]["transistor"], [(0, 0.988), (32, 1.2865), (63, 1.5517)])
+        self.assertEqual(curves["tt"]["transistor"], [(0, 0.988), (16, 1.143), (32, 1.2865), (48, 1.431), (63, 1.5517)])
         self.assertEqual(curves["ss"]["model"][0], (0, 0.822))
         self.assertEqual(curves["ff"]["model"][-1], (63, 1.886))
+
+    def test_fm(self):
+        curves = datasheet.fm_curves(ABOARD / "spec")
+        self.assertEqual(curves["tt"]["transistor"][0], (1.27, 1.3083))
+        self.assertEqual(curves["ff"]["transistor"][-1], (10.25, 1.8022))
+        self.assertEqual(len(curves["ss"]["transistor"]), 5)
+        self.assertEqual(curves["ss"]["model"][0], (0.0, 1.065))
+        self.assertEqual(curves["tt"]["model"][-1], (10.0, 1.4585))
 
     def test_startup(self):
         wave = datasheet.startup_wave(ABOARD / "spec")
@@ -247,6 +255,36 @@ class Failures(unittest.TestCase):
         path.write_text(path.read_text().replace("f_transistor_code32_mhz", "f_transistor_code31_mhz"))
         with self.assertRaisesRegex(DatasheetError, "printed no f_transistor_code32_mhz"):
             datasheet.model_curves(folder / ABOARD.name / "spec")
+
+    def test_missing_fm_curve(self):
+        folder = case_copy(self)
+        (folder / ABOARD.name / "spec" / "model" / "ff" / "model_fm.csv").unlink()
+        with self.assertRaisesRegex(DatasheetError, "model_fm.csv is missing"):
+            datasheet.fm_curves(folder / ABOARD.name / "spec")
+
+    def test_garbled_fm_curve(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "model" / "tt" / "model_fm.csv"
+        path.write_text(path.read_text().replace("0.5,1.2951", "0.5,1.29.51"))
+        with self.assertRaisesRegex(DatasheetError, "model_fm.csv:3: ifm_ua and frequency must be numbers"):
+            datasheet.fm_curves(folder / ABOARD.name / "spec")
+
+    def test_fm_curve_short_of_full_scale(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "model" / "ss" / "model_fm.csv"
+        path.write_text("".join(path.read_text().splitlines(True)[:-1]))
+        with self.assertRaisesRegex(DatasheetError, "expected ifm_ua rising from 0 to 10"):
+            datasheet.fm_curves(folder / ABOARD.name / "spec")
+
+    def test_fm_points_missing(self):
+        folder = case_copy(self)
+        path = folder / ABOARD.name / "spec" / "fm_sweep" / "tt" / "post.log"
+        path.write_text(path.read_text().replace("point5_freq_mhz", "point5_period_ns"))
+        with self.assertRaisesRegex(DatasheetError, "holds 4 points, fewer than five"):
+            datasheet.fm_curves(folder / ABOARD.name / "spec")
+        path.write_text(path.read_text().replace("point5_period_ns", "point5_freq_mhz").replace("point3_ifm_ua", "point3_ifm"))
+        with self.assertRaisesRegex(DatasheetError, "printed no point3_ifm_ua"):
+            datasheet.fm_curves(folder / ABOARD.name / "spec")
 
     def test_drift_codes_differ(self):
         folder = case_copy(self)

@@ -28,10 +28,12 @@ PLOTS = {
     "drift": "datasheet_drift.png",
     "duty": "datasheet_duty.png",
     "startup": "datasheet_startup.png",
+    "fm": "datasheet_fm.png",
 }
+COMPARED_CODES = (0, 16, 32, 48, 63)
 PLOT_BYTES = 100_000
-CELL_WORDS = {"osc_core": "core", "bias_dac": "DAC", "level_up": "level shifters", "level_down": "level shifters",
-              "dvccta": "DVCCTA"}
+CELL_WORDS = {"osc_core": "core", "bias_dac": "DAC", "fm_input": "FM input", "level_up": "level shifters",
+              "level_down": "level shifters", "dvccta": "DVCCTA"}
 
 
 class DatasheetError(Exception):
@@ -349,8 +351,8 @@ def run_folders(spec_folder, bench, corner=None):
     return found
 
 
-def read_model_codes(path):
-    """(code, model MHz) pairs of model_codes.csv, one line a code."""
+def read_curve(path, column, first, last):
+    """(x, MHz) pairs of a two-column csv of the model bench, x rising from first to last."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -359,34 +361,58 @@ def read_model_codes(path):
     if not lines:
         raise DatasheetError(f"{path} is empty")
     header = [word.strip() for word in lines[0]]
-    column = "freq_mhz"
-    if header != ["code", column]:
-        raise DatasheetError(f"{path}: expected the columns code,{column}, read {','.join(header)}")
+    if header != [column, "freq_mhz"]:
+        raise DatasheetError(f"{path}: expected the columns {column},freq_mhz, read {','.join(header)}")
     pairs = []
     for index, words in enumerate(lines[1:], 2):
         if len(words) != len(header):
             raise DatasheetError(f"{path}:{index}: expected {len(header)} fields, read {','.join(words)!r}")
-        code, value = words[header.index("code")].strip(), words[header.index(column)].strip()
-        if not re.fullmatch(r"\d+", code) or not re.fullmatch(NUMBER, value):
-            raise DatasheetError(f"{path}:{index}: code and frequency must be numbers, read {code!r}, {value!r}")
-        pairs.append((int(code), float(value)))
-    codes = [code for code, _ in pairs]
-    if not codes or codes[0] != 0 or codes[-1] != 63 or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
-        raise DatasheetError(f"{path}: expected rising codes from 0 to 63")
+        key, value = (word.strip() for word in words)
+        if not re.fullmatch(NUMBER, key) or not re.fullmatch(NUMBER, value):
+            raise DatasheetError(f"{path}:{index}: {column} and frequency must be numbers, read {key!r}, {value!r}")
+        pairs.append((float(key), float(value)))
+    keys = [key for key, _ in pairs]
+    if not keys or keys[0] != first or keys[-1] != last or any(later <= earlier for earlier, later in zip(keys, keys[1:])):
+        raise DatasheetError(f"{path}: expected {column} rising from {first:g} to {last:g}")
     return pairs
 
 
+def read_model_codes(path):
+    """(code, model MHz) pairs of model_codes.csv, one line a code."""
+    pairs = read_curve(path, "code", 0, 63)
+    if any(code != int(code) for code, _ in pairs):
+        raise DatasheetError(f"{path}: a code is not a whole number")
+    return [(int(code), value) for code, value in pairs]
+
+
 def model_curves(spec_folder, corners=("tt", "ss", "ff")):
-    """Per corner: the model's curve and the transistor frequencies at codes 0, 32 and 63."""
+    """Per corner: the model's curve and the transistor frequencies at the codes that the model bench compares."""
     curves = {}
     for corner in corners:
         folder = Path(spec_folder) / "model" / corner
         if not folder.is_dir():
             raise DatasheetError(f"{folder} is missing")
         figures = read_figures(folder / "command.log")
-        names = [f"f_transistor_code{code}_mhz" for code in (0, 32, 63)]
-        points = list(zip((0, 32, 63), need(figures, names, folder / "command.log")))
+        names = [f"f_transistor_code{code}_mhz" for code in COMPARED_CODES]
+        points = list(zip(COMPARED_CODES, need(figures, names, folder / "command.log")))
         curves[corner] = {"model": read_model_codes(folder / "model_codes.csv"), "transistor": points}
+    return curves
+
+
+def fm_curves(spec_folder, corners=("tt", "ss", "ff")):
+    """Per corner: the model's frequency against IFM at code 32 and the fm_sweep bench's transistor points."""
+    curves = {}
+    for corner in corners:
+        model = read_curve(Path(spec_folder) / "model" / corner / "model_fm.csv", "ifm_ua", 0, 10)
+        log = run_folders(spec_folder, "fm_sweep", corner)[0] / "post.log"
+        figures = read_figures(log)
+        count = len([name for name in figures if re.fullmatch(r"point\d+_freq_mhz", name)])
+        if count < 5:
+            raise DatasheetError(f"{log} holds {count} points, fewer than five")
+        points = []
+        for point in range(1, count + 1):
+            points.append(tuple(need(figures, [f"point{point}_ifm_ua", f"point{point}_freq_mhz"], log)))
+        curves[corner] = {"model": model, "transistor": points}
     return curves
 
 
@@ -461,6 +487,7 @@ def plot_inputs(aboard_folder, drift_folder):
         "drift": full_grid(drift_points([aboard_folder, drift_folder])),
         "duty": duty_samples(spec),
         "startup": startup_wave(spec),
+        "fm": fm_curves(spec),
     }
 
 
@@ -595,6 +622,13 @@ def changes_sentence(changes):
     return f" The files that differed from that commit when the datasheet was built are {', '.join(changes)}."
 
 
+def fm_table(aboard, corner_names):
+    rows = [row_lines(result, corner_names) for result in aboard["rows"] if result.row.name.startswith("fm_")]
+    if not rows:
+        return []
+    return ["FM input mode", "~~~~~~~~~~~~~", "", *list_table(ROW_HEADER, rows, ROW_WIDTHS)]
+
+
 def write_document(aboard, core, drift_points_found, drift_command, drift_folder):
     aboard_corners = [corner["name"] for corner in aboard["config"]["corners"]]
     core_corners = [corner["name"] for corner in core["config"]["corners"]]
@@ -627,9 +661,15 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "buffer in the VDDL domain. In production the tester finds the code with the trim search, which counts CLK "
         "edges against its reference clock, and fuses it into TRIM[5:0].",
         "",
+        "In FM input mode the macro adds a quarter of the current sunk at IFM to I1 while FM is high, so the "
+        "frequency follows IFM with no standing current and no change to the trim. fm_input mirrors IFM onto the "
+        "i1 net and steers its output into a diode held near the potential of i1 while FM is low, as the trim bits "
+        "steer their currents, so that IFM stays sunk and a change of FM or of the code while running does not "
+        "disturb I1.",
+        "",
         "The core (both DVCCTAs, the state buffer, the rail stage and the output inverters) is drawn, and every "
         "bench that holds it simulates the netlist extracted from the layout (capacitance only). R, C, the DAC and "
-        "the level shifters are not drawn and are simulated as schematics with estimated wire loads.",
+        "the level shifters and fm_input are not drawn and are simulated as schematics with estimated wire loads.",
         "",
         ".. figure:: osc_core_layout.png",
         "   :width: 480",
@@ -646,11 +686,14 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
             ["VDDL", "supply", "1.08 to 1.32 V", "logic supply of the level shifters and the clock buffer"],
             ["IBIAS", "input", "VDD", "10 uA bias current, sunk by the macro"],
             ["VMID", "input", "VDD", "mid-rail reference, VDD/2, from a source of 1 kOhm or less"],
+            ["IFM", "input", "VDD", "FM current, 0 to 10 uA, sunk by the macro"],
             ["TRIM[5:0]", "input", "VDDL", "static trim code, bit 5 the MSB"],
+            ["FM", "input", "VDDL", "FM mode, high adds IFM / 4 to I1"],
             ["CLK", "output", "VDDL", "1.25 MHz clock"],
         ]),
-        "The subcircuit is ``aboard_tick vdd vss vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk`` in "
-        "cells/aboard_tick.spice.",
+        "The subcircuit is ``aboard_tick vdd vss vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk`` "
+        "in cells/aboard_tick.spice. IFM at zero means the pin is left open, because a source that leaks into it "
+        "while FM is high adds its leakage to the FM current.",
         "",
         "Trimming",
         "--------",
@@ -661,7 +704,7 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "0 by successive approximation, and keeps the nearer of the chosen code and the next one up. The tester fuses "
         "the code into TRIM[5:0] when done rises with error low. error is raised for a window with no edge, code 63 "
         "still below the target, code 0 still above it, or a final miss of more than 12 counts. A search takes about "
-        "5 ms.",
+        "5 ms. FM is held low during the search, because the search cannot see an FM current.",
         "",
         "Operating conditions",
         "--------------------",
@@ -699,7 +742,9 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "~~~~~~~~~~~~~~~~~~~~~~~~~",
         "",
         *list_table(ROW_HEADER, [row_lines(result, aboard_corners) for result in aboard["rows"]
-                                 if result.row.group == "project"], ROW_WIDTHS),
+                                 if result.row.group == "project" and not result.row.name.startswith("fm_")],
+                    ROW_WIDTHS),
+        *fm_table(aboard, aboard_corners),
         "Drawn core alone",
         "~~~~~~~~~~~~~~~~",
         "",
@@ -715,8 +760,8 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         f".. figure:: {PLOTS['frequency']}",
         "",
         "   Frequency against trim code at tt, ss and ff. The lines are the model fitted at each corner "
-        "(model_codes.csv of the model bench) and the points are the transistor frequencies at codes 0, 32 and 63 "
-        f"that the same bench printed (extracted core, schematic DAC and level shifters). Sign-off run "
+        "(model_codes.csv of the model bench) and the points are the transistor frequencies at codes 0, 16, 32, 48 "
+        f"and 63 that the same bench printed (extracted core, schematic DAC and level shifters). Sign-off run "
         f"{aboard['folder']}, {aboard['tree']}.",
         "",
         f".. figure:: {PLOTS['drift']}",
@@ -736,6 +781,13 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "   Start-up at tt, code 32, on the 10 us supply ramp of the startup bench, with the supply crossing of "
         "3.0 V, the first edge of steady oscillation and the limit of three 800 ns periods. Sign-off run "
         f"{aboard['folder']}, {aboard['tree']}.",
+        "",
+        f".. figure:: {PLOTS['fm']}",
+        "",
+        "   Frequency against the current into IFM at code 32, FM high, at tt, ss and ff. The lines are the model "
+        "fitted at each corner (model_fm.csv of the model bench) and the points are the transistor frequencies of "
+        "the fm_sweep bench at the metered pin current (extracted core, schematic DAC, FM input and level "
+        f"shifters). Sign-off run {aboard['folder']}, {aboard['tree']}.",
         "",
     ]
     return "\n".join(lines)
@@ -788,6 +840,7 @@ def main(argv=None):
             drift_points([args.aboard])
             duty_samples(spec)
             startup_wave(spec)
+            fm_curves(spec)
             print(f"datasheet: {args.aboard} and {args.core} hold every row and file that the datasheet reads")
             return 0
         if not args.drift:

@@ -111,6 +111,22 @@ def startup_plot(wave, limit_periods, path):
     save(fig, path)
 
 
+def fm_plot(curves, path):
+    fig, axes = figure()
+    for corner, curve in curves.items():
+        currents, model = zip(*curve["model"])
+        axes.plot(currents, model, color=COLOURS.get(corner), label=f"model, {corner}")
+        points, transistor = zip(*curve["transistor"])
+        axes.plot(points, transistor, "o", color=COLOURS.get(corner), markerfacecolor="none",
+                  label=f"transistors, {corner}")
+    axes.set_xlabel("current into IFM (uA), FM high, code 32")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_xlim(0, 10.5)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(fig, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--aboard", default="build/signoff/aboard_tick")
@@ -131,6 +147,7 @@ def main(argv=None):
         drift_plot(found["drift"], (rows["drift"].high, rows["drift_temp"].high), output / plots["drift"])
         duty_plot(found["duty"], (rows["duty"].low, rows["duty"].high), output / plots["duty"])
         startup_plot(found["startup"], rows["startup"].high, output / plots["startup"])
+        fm_plot(found["fm"], output / plots["fm"])
         datasheet.check_plots(output)
     except datasheet.DatasheetError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
