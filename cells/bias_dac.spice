@@ -27,32 +27,46 @@ xbase_cascode i1 pc base vdd sg13_hv_pmos w=126u l=2.4u ng=105 $ 105 unit cascod
 xsource5 node5 pg vdd vdd sg13_hv_pmos w=76.8u l=23.75u ng=64 $ 32 units, two fingers each
 xcascode5 bit5 pc node5 vdd sg13_hv_pmos w=38.4u l=2.4u ng=32 $ one finger a unit, as in the reference
 xselect5 bit5 t5 i1 vss sg13_hv_nmos w=2u l=0.5u $ 2 V of gate drive, drops a few mV
-xdump5 bit5 t5b vss vss sg13_hv_nmos w=2u l=0.5u $ keeps an idle bit biased
+xdump5 bit5 t5b hold vss sg13_hv_nmos w=2u l=0.5u $ keeps an idle bit biased
 
 xsource4 node4 pg vdd vdd sg13_hv_pmos w=38.4u l=23.75u ng=32 $ 16 units, two fingers each
 xcascode4 bit4 pc node4 vdd sg13_hv_pmos w=19.2u l=2.4u ng=16 $ one finger a unit, as in the reference
 xselect4 bit4 t4 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
-xdump4 bit4 t4b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump4 bit4 t4b hold vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
 xsource3 node3 pg vdd vdd sg13_hv_pmos w=19.2u l=23.75u ng=16 $ 8 units, two fingers each
 xcascode3 bit3 pc node3 vdd sg13_hv_pmos w=9.6u l=2.4u ng=8 $ one finger a unit, as in the reference
 xselect3 bit3 t3 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
-xdump3 bit3 t3b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump3 bit3 t3b hold vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
 xsource2 node2 pg vdd vdd sg13_hv_pmos w=9.6u l=23.75u ng=8 $ 4 units, two fingers each
 xcascode2 bit2 pc node2 vdd sg13_hv_pmos w=4.8u l=2.4u ng=4 $ one finger a unit, as in the reference
 xselect2 bit2 t2 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
-xdump2 bit2 t2b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump2 bit2 t2b hold vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
 xsource1 node1 pg vdd vdd sg13_hv_pmos w=4.8u l=23.75u ng=4 $ 2 units, two fingers each
 xcascode1 bit1 pc node1 vdd sg13_hv_pmos w=2.4u l=2.4u ng=2 $ one finger a unit, as in the reference
 xselect1 bit1 t1 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
-xdump1 bit1 t1b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump1 bit1 t1b hold vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
 xsource0 node0 pg vdd vdd sg13_hv_pmos w=2.4u l=23.75u ng=2 $ 1 unit, two fingers
 xcascode0 bit0 pc node0 vdd sg13_hv_pmos w=1.2u l=2.4u $ one finger a unit, as in the reference
 xselect0 bit0 t0 i1 vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
-xdump0 bit0 t0b vss vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+xdump0 bit0 t0b hold vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
+
+* select charge cancellation
+* each dummy gives back to i1 the channel charge that its select takes from i1 when it turns on, and the reverse
+* w=1.5u cancels best on the code_step bench at tt, where 1u left the period after the change 0.5 ns short and 2u 0.6 ns long
+xdummy0 i1 t0b i1 vss sg13_hv_nmos w=1.5u l=0.5u
+xdummy1 i1 t1b i1 vss sg13_hv_nmos w=1.5u l=0.5u
+xdummy2 i1 t2b i1 vss sg13_hv_nmos w=1.5u l=0.5u
+xdummy3 i1 t3b i1 vss sg13_hv_nmos w=1.5u l=0.5u
+xdummy4 i1 t4b i1 vss sg13_hv_nmos w=1.5u l=0.5u
+xdummy5 i1 t5b i1 vss sg13_hv_nmos w=1.5u l=0.5u
+
+* dumped bits run into a diode near the potential of i1, so a bit node keeps its voltage when it is steered
+* and the overlap of the select and dump switches at a code change no longer pulls i1 to vss
+xhold hold hold vss vss sg13_hv_nmos w=1u l=7.5u $ 31 units at code 32 sit a few mV above i1
 
 * i2 and the dvcc bias currents, 83 units each like the reference
 xi2 i2_node pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 10 uA
@@ -66,5 +80,6 @@ xib2_cascode ib2 pc ib2_node vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cas
 xcp_pg pg vss cparasitic c=60f $ gate line across about 500 unit fingers
 xcp_pc pc vss cparasitic c=60f $ cascode line, same run
 xcp_ibias ibias vss cparasitic c=10f $ short nmos gate line
+xcp_hold hold vss cparasitic c=10f $ along the six dump switches
 
 .ends bias_dac
