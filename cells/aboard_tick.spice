@@ -46,4 +46,8 @@ xw_i1 i1 vss cparasitic c=20f $ bias lines across the macro
 xw_i2 i2 vss cparasitic c=20f $ same run as i1
 xw_ib1 ib1 vss cparasitic c=20f $ same run as i1
 xw_ib2 ib2 vss cparasitic c=20f $ same run as i1
+xw_ifm ifm vss cparasitic c=20f $ pin to fm_input beside the dac
+xw_fm fm vss cparasitic c=10f $ pin to the level_up row
+xw_fm_select fm_select vss cparasitic c=15f $ level_up row to fm_input
+xw_fm_dump fm_dump vss cparasitic c=15f $ same run as fm_select
 .ends aboard_tick

@@ -1,18 +1,27 @@
 .subckt fm_input ifm select dump i1 vdd vss
 
-* ifm sinks into four nmos units, and one more unit takes a quarter of it
-* units are 2u/2u, short so that the gate lines follow a step of ifm within a period
-xinput ifm ifm vss vss sg13_hv_nmos w=8u l=2u ng=4 $ four units
-xcopy copy ifm vss vss sg13_hv_nmos w=2u l=2u $ one unit, a = 1/4
+* nmos input, four units in and one out, so a = 1/4
+* the pin sees the source's 1 pF as well, so the diode's swing from 1 to 10 uA, not its gate area, sets the charge lost in a step
+xinput ifm ifm vss vss sg13_hv_nmos w=16u l=6u ng=4 $ four 4u/6u units, long enough that the copy's higher drain moves a by under 2 %
+xcopy copy ifm vss vss sg13_hv_nmos w=4u l=6u $ one unit
 
-* pmos mirror with a stacked diode reference, as in bias_dac, so no standing current is needed
-xreference pg pg vdd vdd sg13_hv_pmos w=2u l=2u
-xreference_cascode copy copy pg vdd sg13_hv_pmos w=2u l=1u
-xsource node pg vdd vdd sg13_hv_pmos w=2u l=2u $ same unit as the reference
-xcascode out copy node vdd sg13_hv_pmos w=2u l=1u
+* pmos 1:1, two units a side, with a stacked diode reference as in bias_dac, so no standing current is needed
+xreference pg pg vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ two 4u/2u units
+xreference_cascode copy copy pg vdd sg13_hv_pmos w=8u l=1u ng=2 $ two 4u/1u units
+xsource node pg vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ two units, interleaved with the reference
+xcascode out copy node vdd sg13_hv_pmos w=8u l=1u ng=2 $ two units
 
-* steering onto i1 or away from it
+* steering onto i1 or into the hold diode
 xselect out select i1 vss sg13_hv_nmos w=2u l=0.5u $ same switch as a trim bit
-xdump out dump vss vss sg13_hv_nmos w=2u l=0.5u
+xdump out dump hold vss sg13_hv_nmos w=2u l=0.5u
+xdummy i1 dump i1 vss sg13_hv_nmos w=1.5u l=0.5u $ cancels the select's channel charge, as in bias_dac
+
+* the hold diode sits near the potential of i1 at full scale, so an fm edge barely moves the output node
+xhold hold hold vss vss sg13_hv_nmos w=1u l=12u $ 2.5 uA lands within about 20 mV of i1 at code 32
+
+* wire loads
+xcp_pg pg vss cparasitic c=5f $ short gate line
+xcp_copy copy vss cparasitic c=5f $ short cascode gate line
+xcp_out out vss cparasitic c=5f $ to the two switches
 
 .ends fm_input
