@@ -5,8 +5,9 @@ aboard-tick trim code changed while the oscillator runs
 .param ifm=0
 .param fm=0
 .param tpower=200n
-.param tstep1=6u
-.param tstep2=21u
+* the first change waits until code 32 has settled from power-up
+.param tstep1=8u
+.param tstep2=23u
 .param tedge=5n
 
 vsupply vdd_src 0 pwl(0 0 {tpower} {vdd})
@@ -49,7 +50,7 @@ xnext clk_next clk vddl 0 sg13g2_buf_1
 
 .control
 save v(clk)
-tran 1n 36u uic
+tran 1n 38u uic
 
 * every period from 3 us on, by its starting edge, until the run ends
 * a rise past the end of the run is not found and keeps the last value, which ends the loop
