@@ -390,7 +390,7 @@ Trim search settling
 The trim search lets each new code settle before its counting window opens. The code_step bench runs the macro
 while its code changes from 32 to 31 (every bit flips) and then from 31 to 63 (bit 5 alone, the largest current
 step), and prints every period. The period that holds the first step is 21 to 36 % longer than its neighbours
-(970, 1146 and 873 ns at tt, ss and ff); why was not traced. From the first whole period after either step on,
+(970, 1146 and 873 ns at tt, ss and ff). Trim steering, below, gives the cause and the fix. From the first whole period after either step on,
 every period is within 0.02 % of the settled one, and from the second within 0.01 % (code_step bench at tt, ss
 and ff, commit f5172f9):
 
@@ -452,3 +452,231 @@ flow 4 min 17 s in all against 3 min 33 s on two cores (flow bench on the flow s
 reach only their synchronisers, so each has a 5 ns bound on its wire and no hold check, and that bound gives the
 worst setup slack. The final timing reads one parasitics file, extracted once by the flow, for both library
 corners.
+
+Trim steering
+-------------
+
+The period that held a trim code change was 21 to 36 % longer than its neighbours. A copy of the code_step
+bench that saved the switch gates, the bit nodes, i1 and the capacitor (tt, commit 1b6d1f0) traced it to the
+level_up outputs. In each level_up the output that rises is driven from the latch node pulled down by the wide
+NMOS, while the one that falls waits for the weak latch PMOS, so the select and the dump switch of a changing bit
+both conduct for 1 to 2 ns. From code 32 to 31 six bits change at once, and their dump switches pulled i1 from
+1.388 to 0.069 V within 2 ns. The bit nodes of bits 4 to 0, which sat at 0 V while dumped, were joined to i1 at
+the same moment. i1 then recharged from I1 alone at 11 mV/ns, which puts about 1.5 pF on it with the bit nodes,
+and reached 1.25 V only 200 ns later. The integrator copies the voltage of its input diode through its own
+large mirrors, so it delivered almost no current to C during that time and the following period read 970.10 ns
+against 782.75 ns settled.
+
+Three copies of the same bench, shortened to 9 us with the change at 6 us, split the 190.9 ns excess (tt, commit
+1b6d1f0, diagnosis only, with ideal sources inside the macro). The excess is counted against 777.1 ns for the
+period that held the change, which ends about 40 ns after it, and against 782.72 ns for the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Period holding the change (ns)
+     - Next period (ns)
+     - Excess (ns)
+   * - as built
+     - 780.62
+     - 970.10
+     - +190.9
+   * - select and dump gates from ideal sources, break-before-make with a 2 ns gap, dump to vss
+     - 777.12
+     - 781.98
+     - -0.7
+   * - level_up as built, dump into an ideal 1.388 V source
+     - 777.08
+     - 782.72
+     - 0.0
+   * - both
+     - 777.08
+     - 780.03
+     - -2.7
+
+The overlap that shorts i1 to vss therefore accounts for about 191.6 ns. In the last copy the bit nodes float
+during the gap and their sources lift them above i1 (bit 4 reached 1.65 V), so bits 4 to 0 return charge to i1
+when selected and the period came out 2.7 ns short. Charging the five dumped bit nodes from 0 V costs about
+2.0 ns, the difference between the second copy and the last. The code change itself adds nothing here, because it
+falls at the end of a period.
+
+Every dump switch now returns into a hold diode (xhold, w=1u l=7.5u) instead of vss, and fm_input has its own.
+With 31 units dumped at code 32 the hold node sits 3.9 mV above i1, and 18.8 mV above it with 32 units at code
+31 (bench copy at tt, working copy of bias_dac before commit 657f947). The overlap then only joins i1 to a node
+at nearly its own potential, and a bit node keeps its voltage in both states. level_up is unchanged. With the
+hold diode alone the period after the change read 781.05 ns, 1.7 ns short, because a select switch that turns
+on takes channel charge from i1 and one that turns off gives it back, and this change sets five bits and clears
+one. Select and dump switches of w=0.6u left 781.56 ns, and 0.5 pF of MOS capacitance on the hold node left
+780.84 ns. A dummy switch on i1 driven by each bit's complement cancels the charge instead. Dummies of w=1u, 1.5u
+and 2u gave 782.21, 782.79 and 783.37 ns (same copy, tt, before commit 657f947), and 1.5u was kept.
+
+After the fix the code_step bench changes the code at 8 and 23 us, once code 32 has settled from power-up
+(``make code-step``, commit 981fe49).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 32 settled (ns)
+     - Holding 32 to 31, next (ns)
+     - Code 31 settled (ns)
+     - Holding 31 to 63, next (ns)
+     - Code 63 settled (ns)
+   * - tt
+     - 777.44
+     - 778.44, 782.76
+     - 782.75
+     - 784.46, 645.11
+     - 644.51
+   * - ss
+     - 940.76
+     - 944.42, 947.23
+     - 947.22
+     - 831.09, 778.62
+     - 778.64
+   * - ff
+     - 639.06
+     - 642.53, 643.38
+     - 643.37
+     - 638.63, 532.60
+     - 531.74
+
+Every period lies between the two settled periods except the tt period that holds the change from 31 to 63,
+which is 1.71 ns (0.22 %) longer than the slower settled period. That excess belongs to the core. A copy that
+held code 31 and added 3.967 uA to i1 from an ideal source at the same instant gave 784.38 and 645.04 ns (tt,
+commit 981fe49, diagnosis only), so the steering adds 0.08 ns. The core answers a step of I1 with about 100 ns of
+lag, and a step in the second half of a period can move the period that holds it past either settled value.
+
+A change away from code 63 starts from an empty hold diode, which has drifted towards vss. A copy of the bench
+that ran code 63 from power-up and cleared bit 5 at 8 us gave a holding period of 642.67 ns at tt and 528.62 ns
+at ff, against 644.50 and 531.72 ns settled at code 63, and 781.22 and 638.26 ns for the next period (commit
+981fe49). An ideal current sink of bit 5's current at the same instant gave 642.26 and 528.44 ns, then 780.70 and
+637.45 ns, so the empty hold costs at most 0.8 ns and the excess beyond the settled range is again the core's.
+
+The DAC's steps are unchanged. The dac bench gives step_max_pct 0.95203, 0.95085 and 0.95344 % and step_min_pct
+0.59871, 0.5982 and 0.59878 % at tt, ss and ff (commit 981fe49), against 0.95203, 0.95085 and 0.95346 % and
+0.59871, 0.5982 and 0.59927 % on commit 1b6d1f0. level_up did not change, and the levels bench gives up_ok 1 and
+a level_down skew of 0.124, 0.292 and 0.157 ns at tt, ss and ff (commit 981fe49).
+
+FM input
+--------
+
+fm_input takes IFM into four NMOS units of 4u/6u and copies a quarter of it with a fifth. L is 6 um because the
+copy's drain sits at the bottom of the PMOS reference stack, 0.5 to 1 V above the input diode, and with 2u/2u
+units the ratio fell from 0.267 at 1 uA to 0.251 at 10 uA (tt) and to 0.240 at 10 uA at 3.0 V, ss, -40 C, where
+the copy left saturation. At 4u/6u the ratio moves by 1.7 % over the range (DC runs of the cell alone). The PMOS
+mirror is 1:1 with two 4u/2u units a side and 4u/1u cascodes, biased by a stack of diode-connected units as in
+bias_dac, so it needs no standing current. Its output goes onto i1 through the select switch or into its own hold
+diode (w=1u l=12u), which at 2.5 uA sits within about 20 mV of a copy of the integrator's input diode at 17.75 uA
+at every corner and temperature (DC runs). A dummy on the complement gate cancels the select's channel charge as
+in bias_dac.
+
+The static figures come from the osc bench at code 32 with ``--at fm`` and ``--at ifm`` (commit 981fe49), with the
+frequency taken from the bench's t_first and t_last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - FM low, IFM 0 (MHz)
+     - 1.28645
+     - 1.06300
+     - 1.56519
+   * - FM low, IFM 10 uA against IFM 0
+     - 0.000 %
+     - 0.000 %
+     - 0.000 %
+   * - FM high, IFM 0 against FM low
+     - +0.383 %
+     - +0.331 %
+     - +0.435 %
+   * - FM high, IFM 1 and 10 uA (MHz)
+     - 1.30907, 1.46556
+     - 1.08139, 1.21310
+     - 1.59312, 1.77830
+   * - sensitivity, slope through IFM 1 and 10 uA (kHz/uA)
+     - 17.39
+     - 14.63
+     - 20.58
+   * - largest distance from that line, at 3.25, 5.5 and 7.75 uA (% of f(10 uA) - f(1 uA))
+     - 0.307
+     - 0.285
+     - 0.391
+   * - duty cycle, FM high, IFM 10 uA
+     - 50.19 %
+     - 50.00 %
+     - 50.46 %
+
+FM high at IFM 0 misses the 0.05 % aim because of the bench's source, not the macro. With its current set to 0
+the source's 10 MOhm shunt still drives (VDD - V(IFM)) / 10 MOhm, about 0.27 uA, into the pin, and fm_input
+passes a quarter of it. The same osc run with the shunt raised to 1e15 Ohm gave 1.28667 MHz, +0.017 % against FM
+low (tt, commit 981fe49).
+
+At the largest I1, code 63 with FM high and IFM at 10 uA (22.99 uA at 3.0 V, ss, -40 C), fm_input delivers
+0.24926 of the pin current into i1, against 0.24927 at code 0, so the mirror keeps its ratio. i1 then sits at
+1.524 V, and the delivered current first falls by 0.1 % with i1 at 1.89 V (DC runs of bias_dac and fm_input with
+a copy of the integrator's input diode, commit 981fe49). Over tt, ss and ff at -40, 27 and 125 C and 3.0 V the
+delivered share runs from 0.24926 to 0.25182.
+
+Copies of the osc bench with FM high and IFM stepped between 1 and 10 uA, or with IFM at 10 uA and FM switched,
+gave the dynamic figures (commit 981fe49). The worst phase for a step of IFM is just before a rising CLK edge,
+where the whole lag falls into the next period, and those runs placed the step 4 ns before the edge. FM edges
+were run at four phases spread over a period in each direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - first whole period after IFM 1 to 10 uA, worst phase, against its settled period
+     - +3.58 %
+     - +2.34 %
+     - +6.16 %
+   * - first whole period after IFM 10 to 1 uA, worst phase
+     - -3.70 %
+     - -2.40 %
+     - -6.34 %
+   * - same as the first row with an ideal 0.25 to 2.5 uA step into i1 instead of fm_input (diagnosis)
+     - +2.59 %
+     - not run
+     - +4.58 %
+   * - periods around an FM edge at IFM 10 uA, largest distance beyond the two settled periods
+     - 0.28 %
+     - 0.015 %
+     - 0.19 %
+
+The IFM step misses its 1 % aim at every corner. fm_input itself settles in about 100 ns (the pin moves 0.22 V
+and the PMOS gate 0.17 V at tt), but an ideal current step into i1 already leaves 2.6 % at tt and 4.6 % at ff,
+because the integrator follows its input diode through mirrors of several pF. Three designs were run with the
+step at a fixed time of 6.0 us and a step back at 8.6 us (tt, copies of commit 981fe49). The excess is the sum of
+the period that holds the step and the next one, less the same sum from the two settled periods at the step's
+phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Excess, 1 to 10 uA (ns)
+     - Excess, 10 to 1 uA (ns)
+   * - fm_input as built
+     - +22.3
+     - -31.0
+   * - with 0.7 pF of cap_cmim from IFM to the mirror output
+     - +17.5
+     - -27.7
+   * - with 1.4 pF
+     - +12.2
+     - -22.5
+
+A capacitor from the pin carries part of a step straight to i1 and cancels both fm_input's own lag and part of the
+core's. Its charge scales with the pin's swing and with the source's own capacitance, and by extrapolation about
+4 pF would be needed to bring both directions near 7 ns, still about 1 % at tt. It was not kept. A step that lands
+at the worst phase puts the whole excess into one period, so the aim needs a faster integrator bias path in the
+core, which this work did not change. FM edges stay inside their 1 % allowance, because the same lag only
+pulls the periods after an edge towards the old settled period, which lies inside the allowed range.
