@@ -56,7 +56,8 @@ xdump0 bit0 t0b hold vss sg13_hv_nmos w=2u l=0.5u $ same as bit 5
 
 * select charge cancellation
 * each dummy gives back to i1 the channel charge that its select takes from i1 when it turns on, and the reverse
-* w=1.5u cancels best on the code_step bench at tt, where 1u left the period after the change 0.5 ns short and 2u 0.6 ns long
+* w=1.5u cancels best on the code_step bench at tt, where 1u left the period after a change 0.5 ns short
+* and 2u 0.6 ns long
 xdummy0 i1 t0b i1 vss sg13_hv_nmos w=1.5u l=0.5u
 xdummy1 i1 t1b i1 vss sg13_hv_nmos w=1.5u l=0.5u
 xdummy2 i1 t2b i1 vss sg13_hv_nmos w=1.5u l=0.5u

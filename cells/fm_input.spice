@@ -1,8 +1,9 @@
 .subckt fm_input ifm select dump i1 vdd vss
 
 * nmos input, four units in and one out, so a = 1/4
-* the pin sees the source's 1 pF as well, so the diode's swing from 1 to 10 uA, not its gate area, sets the charge lost in a step
-xinput ifm ifm vss vss sg13_hv_nmos w=16u l=6u ng=4 $ four 4u/6u units, long enough that the copy's higher drain moves a by under 2 %
+* the copy's drain sits 0.5 to 1 V above the diode, and l=6u keeps the ratio within 2 % from 1 to 10 uA
+* the pin also carries the source's 1 pF, so the diode's swing, not its gate area, sets the charge a step loses
+xinput ifm ifm vss vss sg13_hv_nmos w=16u l=6u ng=4 $ four 4u/6u units
 xcopy copy ifm vss vss sg13_hv_nmos w=4u l=6u $ one unit
 
 * pmos 1:1, two units a side, with a stacked diode reference as in bias_dac, so no standing current is needed
