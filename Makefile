@@ -121,6 +121,11 @@ crossings: $(MERGED)
 	$(call sim_figures,crossings_osc,osc $(CROSSING_CORNERS) --at trim=0$(comma)63,$(CROSSINGS))
 	$(call sim_figures,crossings_startup,startup $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_stab,stab $(CROSSING_CORNERS),$(CROSSINGS))
+	@for bench in $(FM_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings_$$bench > build/crossings_$$bench.log 2>&1 || true; \
+	  grep "^$$bench " build/crossings_$$bench.log; \
+	done
+	@! grep -q "ngspice:\|gave no value" $(foreach bench,$(FM_BENCHES),build/crossings_$(bench).log)
 
 # the model fitted at every corner against the transistor macro at codes 0, 32 and 63, and the trim search on each fit
 model: $(MERGED)

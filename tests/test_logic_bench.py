@@ -113,7 +113,8 @@ class BenchRuns(unittest.TestCase):
             self.assertEqual([code for code, _, _ in results], ["29", "29"])
 
     def test_reset_test_catches_start_before_the_release(self):
-        # the search state leaves reset with rst_n itself, so start held through the release acts too early
+        # deliberate test bug, in a copy: the search state leaves reset with rst_n itself, so start held
+        # through the release acts too early
         text = logic_bench.RTL.read_text()
         early = text.replace("always_ff @(posedge clk or negedge reset_n) begin\n    if (!reset_n) begin\n      state <= IDLE;",
                              "always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      state <= IDLE;")
