@@ -78,7 +78,7 @@ while code < 64
   end
 
   op
-  let unsettled = abs(i(vmeter_settle))
+  let unsettled = abs(i(vmeter_settle) + v(bias_settle)*1e-12)
   let sample = i(vmeter_i1)
   let i2_sample = i(vmeter_i2)
   let ib1_sample = i(vmeter_ib1)
@@ -94,6 +94,7 @@ while code < 64
   destroy all
 
   * the transient fallback of a failed op leaves the shunt capacitor charging
+  * the meter also carries the 1 pA/V that rshunt=1e12 draws from its node, which is added back before the test
   if $unsettled_text > 1e-12
     let failures = failures + 1
   end

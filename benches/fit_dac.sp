@@ -89,7 +89,7 @@ foreach code 0 1 2 4 8 16 32 63
 
   op
   * a failed op ends in the transient fallback, which leaves the shunt capacitor charging
-  let unsettled = abs(i(vmeter_settle))
+  let unsettled = abs(i(vmeter_settle) + v(bias_settle)*1e-12)
   if unsettled > 1e-12
     echo "Error: the operating point at code $code did not settle"
   end
@@ -141,7 +141,7 @@ foreach name base zero low high off
   alter vselect dc = $&select_level
   alter vdump dc = $&dump_level
   op
-  let unsettled = abs(i(vmeter_settle))
+  let unsettled = abs(i(vmeter_settle) + v(bias_settle)*1e-12)
   if unsettled > 1e-12
     echo "Error: the operating point with fm $name did not settle"
   end

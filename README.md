@@ -5,7 +5,8 @@ supply on sg13_hv devices over -40 to 125 C and delivers a 1.2 V CMOS clock for 
 with no crystal. The core is the DVCCTA pulse generator of "Realization of DVCCTA Based Versatile Modulator"
 (section 3): one DVCCTA charges a cap_cmim capacitor with plus or minus I1, and a second DVCCTA with an rppd
 resistor is a Schmitt trigger with thresholds at plus or minus I2 R about mid-rail, so f = I1 / (4 R C I2).
-A 6-bit binary current DAC trims I1 in steps of one unit in 105.
+A 6-bit binary current DAC trims I1 in steps of one unit in 105, and in FM input mode a quarter of the current
+sunk at IFM is added to I1, so the frequency follows IFM.
 
 ```
             TRIM[5:0] (VDDL)        IBIAS 10 uA        VMID
@@ -13,6 +14,11 @@ A 6-bit binary current DAC trims I1 in steps of one unit in 105.
           +------v------+        +------v------+         |
           | level_up x6 |------->|  bias_dac   |         |
           +-------------+  t,tb  +--+---+---+--+         |
+      FM (VDDL)   IFM               |   |   |            |
+          |        |   +----------+ |   |   |            |
+    +-----v----+   +-->| fm_input |-+   |   |            |
+    | level_up |------>|  IFM/4   | |   |   |            |
+    +----------+       +----------+ |   |   |            |
                                  I1 | I2| ib1,ib2        |
                               +-----v---v---v------------v-----+
                               | osc_core                       |
@@ -124,11 +130,15 @@ and stand in signoff/pending with their figures and reasons.
 | VDDL | supply | 1.08 to 1.32 V | logic supply of the level shifters and the clock buffer |
 | IBIAS | input | VDD | 10 uA bias current, sunk by the macro |
 | VMID | input | VDD | mid-rail reference, VDD/2, from a source of 1 kOhm or less |
+| IFM | input | VDD | FM current, 0 to 10 uA, sunk by the macro; zero means an open pin |
 | TRIM[5:0] | input | VDDL | static trim code, bit 5 the MSB |
+| FM | input | VDDL | FM mode, high adds IFM / 4 to I1 |
 | CLK | output | VDDL | 1.25 MHz clock |
 
-The subcircuit is `aboard_tick vdd vss vddl ibias vmid trim5 trim4 trim3 trim2 trim1 trim0 clk` in
-cells/aboard_tick.spice.
+The subcircuit is `aboard_tick vdd vss vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk` in
+cells/aboard_tick.spice. IFM sits at an NMOS diode voltage whether FM is high or low. A source
+that leaks into IFM while FM is high adds its leakage to the FM current, so a pin with no FM current is left
+open.
 
 VMID takes the X outputs of both DVCCTAs, I1, I2 and their reversal at every flip, and 9.5 pF of on-chip
 decoupling sits on it. The largest source resistance that the macro accepts on VMID is 1 kOhm: the stab bench
@@ -136,6 +146,24 @@ runs the X loop at 200 Ohm and at 1 kOhm, and the osc bench at code 32 ran 0.10 
 200 Ohm at tt, ss and ff on the schematic (osc bench with `--at rvmid=200,1000`, commit 0d84b4c; design notes, X loop on VMID). osc_core brings each DVCCTA's X output and X sense
 input out as ports of their own (`integrator_x`, `integrator_xs`, `schmitt_x`, `schmitt_xs`), which
 cells/aboard_tick.spice joins to VMID, so that the X loop can be broken on the drawn core too.
+
+## FM input mode
+
+fm_input (cells/fm_input.spice) sinks IFM into four NMOS units and copies a quarter of it with a fifth, and a
+1:1 cascoded PMOS mirror, biased by a stack of diode-connected units, returns that current to the i1 net between
+bias_dac and osc_core. There is no standing current, so with FM high and no current into IFM, I1 is exactly the
+trimmed I1. FM reaches fm_input through a seventh level_up. While FM is low the mirror's output is steered into a
+hold diode that sits near the potential of i1, so IFM stays sunk and an FM edge does not pull on i1. The trim bits
+steer their currents the same way (design notes, Trim steering). The frequency follows
+
+    f = (I1(code) + IFM / 4) / (4 R C I2 + 4 td (I1(code) + IFM / 4))
+
+The design value of the FM sensitivity, the slope through IFM = 1 and 10 uA at code 32, is 17.3 kHz/uA at tt.
+It is the slope of the model fitted at tt (model bench, commit af0d050, FM ratio 0.2505) with its FM ratio set
+to exactly 1/4, and the row fm_sensitivity holds it within 10 %. The trim search runs with FM held low, because
+it cannot see an FM current.
+
+FM_ROWS_TABLE
 
 ## Feedback loops
 
@@ -149,7 +177,8 @@ cells/aboard_tick.spice joins to VMID, so that the X loop can be broken on the d
 
 ## Model
 
-model/aboard_tick_model.sv is a timed real-number model of the macro with its ports TRIM[5:0] and CLK. It steps
+model/aboard_tick_model.sv is a timed real-number model of the macro with its ports TRIM[5:0], FM, IFM (a real
+input, in A) and CLK. It steps
 the capacitor voltage from reversal to reversal, so each half period is C (threshold - vc) / I1 plus the loop
 delay, and the capacitor reverses past the threshold by what it ramped in that delay (design notes, Model).
 
@@ -162,10 +191,15 @@ delay, and the capacitor reverses past the threshold by what it ramped in that d
 | TD_UPPER, TD_LOWER | fixed part of the loop delay from a threshold crossing to the reversal, s |
 | OVERDRIVE_UPPER, OVERDRIVE_LOWER | overdrive past each threshold that the comparator needs, V; the ramp takes OVERDRIVE C / I1 to build it |
 | OFFSET | midpoint of both thresholds against VMID, V |
+| FM_RATIO | integrator current added for each ampere into IFM while FM is high |
 
-The model bench (`make model`, and the row model_agreement in sign-off) fits every parameter at the run's corner
-from block benches on the configured netlists, runs the model in Icarus at codes 0, 32 and 63, simulates the
-transistor macro at the same codes, and prints the worst difference. It then runs the trim search on its own fit.
+The model bench (`make model`, and the rows model_agreement and fm_model in sign-off) fits every parameter at the
+run's corner from block benches on the configured netlists, FM_RATIO from bias_dac and fm_input as the trim bits
+are fitted, and runs the model in Icarus. One stepped transient of the transistor macro holds codes 0, 16, 32, 48
+and 63 with FM low, then code 32 with FM high at 1 and 10 uA into IFM (design review R19). model_agreement reads
+the worst difference over the five codes and fm_model over the two FM points. The bench then runs the trim search
+on its own fit, and writes model_codes.csv and model_fm.csv, the model's frequency against the code and against
+IFM, for the datasheet.
 
 ## Trim search
 
@@ -197,8 +231,12 @@ osc_core is drawn from the kit's PCells by layout/osc_core.py, which places the 
 twice and adds the state buffer, the rail stage and the output inverters (design notes, Drawn core). The
 integrator's and the Schmitt's PMOS source arrays, NMOS sink arrays and transconductance reference mirrors are
 common-centroid with dummies, and a substrate guard ring runs round each DVCCTA. Every bench that holds osc_core
-simulates the netlist that signoff extracts from it (capacitance only). R, C, the DAC, the level shifters and the
-routes between them are not drawn, so the top level keeps their estimated wire loads.
+simulates Magic's extraction of it (capacitance only) with parallel fingers folded: tools/merge_extracted.py
+joins devices that share model, size, gate, bulk and the pair of drain and source nets into one device with as
+many fingers, drops shorted dummies and keeps every capacitor (`make merged`, 221 transistors into 103, and 738
+capacitors kept). signoff takes that netlist through its `extracted` key, matches it against the schematic and checks
+that it holds at least half of Magic's capacitance. R, C, the DAC, fm_input, the level shifters and the routes between them
+are not drawn, so the top level keeps their estimated wire loads.
 
 ![Drawn osc_core](doc/osc_core_layout.png)
 
@@ -223,36 +261,38 @@ make and Python 3 with its standard library alone. `make datasheet` plots with D
 /usr/bin/python3, which it installs when it is missing. On a fresh machine of this kind, two commands do all the
 set-up and work:
 
-    make signoff      # the main job: draws the core, then signoff run on each configuration in signoff/
+    make signoff      # the main job: draws the core, folds its extraction, then signoff run on each configuration
     make test         # the project's own tests
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, draws the core (`make gds`), measures its
-latch-up ties and wide-metal spaces with tools/layout_rules.py, runs `signoff run` on each configuration, and
+`.ci/run` installs the Debian packages it uses, runs `make test`, draws the core (`make gds`) and folds its
+extraction (`make merged`), measures its latch-up ties and wide-metal spaces with tools/layout_rules.py, runs `signoff run` on each configuration, and
 prints signoff/pending and the run's time.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make tb CORNER=ss TEMP=125 TRIM=32` | the whole macro in ngspice; prints frequency, duty cycle and supply current |
+| `make tb CORNER=ss TEMP=125 TRIM=32 IFM=10e-6 FM=1` | the whole macro in ngspice; prints frequency, duty cycle, supply current and clock swing, and fails only where one is missing (TEMP, IFM and FM may be left out) |
 | `make span` | codes 0 and 63 at ss and ff |
 | `make span-mc` | code 63 at ss and code 0 at ff, 30 fixed-seed mismatch samples each |
 | `make vmid` | mid code at tt with VMID through 200 Ohm and through 1 Ohm |
 | `make rtc` | the timing resistor alone at tt, ss and ff over -40, 27 and 125 C |
 | `make dvccta`, `make stab` | the DVCCTA comparator bench and the X-loop stability bench at every corner |
-| `make crossings` | the dac, dvccta, levels, rtc, osc, startup and stab benches at the four process crossings of benches/crossings.toml, outside CI |
+| `make crossings` | the dac, dvccta, levels, rtc, osc, startup, stab and FM benches at the six crossings of benches/crossings.toml, outside CI |
 | `make mc` | the duty cycle with 200 fixed-seed mismatch samples at codes 0 and 63 |
 | `make gds` | draws osc_core into build/gds/osc_core.gds |
+| `make merged` | extracts the drawn core and folds its parallel fingers into build/merged/osc_core.spice, the netlist that every bench holding osc_core simulates |
 | `make layout` | draws osc_core, measures LU.b and the wide-metal spaces on it, runs `signoff run signoff/osc_core.toml` (DRC, LVS in netgen, extraction, the core's own row and the layout fault), then the osc bench at tt, code 32, on the extracted core |
 | `make doc/osc_core_layout.png` | the picture of the drawn core below |
-| `make model` | fits the model at tt, ss and ff, compares it with the transistor macro at codes 0, 32 and 63, and runs the trim search on each fit |
+| `make model` | fits the model at tt, ss and ff, compares it with the transistor macro at codes 0, 16, 32, 48 and 63 and at two FM points, and runs the trim search on each fit |
+| `make fm` | the FM benches (fm_static, fm_sweep, fm_step) at tt, ss and ff |
 | `make trim` | fits the model at tt, runs the trim search on it in Icarus, simulates the transistor macro at the chosen code, and writes the code to build/trim/code |
 | `make code-step` | the macro at tt, ss and ff while its code changes twice, every period printed |
 | `make logic` | the trim search's bench cases and reset test in Icarus |
 | `make flow` | the trim search through the stock OpenROAD flow, with its slack at the slow and fast corners and its violations |
 | `make datasheet` | doc/datasheet.rst and its plots, from the sign-off runs left in build/signoff and two drift points of its own |
 | `make test` | unit tests of the project's own measurement code, netlist rules, layout rule script, model and datasheet reader |
-| `make signoff` | draws the core, then `signoff run` on each configuration |
+| `make signoff` | draws the core and folds its extraction, then `signoff run` on each configuration |
 
 ## Documents
 
