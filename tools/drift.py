@@ -55,6 +55,34 @@ def subcircuits(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
+def read_waveform(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise DriftError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise DriftError(f"{path.name} does not hold the columns {' '.join(columns)}")
+    data = [[] for _ in columns]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise DriftError(f"{path.name} line {number} has {len(fields)} fields, not {len(columns)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DriftError(f"{path.name} line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DriftError(f"{path.name} line {number} is not finite")
+        for column, value in zip(data, values):
+            column.append(value)
+    if len(data[0]) < 3:
+        raise DriftError(f"{path.name} holds fewer than three samples")
+    if any(later <= earlier for earlier, later in zip(data[0], data[0][1:])):
+        raise DriftError(f"{path.name} has time running backwards")
+    return dict(zip(columns, data))
+
+
 def deck_body(deck, netlist_text):
     """The deck without its title and .end, its project includes read in, less any file that redefines a netlist cell."""
     given = subcircuits(netlist_text)

@@ -2,12 +2,11 @@
 """Figures of the fm benches from the clock and the stimulus that each deck writes."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
-from drift import DriftError
+from drift import DriftError, read_waveform
 
 CLOCK = "v(clk)"
 SOURCE = "i(vmeter_source)"
@@ -25,36 +24,6 @@ LINEARITY_POINTS = 5
 STEP_PHASES = 4
 # the largest gap between neighbouring step phases, as a share of the period
 PHASE_GAP = 0.5
-
-
-# reading
-
-def read_waveform(path, columns):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise DriftError(f"{path.name} was not written")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != columns:
-        raise DriftError(f"{path.name} does not hold the columns {' '.join(columns)}")
-    data = [[] for _ in columns]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise DriftError(f"{path.name} line {number} has {len(fields)} fields, not {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DriftError(f"{path.name} line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DriftError(f"{path.name} line {number} is not finite")
-        for column, value in zip(data, values):
-            column.append(value)
-    if len(data[0]) < 3:
-        raise DriftError(f"{path.name} holds fewer than three samples")
-    if any(later <= earlier for earlier, later in zip(data[0], data[0][1:])):
-        raise DriftError(f"{path.name} has time running backwards")
-    return dict(zip(columns, data))
 
 
 # clock edges

@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 import fm_bench
-from drift import DriftError, deck_body, figure, simulate
+from drift import DriftError, deck_body, figure, read_waveform, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -54,34 +54,6 @@ class ApexTooEarly(DriftError):
 
 
 # waveform arithmetic
-
-def read_waveform(path, columns):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise DriftError(f"{path.name} was not written")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != columns:
-        raise DriftError(f"{path.name} does not hold the columns {' '.join(columns)}")
-    data = [[] for _ in columns]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise DriftError(f"{path.name} line {number} has {len(fields)} fields, not {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DriftError(f"{path.name} line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DriftError(f"{path.name} line {number} is not finite")
-        for column, value in zip(data, values):
-            column.append(value)
-    if len(data[0]) < 3:
-        raise DriftError(f"{path.name} holds fewer than three samples")
-    if any(later <= earlier for earlier, later in zip(data[0], data[0][1:])):
-        raise DriftError(f"{path.name} has time running backwards")
-    return dict(zip(columns, data))
-
 
 def crossing(times, values, level, start, stop):
     """First time in [start, stop] where values reach level, interpolated linearly."""
