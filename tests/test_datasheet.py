@@ -138,6 +138,15 @@ class PlotInputs(unittest.TestCase):
         self.assertEqual(len(wave["times"]), 28)
         self.assertEqual(wave["clocks"][11], 1.2)
 
+    def test_cells_of_the_project_extraction(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        path = folder / "cells.spice"
+        path.write_text("* The cells of bench fm_sweep\n* osc_core, extracted by the project\n* osc_core\n"
+                        ".subckt osc_core a b\n.ends\n* bias_dac\n.subckt bias_dac a b\n.ends\n"
+                        "* level_up\n* fm_input\n.subckt fm_input a b\n.ends\n")
+        self.assertEqual(datasheet.simulated_cells(path), [("osc_core", True), ("bias_dac", False), ("fm_input", False)])
+
     def test_figures(self):
         folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, folder)

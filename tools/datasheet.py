@@ -222,13 +222,17 @@ def simulated_cells(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    found = []
+    found = {}
     lines = path.read_text().splitlines()
     for index, line in enumerate(lines[1:], 1):
-        match = re.fullmatch(r"\*\s+(\S+?)(, extracted by \w+)?\s*", line)
-        if match and index + 1 < len(lines) and re.match(rf"(?i)\.subckt\s+{re.escape(match[1])}\s", lines[index + 1]):
-            found.append((match[1], bool(match[2])))
-    return found
+        match = re.fullmatch(r"\*\s+(\S+?)(, extracted by [\w ]+)?\s*", line)
+        if not match:
+            continue
+        # a cell's comment lines run up to its .subckt, and one of them may name its extraction
+        following = next((other for other in lines[index + 1:] if not other.startswith("*")), "")
+        if re.match(rf"(?i)\.subckt\s+{re.escape(match[1])}\s", following):
+            found[match[1]] = found.get(match[1], False) or bool(match[2])
+    return list(found.items())
 
 
 def deck_cells(path):
@@ -255,17 +259,21 @@ class RowResult:
     no_corners: bool = False
 
 
+def joined(words):
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def cells_text(run):
     """What one run simulated, from the cells that signoff handed it."""
     cells = simulated_cells(run / "cells.spice")
     if not cells:
         own = list(dict.fromkeys(CELL_WORDS.get(name.lower(), name) for name in deck_cells(run / "run.sp")))
-        return f"{' and '.join(own)} schematic alone" if own else "the bench deck alone"
+        return f"{joined(own)} schematic alone" if own else "the bench deck alone"
     order = list(CELL_WORDS)
     names = sorted({name for name, _ in cells if name in CELL_WORDS}, key=order.index)
     extracted = list(dict.fromkeys(CELL_WORDS[name] for name in names if (name, True) in cells))
     schematic = list(dict.fromkeys(CELL_WORDS[name] for name in names if (name, False) in cells))
-    parts = [f"{word} {' and '.join(words)}" for word, words in (("extracted", extracted), ("schematic", schematic)) if words]
+    parts = [f"{word} {joined(words)}" for word, words in (("extracted", extracted), ("schematic", schematic)) if words]
     if not parts:
         return "kit cells alone"
     return ", ".join(parts) + (" alone" if not schematic else "")
@@ -664,12 +672,13 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "In FM input mode the macro adds a quarter of the current sunk at IFM to I1 while FM is high, so the "
         "frequency follows IFM with no standing current and no change to the trim. fm_input mirrors IFM onto the "
         "i1 net and steers its output into a diode held near the potential of i1 while FM is low, as the trim bits "
-        "steer their currents, so that IFM stays sunk and a change of FM or of the code while running does not "
-        "disturb I1.",
+        "steer their currents, so that IFM stays sunk and a change of FM or of the code while running pulls no "
+        "charge from the i1 net.",
         "",
         "The core (both DVCCTAs, the state buffer, the rail stage and the output inverters) is drawn, and every "
-        "bench that holds it simulates the netlist extracted from the layout (capacitance only). R, C, the DAC and "
-        "the level shifters and fm_input are not drawn and are simulated as schematics with estimated wire loads.",
+        "bench that holds it simulates the netlist extracted from the layout (capacitance only), with parallel "
+        "fingers folded into one device each. R, C, the DAC, fm_input and the level shifters are not drawn and are "
+        "simulated as schematics with estimated wire loads.",
         "",
         ".. figure:: osc_core_layout.png",
         "   :width: 480",
@@ -753,6 +762,7 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
 
     _, _, (ref_vdd, ref_temp) = drift_points_found
     model_source = cells_text(run_folders(Path(aboard["folder"]) / "spec", "model", "tt")[0])
+    fm_source = cells_text(run_folders(Path(aboard["folder"]) / "spec", "fm_sweep", "tt")[0])
     lines += [
         "Typical curves",
         "--------------",
@@ -761,7 +771,7 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "",
         "   Frequency against trim code at tt, ss and ff. The lines are the model fitted at each corner "
         "(model_codes.csv of the model bench) and the points are the transistor frequencies at codes 0, 16, 32, 48 "
-        f"and 63 that the same bench printed (extracted core, schematic DAC and level shifters). Sign-off run "
+        f"and 63 that the same bench printed ({model_source}). Sign-off run "
         f"{aboard['folder']}, {aboard['tree']}.",
         "",
         f".. figure:: {PLOTS['drift']}",
@@ -786,8 +796,8 @@ def write_document(aboard, core, drift_points_found, drift_command, drift_folder
         "",
         "   Frequency against the current into IFM at code 32, FM high, at tt, ss and ff. The lines are the model "
         "fitted at each corner (model_fm.csv of the model bench) and the points are the transistor frequencies of "
-        "the fm_sweep bench at the metered pin current (extracted core, schematic DAC, FM input and level "
-        f"shifters). Sign-off run {aboard['folder']}, {aboard['tree']}.",
+        f"the fm_sweep bench at the metered pin current ({fm_source}). Sign-off run {aboard['folder']}, "
+        f"{aboard['tree']}.",
         "",
     ]
     return "\n".join(lines)
