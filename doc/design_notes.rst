@@ -756,6 +756,11 @@ is the pin current through the meter, so it includes the 0.23 to 0.31 uA that th
      - model_agreement, fm_model, trim_miss
      - 230, 225, 157
 
+On the final fm_input and the folded core, FM_RATIO reads 0.2512, 0.2490 and 0.2516 at tt, ss and ff, and the
+model meets the transistors within 0.034 % at the five codes and 0.054 % at the FM points (sign-off run, commit
+0044fb0). The three FM benches took 12.4 minutes there, summed over the wall times of their nine runs, of the whole
+run's 208.9 CPU minutes.
+
 The first cut of fm_input (2u/2u NMOS units, dump switch to VSS) missed three rows in these benches at
 commit af0d050. fm_linearity read 1.073 % at ss, because the copy's drain sat 0.5 to 1 V above the input diode
 and the copy left saturation at 10 uA, so the ratio fell from 0.266 at 1.27 uA to 0.251 at 10.25 uA (fit_dac at
@@ -770,6 +775,21 @@ source's 10 MOhm shunt to VDD feeds about 0.28 uA into the pin at a zero setting
 i1. IFM at zero therefore means an open pin, as the README's port table states, and for no fm current the bench
 raises the shunt to 1e15 Ohm, which leaves nothing on the pin. The pin then carries 2.5 to 5.2 nA, the tail of
 the charge that the shunt's 1 pF couples in at power-up.
+
+Jitter bench at ss
+------------------
+
+The jitter bench finds its operating point with the capacitor node held and no transient. At ss it did so before
+only through ngspice's transient fallback (Jitter estimate, above). With the hold diodes of the trim steering and
+the dummies on i1 (Trim steering, above), gmin stepping, source stepping and the transient fallback all stopped at
+ss in the sign-off run of commit 0044fb0, with every node voltage not a number, so the row printed no figure there
+(tt 375.98 ps, ff 353.80 ps). The dac and stab benches, which hold the same bias_dac, found their operating points
+at ss. Copies of the jitter bench at ss tried, each alone: ``.option noopiter``; nodesets of 1.4 V on i1 and the
+hold node; 100 gmin and source steps; 2000 iterations for each; the latter with gmin at 1e-15 and nodesets on i1,
+the hold node, pg, pc and ibias; gear integration for the transient fallback; and gear with reltol at 1e-3, which
+found the first operating point by source stepping but not those of the later analyses (runs in a scratch folder
+on commit 0044fb0). None gave a figure. The row is a stretch row and stays in signoff/pending, and a real operating
+point for this bench remains to be found.
 
 Repairs from the review of the signed-off macro
 -----------------------------------------------
@@ -963,5 +983,13 @@ figure is missing. ``make tb CORNER=tt TRIM=32 IFM=10e-6 FM=1`` printed 1.4649 M
 100 % (commit 241a5ee).
 
 benches/crossings.toml and ``make crossings`` gain ss_wide (ss, -40 C) and ff_wide (ff, 125 C), both at 3.6 V
-with VDDL at 1.08 V, where the level shifters have the most to do (design review R22). They have not been run
-yet.
+with VDDL at 1.08 V, where the level shifters have the most to do (design review R22), and the crossings now run
+the FM benches too. Their table is in the design review (Process crossings).
+
+At ss_wide the dac bench first reported a failed operating point at all 64 codes, while the same bench passed at
+ss, -40 C, 3.0 V. The bench takes a point as settled when the current through a 0 V meter in series with the 1 pF
+shunt of the bias source stays under 1 pA. The meter also carries what ``rshunt=1e12`` draws from its node, 1 pA
+for each volt, and the node sits at the input diode's voltage: 0.99925 V at 3.0 V and 1.00018 V at 3.6 V, the
+latter 0.18 fA over the limit (a copy of the dac bench printing both at the two crossings, run before commit
+0044fb0). A failed point would leave the capacitor charging instead. The dac bench and benches/fit_dac.sp now add
+that 1 pA/V back before the test, and the dac bench then passed at ss_wide with a largest step of 0.951 %.

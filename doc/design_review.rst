@@ -167,6 +167,101 @@ Review of the plan for the drawn core, the model and the trim search
      - The time of ``.ci/run`` on a clean clone.
      - Met within the 30 minute aim: ``.ci/run`` on a clean clone of commit 58479b7 with an empty HOME took 1778 s on 8 cores and 224.0 min of user CPU, against 1264 s and 158.9 min on the schematic (commit fb541d6), 41 % more CPU. The sign-off configuration's spec check took 1709 s of it. ``.ci/run`` on commit cfa8739, which also saves only the stab bench's own vectors, took 1641 s and 206.3 min of user CPU with the same figures.
 
+Review of the signed-off macro
+------------------------------
+
+Held on the macro after its sign-off, by reading its netlists, benches, model, trim search and layout script, by
+a clean-clone CI run and by runs beyond CI's settings. No serious fault was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R19
+     - The model was compared only at codes 0, 32 and 63, and its delay and current gains are fitted at codes 0 and 63, so code 32 alone tested it between its fit points.
+     - minor
+     - The model bench compares one stepped transient of the transistor macro at codes 0, 16, 32, 48 and 63 and at the two FM points (design notes, FM benches and model).
+     - Row model_agreement, the worst of the five codes, and row fm_model at every corner.
+     - Met: model_agreement reads 0.029 % at tt, 0.011 % at ss and 0.034 % at ff, worst of the five codes, and fm_model 0.012, 0.011 and 0.054 % (sign-off run, ``.ci/run`` on commit 0044fb0). At tt the five codes read +0.003, +0.024, +0.029, +0.019 and -0.002 %.
+   * - R20
+     - The reset test dropped start before the reset synchroniser released, so a release with start still high was never exercised.
+     - minor
+     - One case holds start high from before rst_n falls until eight reference cycles after the release; the outputs must hold their reset values until the release, and the search must then run once as from a start pulse (design notes, Reset with start held).
+     - Reset test on the RTL and on the gate netlist (logic bench, row logic_reset and logic_bench); tests/test_logic_bench.py runs it on a copy of the RTL whose search state leaves reset with rst_n itself.
+     - Met: with start held through the release both searches chose code 29, on the RTL and on the gate netlist, with no failed check (logic bench, commit 08312e3); logic_bench and logic_reset read 0 in the sign-off run of commit 0044fb0.
+   * - R21
+     - The Y input range run of R4 was made before the Z clamps changed, and the osc bench did not print the capacitor's swing.
+     - minor
+     - The dvccta bench takes the Y common mode from its parameter ycm, and the osc bench prints vc_high_mv and vc_low_mv.
+     - dvccta bench at ss with ycm = -0.40, 0 and +0.40 V; osc bench at ss.
+     - Met: at ss, -40 C, 3.0 V the ramp delay reads 4.1590, 4.1605 and 4.1792 ns at VMID plus 0.40 V, VMID and VMID minus 0.40 V at 16 uA, and 4.1802, 4.1816 and 4.2005 ns at 23 uA (dvccta bench, commit 241a5ee). The capacitor reaches +352.0 and -349.1 mV about VMID at ss, code 32, and +360.5 and -356.6 mV at code 63 with FM high at 10 uA (osc bench at ss, commit 241a5ee), about 40 mV inside the 0.40 V range. The largest swing at the crossings is +366.7 and -364.4 mV (ff, 125 C, 3.6 V, wcs passives, code 63; crossings below).
+   * - R22
+     - VDDL at 1.08 V with VDD at 3.6 V, where the level shifters have the most to do, was in neither the corners nor the crossings.
+     - minor
+     - benches/crossings.toml gains ss, -40 C and ff, 125 C, both at VDD 3.6 V and VDDL 1.08 V (ss_wide and ff_wide).
+     - ``make crossings`` with the FM benches in it.
+     - Met at both: level_up_function 1, level_down_skew 0.407 ns at ss_wide and 0.294 ns at ff_wide, and every other row inside its limit except fm_step, which misses at every corner (table below). The new crossing found a fault of the dac bench's own check, mended before the table was made (design notes, Clock bench and crossings).
+   * - R23
+     - The clean-clone CI run took 1883 s against its 30 minute aim; drift took 83 of 229 CPU minutes, osc 72, dvccta 28, dac 13, model 12.
+     - minor
+     - osc_core is signed off on the project's own folded extraction (221 transistors into 103, every capacitor kept); the dvccta transient stops at 700 ns once both flips have settled; the model bench compares its seven points in one stepped transient.
+     - One macro transient's CPU time before and after the fold; the CI log's run time.
+     - Met: one osc transient at tt, code 32, took 44.7 s of user CPU on the folded netlist against 66.9 s on Magic's, at 1.2863 against 1.2865 MHz (osc bench, commit 241a5ee). ``.ci/run`` on a clean clone of commit 0044fb0 with an empty HOME took 1742 s on 8 cores and 208.9 min of user CPU with the FM benches and fault_fm added, against 1847 s and 228.9 min before (commit 3b45a66). The bias lines' settling after power-up was not changed.
+
+Review of the plan for the FM input mode and the drawn macro
+------------------------------------------------------------
+
+Held by reading the specification, the whole plan and the landed design, by arithmetic alone. R24 and R25 belong
+to the drawn macro, whose drawing of the DAC, fm_input, R, C, the level shifters and the top level comes later;
+the part of R24 that applies to osc_core is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R24
+     - A drawn DAC extracted one device per finger would make each macro transient several times slower and CI about 850 CPU minutes.
+     - blocker
+     - Sign off on the project's own folded extraction (signoff's extracted key), for osc_core too; join each group's source-cascode node in metal; time one macro transient on the drawn DAC before drawing the rest.
+     - The CI log's run time and one macro transient's CPU time.
+     - Done for osc_core: tools/merge_extracted.py with tests/test_merge_extracted.py, and osc_core signs off on its output in both configurations. One osc transient at tt, code 32, took 44.7 s of user CPU on the folded netlist against 66.9 s on Magic's, at 1.2863 against 1.2865 MHz (osc bench, commit 241a5ee). The DAC is not drawn yet, so its timing is open.
+   * - R25
+     - The extraction budget exceeded the span margins, and the locked rows would still run the schematic top with estimated wire loads.
+     - major
+     - aboard_tick listed with the whole drawn macro; the extraction's move of f at tt budgeted at +0.6 % or -1.2 %; the crossings rerun on the whole extraction.
+     - The span rows in every sign-off run; ``make crossings`` on the whole extraction.
+     - Open: the macro outside osc_core is not drawn yet. The crossings on the extracted core and schematic rest leave 0.72 % at code 0 (ff, -40 C, 3.0 V) and 1.35 % at code 63 (ss, 125 C, 3.0 V) (crossings below).
+   * - R26
+     - The FM mirror could not follow a step with the DAC's units, and a standing current would shift FM high at IFM = 0 or take units from the base.
+     - major
+     - fm_input has its own short units (4u/6u NMOS, 4u/2u PMOS), A = 1/4, no standing current; FM rows from 1 uA up and a row on FM high at IFM = 0 (design notes, FM input).
+     - Rows fm_zero and fm_step at every corner.
+     - Partly met: fm_zero reads 0.0098 % at worst (ff) with IFM open, and the mirror keeps its ratio at the largest I1. fm_step misses at -2.16 % (tt), -0.99 % (ss) and -4.91 % (ff) for a step 7/8 into the period (sign-off run, commit 0044fb0). fm_input settles in about 100 ns, but the integrator follows a step of I1 with about 100 ns of lag of its own; an ideal step into i1 leaves 2.6 % at tt. Three designs are recorded (design notes, FM step response), and the row stands in signoff/pending until the drawn core has a faster integrator bias path.
+   * - R27
+     - The select and dump switches of a level_up output pair are both on for 1 to 2 ns at each change, which shorts i1 to VSS; the same overlap stretched the period that holds a trim code change by 21 to 36 %.
+     - major
+     - Every dump switch returns into a hold diode near the potential of i1, and a half-size dummy on each select cancels its channel charge, for the trim bits and FM alike (design notes, Trim steering).
+     - Row fm_edge at every corner; the code_step bench traced before the fix and run after it.
+     - Met: the code_step bench's stretch was traced to the overlap, which pulled i1 from 1.388 to 0.069 V (design notes, Trim steering). After the fix every period around a code change lies between the two settled periods but one at tt, 0.22 % beyond, which belongs to the core's lag (``make code-step``, commit 981fe49). fm_edge reads 0.088, 0.160 and 0.446 % at tt, ss and ff (sign-off run, commit 0044fb0), against 3.7 to 5.6 % on the first fm_input, and the DAC rows did not move.
+   * - R28
+     - At the largest I1 (code 63 with full-scale FM) the integrator's PMOS sources and sink tail have little margin at 3.0 V, ss, -40 C.
+     - minor
+     - A = 1/4, so the largest I1 is about 23 uA; the dvccta rows run at 16 and 23 uA, a new row om_swing holds the O- current over VMID plus or minus 0.45 V within 0.3 %, and the stab bench covers code 63 with FM at 10 uA as well as code 32.
+     - Rows x_current, z_current and om_swing at 16 and 23 uA, stability and x_loop_peak over both bias states, every corner.
+     - Met: at 23.4, 23.0 and 23.7 uA (tt, ss, ff) stability reads 180 degrees and x_loop_peak -12.5, -8.8 and -17.1 dB; om_swing reads 0.058 % at worst (ss, 23 uA) and x_current and z_current 3.18 and 19.68 uA (sign-off run, commit 0044fb0). In the trip window, held by no row, code 63 with full-scale FM at ss crosses unity with a 31.4 degree margin at +1.8 dB (the same run), so the trip window stays open (R13).
+
 Process crossings
 -----------------
 
@@ -370,3 +465,234 @@ vectors that it reads; the stab run at ff, 125 C was repeated alone after the fi
 
 Every figure is inside its row on the extracted core too. The closest span ends are code 0 at ff, -40 C (0.7 %
 below 1.25 MHz) and code 63 at ss, 125 C (1.4 % above).
+
+The FM input, the hold diodes of the steering and two crossings at VDD 3.6 V with VDDL at 1.08 V (R22) were then
+added, and every bench ran again at all six crossings on the folded extraction of the core (``make crossings`` on
+the circuits and benches of commit 0044fb0; the FM benches at code 32):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 11 11 11 11 11 11
+
+   * - Figure (bench)
+     - Limit
+     - ss, 125 C, 3.0 V, wcs
+     - ff, -40 C, 3.0 V, bcs
+     - ss, -40 C, 3.0 V, bcs
+     - ff, 125 C, 3.6 V, wcs
+     - ss, -40 C, 3.6 V, VDDL 1.08 V
+     - ff, 125 C, 3.6 V, VDDL 1.08 V
+   * - span_code0 (osc, code 0), MHz
+     - at most 1.25
+     - 0.8239
+     - 1.2410
+     - 1.2312
+     - 0.8302
+     - 0.8292
+     - 1.2255
+   * - span_code63 (osc, code 63), MHz
+     - at least 1.25
+     - 1.2669
+     - 1.9126
+     - 1.8912
+     - 1.2872
+     - 1.2883
+     - 1.8815
+   * - duty (osc, codes 0 and 63), %
+     - 47 to 53
+     - 49.71 to 49.91
+     - 50.05 to 50.24
+     - 49.91 to 50.00
+     - 50.17 to 50.29
+     - 50.04 to 50.21
+     - 50.18 to 50.47
+   * - swing (osc), %
+     - at least 90
+     - 100
+     - 100
+     - 100
+     - 99.998
+     - 100
+     - 99.998
+   * - supply current (osc, codes 0 and 63), mA
+     - 0.7 at tt
+     - 0.394 to 0.428
+     - 0.403 to 0.435
+     - 0.396 to 0.427
+     - 0.412 to 0.444
+     - 0.409 to 0.440
+     - 0.412 to 0.444
+   * - capacitor swing about VMID (osc, code 63), mV
+     - Y range 400 (R21)
+     - +362.7, -360.2
+     - +296.0, -291.8
+     - +295.9, -291.2
+     - +366.7, -364.4
+     - +363.8, -360.0
+     - +305.8, -302.5
+   * - dac_step (dac), %
+     - at most 1.0
+     - 0.955
+     - 0.948
+     - 0.951
+     - 0.953
+     - 0.951
+     - 0.953
+   * - dac_monotonic (dac), %
+     - at least 0
+     - 0.599
+     - 0.598
+     - 0.598
+     - 0.599
+     - 0.598
+     - 0.599
+   * - x_current (dvccta, 16 uA), uA
+     - at most 30
+     - 3.01
+     - 3.01
+     - 2.96
+     - 3.18
+     - 3.06
+     - 3.18
+   * - z_current (dvccta, 16 uA), uA
+     - at most 30
+     - 18.2
+     - 19.6
+     - 19.7
+     - 18.5
+     - 20.0
+     - 18.5
+   * - om_swing (dvccta, 16 uA), %
+     - at most 0.3
+     - 0.202
+     - 0.015
+     - 0.018
+     - 0.019
+     - 0.011
+     - 0.019
+   * - ramp delay, 16 and 10 uA (dvccta), ns
+     - none
+     - 5.28, 5.24
+     - 3.78, 3.80
+     - 4.16, 4.18
+     - 4.58, 4.59
+     - 3.97, 3.99
+     - 4.58, 4.59
+   * - level_up_function (levels)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - level_down_skew (levels), ns
+     - within 1
+     - 0.307
+     - -0.083
+     - 0.273
+     - 0.162
+     - 0.407
+     - 0.294
+   * - startup (startup), periods
+     - at most 3
+     - 1.01
+     - 0.04
+     - 0.30
+     - 0.84
+     - 0.60
+     - 0.39
+   * - stability (stab, code 32 and code 63 with FM), deg
+     - at least 45
+     - 180
+     - 180
+     - 180
+     - 180
+     - 180
+     - 180
+   * - x_loop_peak (stab, both states), dB
+     - at most -6
+     - -14.1
+     - -10.9
+     - -10.7
+     - -15.2
+     - -9.1
+     - -17.1
+   * - trip window peak (stab, no row), dB
+     - none
+     - -7.7
+     - -3.1
+     - -1.3
+     - -2.9
+     - -1.0
+     - -9.3
+   * - R (rtc), kOhm
+     - none
+     - 32.00
+     - 25.73
+     - 25.73
+     - 32.00
+     - 32.21
+     - 25.77
+   * - fm_zero (fm_static), %
+     - within 0.05
+     - 0.0084
+     - 0.0057
+     - 0.0068
+     - 0.0077
+     - 0.0057
+     - 0.0098
+   * - fm_off (fm_static), %
+     - within 0.05
+     - -0.0035
+     - -0.0006
+     - 0.0004
+     - -0.0049
+     - -0.0002
+     - -0.0033
+   * - fm_linearity (fm_sweep), %
+     - at most 1
+     - 0.569
+     - 0.380
+     - 0.408
+     - 0.395
+     - 0.323
+     - 0.442
+   * - fm_sensitivity (fm_sweep), kHz/uA
+     - 15.57 to 19.03 at tt
+     - 13.99
+     - 21.45
+     - 21.11
+     - 14.35
+     - 14.58
+     - 20.53
+   * - fm_edge (fm_sweep), %
+     - at most 1
+     - 0.242
+     - 0.156
+     - 0.177
+     - 0.089
+     - 0.157
+     - 0.446
+   * - fm_duty (fm_sweep), %
+     - 47 to 53
+     - 49.86
+     - 50.23
+     - 50.01
+     - 50.37
+     - 50.20
+     - 50.52
+   * - fm_step (fm_step), %
+     - within 1
+     - -2.24
+     - -2.62
+     - -2.61
+     - -2.16
+     - -0.95
+     - -4.91
+
+Every block works at every crossing, and every figure is inside its row but fm_step, which misses at the locked
+corners too (R26). fm_sensitivity follows RC and the currents, as the frequency does, and its limit holds at tt
+alone. The closest span ends are code 0 at ff, -40 C (0.72 % below 1.25 MHz) and code 63 at ss, 125 C (1.35 %
+above), as before. om_swing reads 0.202 % at ss, 125 C, the most of any crossing, at 16 uA; the crossings ran the
+dvccta bench at 16 uA only.

@@ -35,40 +35,38 @@ sunk at IFM is added to I1, so the frequency follows IFM.
 ## Results
 
 The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
-3b45a66 with an empty HOME (the sign-off run; the runs of commits cfa8739 and 58479b7 gave the same figures for
-every row that they held), unless the table names another run. Every bench that holds osc_core
-simulates the netlist extracted from the drawn core (Layout, below), beside the schematics of the DAC, the level
-shifters and the clock buffer, which are not drawn. Because those blocks stay schematic, signoff's own tables mark
-such rows "met on the schematic". The schematic column gives the same row on the schematic with estimated wire
-loads, before the core was drawn (sign-off run of commit 43a0055). Drawing the core slowed the oscillator by 4.0 %,
-and R was then shortened by 4.3 % to put the span back where it was (design notes, Drawn core).
+0044fb0 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds osc_core
+simulates the folded extraction of the drawn core (Layout, below), beside the schematics of the DAC, fm_input, the
+level shifters and the clock buffer, which are not drawn, so signoff's own tables mark such rows "met on the
+schematic". The last column gives the same row in the previous sign-off run (commit 3b45a66), before the FM input,
+the hold diodes of the trim steering and the folded extraction.
 
-| Row | Limit | Extracted core | Schematic | Where |
+| Row | Limit | Figure | Where | Commit 3b45a66 |
 |---|---|---|---|---|
-| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2865 MHz | 1.2875 MHz | tt, code 32 |
-| span_code63 | at least 1.25 MHz | 1.2844 MHz worst (ss) | 1.2817 MHz | every corner, code 63 |
-| span_code0 | at most 1.25 MHz | 1.2256 MHz worst (ff) | 1.2291 MHz | every corner, code 0 |
-| drift | at most 2.0 % | 1.44 % worst (ss, 125 C, 3.0 V) | 1.10 % | -40 and 125 C, 3.0 and 3.6 V, every corner |
-| drift_temp (stretch) | at most 1.0 % | 1.11 % worst (ff, 125 C), missed | 0.80 % | -40 and 125 C, 3.3 V, every corner |
-| duty | 47 to 53 % | 49.74 to 50.42 % (code 0), 49.87 to 50.62 % (code 63) | 49.74 to 50.36 %, 49.88 to 50.40 % | mean and 3 sigma bounds of 30 samples, tt |
-| startup | at most 3 periods | 0.77 periods worst (ss) | 0.63 periods | 10 us supply ramp, every corner |
-| supply_current | at most 0.7 mA | 0.421 mA | 0.421 mA | tt, code 32 |
-| swing | at least 90 % | 99.998 % worst | 99.998 % | every corner |
-| stability | at least 45 deg | 180 deg (no crossover) | 180 deg | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, every corner |
-| x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.8 dB ss, -17.1 dB ff | -13.2, -10.0, -17.4 dB | same static points |
-| jitter (stretch) | at most 200 ps | 352 ps tt, 423 ps ss, 374 ps ff, missed | 384, 442, 389 ps | every corner |
-| model_agreement | at most 1 % | 0.013 % tt, 0.011 % ss, 0.091 % ff | | model against transistors, codes 0, 32 and 63, every corner |
-| trim_typ | at most 1.5 % | 0.131 % (code 28, 1.25164 MHz) | | tt, code chosen by the trim search on the model fitted at tt |
-| trim_miss (design review R17) | at most 12 counts | 1 tt (code 28), 0 ss (code 58), 3 ff (code 2) | | trim search on the model fitted at each corner |
-| trim_error_flag (design review R17) | 0 | 0 | | same |
-| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.10 to 50.56 % | | osc_core alone at its nominal bias, every corner |
-| core_area (stretch) | none | 42355 um2 | | drawn core |
+| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2863 MHz | tt, code 32 | 1.2865 MHz |
+| span_code63 | at least 1.25 MHz | 1.2842 MHz worst (ss) | every corner, code 63 | 1.2844 MHz |
+| span_code0 | at most 1.25 MHz | 1.2255 MHz worst (ff) | every corner, code 0 | 1.2256 MHz |
+| drift | at most 2.0 % | 1.43 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | 1.44 % |
+| drift_temp (stretch) | at most 1.0 % | 1.11 % worst (ff, 125 C), missed | -40 and 125 C, 3.3 V, every corner | 1.11 % |
+| duty | 47 to 53 % | 49.71 to 50.45 % (code 0), 49.86 to 50.62 % (code 63) | mean and 3 sigma bounds of 30 samples, tt | 49.74 to 50.42 %, 49.87 to 50.62 % |
+| startup | at most 3 periods | 0.77 periods worst (ss) | 10 us supply ramp, every corner | 0.77 periods |
+| supply_current | at most 0.7 mA | 0.421 mA | tt, code 32 | 0.421 mA |
+| swing | at least 90 % | 99.998 % worst | every corner | 99.998 % |
+| stability | at least 45 deg | 180 deg (no crossover) | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, code 32 with FM low and code 63 with FM high at 10 uA, every corner | 180 deg, code 32 alone |
+| x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.8 dB ss, -17.1 dB ff | same static points and bias states | -12.5, -8.8, -17.1 dB |
+| jitter (stretch) | at most 200 ps | 376 ps tt, 354 ps ff, missed; not measured at ss | every corner | 352, 423, 374 ps |
+| model_agreement | at most 1 % | 0.029 % tt, 0.011 % ss, 0.034 % ff | model against transistors, codes 0, 16, 32, 48 and 63, every corner | 0.013, 0.011, 0.091 % at codes 0, 32 and 63 |
+| trim_typ | at most 1.5 % | 0.115 % (code 28, 1.25144 MHz) | tt, code chosen by the trim search on the model fitted at tt | 0.131 % (code 28) |
+| trim_miss (design review R17) | at most 12 counts | 1 tt (code 28), 1 ss (code 58), 3 ff (code 2) | trim search on the model fitted at each corner | 1, 0, 3 |
+| trim_error_flag (design review R17) | 0 | 0 | same | 0 |
+| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.07 to 50.58 % | osc_core alone at its nominal bias, every corner | 50.10 to 50.56 % |
+| core_area (stretch) | none | 42355 um2 | drawn core | 42355 um2 |
 
-The moves of more than 0.5 % are these. drift and drift_temp rose. The extracted core's loop delay, about 8 ns
-a flip longer at tt, is now a larger share of the period, and R, whose temperature drift is cancelled, is 4.3 % shorter. How the
-delay moves with temperature and supply was not measured on its own. The start-up figure
-rose from 0.63 to 0.77 periods at ss, and the x_loop_peak at ss from -10.0 to -8.8 dB; neither move has been
-traced. The jitter estimate fell by 4 to 8 %; it was not traced either.
+No row moved by more than 0.5 % except the jitter estimate, which rose by 7 % at tt and fell by 5 % at ff, and
+model_agreement, which now takes the worst of five codes. The jitter moves were not traced. At ss the jitter
+bench's operating point failed: every step of ngspice's search, gmin stepping, source stepping and the transient
+fallback, stopped, where before the transient fallback found it (design notes, Jitter bench at ss). The row gates
+nothing and stands in signoff/pending.
 
 These rows hold blocks that are not drawn, so the same schematics are simulated as before:
 
@@ -77,7 +75,8 @@ These rows hold blocks that are not drawn, so the same schematics are simulated 
 | dac_step | at most 1.0 % | 0.953 % worst (ff) | every corner, all 64 codes |
 | dac_monotonic | at least 0 % | 0.598 % worst (ss) | every corner, all 64 codes |
 | dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.962 %, 0.590 % worst sample (sample 113) | 200 samples, tt |
-| x_current, z_current (design review R3) | at most 30 uA | 3.18 uA (ff), 19.68 uA (ss) worst | DVCCTA schematic alone, every corner |
+| x_current, z_current (design review R3) | at most 30 uA | 3.18 uA (ff), 19.68 uA (ss) worst | DVCCTA schematic alone, integrator at 16 and 23 uA, every corner |
+| om_swing (design review R28) | at most 0.3 % | 0.058 % worst (ss, 23 uA) | change of the O- current over VMID plus or minus 0.45 V, DVCCTA schematic alone, 16 and 23 uA, every corner |
 | ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | 0.618 %, 0.793 % (mean plus 3 sigma) | DVCCTA schematic alone, 30 samples |
 | ta_source_sink | within 6 % | -1.00 % worst bound | DVCCTA schematic alone, 30 samples |
 | level_up_function | 1 | 1 | every corner |
@@ -102,24 +101,23 @@ Longer runs, outside CI, on the schematic before the core was drawn:
 | VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2875 against 1.2882 MHz, 0.05 % | tt, code 32, `make vmid`, commit 786dddf |
 | one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32, `make tb`, first macro |
 
-The planted faults are caught in the sign-off run of commit 3b45a66. fault_circuit (no I1 into the integrator)
-is caught by the startup row, which reads 7.5 to 9.58 periods, lower bounds, at tt, ss and ff. fault_circuit_model
-(bit 5 of the trim DAC drawn with 33 units, which moves the model's fitted bit current by one unit: I1 at code 32
-read 17.116 against 16.992 uA in the dac bench at tt) is caught by the dac_step row at 1.469 to 1.472 %.
-fault_logic (the trim search's nearer-code comparison reversed) is caught by the logic_bench row with 9 failed
-checks. fault_layout is caught by LVS (Layout, below).
+The planted faults are caught in the sign-off run. fault_circuit (no I1 into the integrator) is caught by the
+startup row, which reads 7.5 to 9.58 periods, lower bounds, at tt, ss and ff. fault_circuit_model (bit 5 of the
+trim DAC drawn with 33 units, which moves the model's fitted bit current by one unit) is caught by the dac_step row
+at 1.469 to 1.471 %. fault_fm (the two outputs of the FM level shifter crossed onto fm_input's select and dump
+switches) is caught by the fm_off row at 13.54 to 14.11 %. fault_logic (the trim search's nearer-code comparison
+reversed) is caught by the logic_bench row with 9 failed checks. fault_layout is caught by LVS (Layout, below).
 
-`.ci/run` on a clean clone of commit 771ac9a with an empty HOME took 1742 s on 8 cores and 215.7 min of user CPU,
-within the 30 minute aim, with the same figures. On commit 3b45a66 the same job took 1847 s and 228.9 min, 47 s
-over the aim, and its spec check took 1741 s. The model bench started
-about 18 minutes into that check and ran 4 to 5 minutes a corner. The user CPU time divided by 8 cores is 27.0
-and 28.6 minutes, so the run stays near its aim until it needs less CPU. The same job took 1641 s and
-206.3 min on commit cfa8739, before the model, trim, logic and flow benches, and 1264 s and 158.9 min on the
-schematic (commit fb541d6). Worst means worst over the corners and conditions of the row.
+`.ci/run` on that clean clone took 1742 s on 8 cores and 208.9 min of user CPU, within the 30 minute aim. The
+spec check took 1575 s and the faults 112 s. Summed over the runs of each bench, the drift bench took 61.6
+minutes, osc 56.4, dvccta 20.0, dac 18.2, stab 13.5, model 6.9, fm_sweep 5.1, jitter 5.1, fm_step 4.4, the flow
+3.6 and fm_static 2.9 (wall time of each run folder, 8 runs at a time). The previous run (commit 3b45a66) took
+1847 s and 228.9 min without the FM benches; the folded extraction (design notes, Folded extraction) and the
+shorter dvccta transient made the room for them. Worst means worst over the corners and conditions of the row.
 
-The whole macro's verdict is SIGNOFF PASS, and osc_core's own configuration, signoff/osc_core.toml, gives SIGNOFF
-PASS too. Only SIGNOFF PASS is signed off. Two stretch rows are missed (drift_temp and jitter); they gate nothing
-and stand in signoff/pending with their figures and reasons.
+aboard_tick's verdict is SIGNOFF OPEN: every row is met but fm_step, which stands in signoff/pending after three
+recorded designs (FM input mode, below), beside the two stretch rows drift_temp and jitter. osc_core's own
+configuration, signoff/osc_core.toml, gives SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -163,7 +161,27 @@ It is the slope of the model fitted at tt (model bench, commit af0d050, FM ratio
 to exactly 1/4, and the row fm_sensitivity holds it within 10 %. The trim search runs with FM held low, because
 it cannot see an FM current.
 
-FM_ROWS_TABLE
+The FM rows are the project's own, at code 32 and every corner unless stated, from the sign-off run of commit
+0044fb0. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
+adds, so the points "1 uA" and "10 uA" lie at about 1.27 and 10.25 uA (design notes, FM benches and model).
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| fm_linearity | at most 1 % of the full-scale deviation | 0.365 % | 0.339 % | 0.434 % | fm_sweep, five currents from 1 to 10 uA |
+| fm_sensitivity | 15.57 to 19.03 kHz/uA at tt | 17.38 kHz/uA | 14.66 (printed) | 20.53 (printed) | fm_sweep, slope through 1 and 10 uA |
+| fm_zero | within 0.05 % | 0.0083 % | 0.0065 % | 0.0098 % | fm_static, FM high with IFM open against FM low |
+| fm_off | within 0.05 % | -0.0008 % | -0.00004 % | -0.0044 % | fm_static, FM low, 10 uA against IFM open |
+| fm_step | within 1 % | -2.16 %, missed | -0.99 % | -4.91 %, missed | fm_step, 1 to 10 uA and back at 1/8, 3/8, 5/8 and 7/8 of the period |
+| fm_edge | at most 1 % | 0.088 % | 0.160 % | 0.446 % | fm_sweep, FM edges both ways at 10 uA, four phases |
+| fm_duty | 47 to 53 % | 50.23 % | 50.01 % | 50.53 % | fm_sweep, FM high at 10 uA |
+| fm_model | within 1 % | 0.012 % | 0.011 % | 0.054 % | model bench, FM high at 1 and 10 uA |
+
+fm_step misses at tt and ff. The integrator follows a step of I1 through its input diode and the large mirrors
+behind it with about 100 ns of lag, so a step that lands just before a period begins moves that whole period. An
+ideal current step into i1 already leaves 2.6 % at tt and 4.6 % at ff, and two lead capacitors from IFM to the
+mirror output (0.7 and 1.4 pF) only halved fm_input's share (design notes, FM step response). The row needs a
+faster integrator bias path in the drawn core and stands in signoff/pending. Steps at 1/8 and 3/8 of the period
+stay within 0.36 % at every corner, and at 5/8 of the period ff reads -1.49 %.
 
 ## Feedback loops
 
@@ -235,8 +253,10 @@ simulates Magic's extraction of it (capacitance only) with parallel fingers fold
 joins devices that share model, size, gate, bulk and the pair of drain and source nets into one device with as
 many fingers, drops shorted dummies and keeps every capacitor (`make merged`, 221 transistors into 103, and 738
 capacitors kept). signoff takes that netlist through its `extracted` key, matches it against the schematic and checks
-that it holds at least half of Magic's capacitance. R, C, the DAC, fm_input, the level shifters and the routes between them
-are not drawn, so the top level keeps their estimated wire loads.
+that it holds at least half of Magic's capacitance. One osc transient at tt, code 32, takes 44.7 s of user CPU on
+the folded netlist against 66.9 s on Magic's, at 1.2863 against 1.2865 MHz (osc bench, commit 241a5ee). R, C, the
+DAC, fm_input, the level shifters and the routes between them are not drawn, so the top level keeps their
+estimated wire loads.
 
 ![Drawn osc_core](doc/osc_core_layout.png)
 
