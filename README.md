@@ -178,8 +178,9 @@ adds, so the points "1 uA" and "10 uA" lie at about 1.27 and 10.25 uA (design no
 
 fm_step misses at tt and ff. The integrator follows a step of I1 through its input diode and the large mirrors
 behind it with about 100 ns of lag, so a step that lands just before a period begins moves that whole period. An
-ideal current step into i1 already leaves 2.6 % at tt and 4.6 % at ff, and two lead capacitors from IFM to the
-mirror output (0.7 and 1.4 pF) only halved fm_input's share (design notes, FM step response). The row needs a
+ideal current step into i1 already leaves 2.6 % at tt and 4.6 % at ff. A lead capacitor of 1.4 pF from IFM to
+the mirror output cut the excess of a step from 22.3 to 12.2 ns upward and from 31.0 to 22.5 ns downward at tt,
+and was not kept (design notes, FM step response). The row needs a
 faster integrator bias path in the drawn core and stands in signoff/pending. Steps at 1/8 and 3/8 of the period
 stay within 0.36 % at every corner, and at 5/8 of the period ff reads -1.49 %.
 
