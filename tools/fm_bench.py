@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from drift import DriftError, read_waveform
+from startup import rising_edges
 
 CLOCK = "v(clk)"
 SOURCE = "i(vmeter_source)"
@@ -30,21 +31,9 @@ PHASE_GAP = 0.5
 
 def edges(times, clock, logic, rising=True):
     """Mid-level crossings of a clock that swings from under 20 % to over 80 % of the logic supply, or back."""
-    sign = 1 if rising else -1
-    start, middle, finish = (sign * share * logic for share in ((0.2, 0.5, 0.8) if rising else (0.8, 0.5, 0.2)))
-    found, armed, pending = [], False, None
-    for index in range(1, len(times)):
-        before, now = sign * clock[index - 1], sign * clock[index]
-        if now <= start:
-            armed, pending = True, None
-        if armed and before < middle <= now:
-            share = (middle - before) / (now - before)
-            pending = times[index - 1] + share * (times[index] - times[index - 1])
-            armed = False
-        if pending is not None and now >= finish:
-            found.append(pending)
-            pending = None
-    return found
+    if rising:
+        return rising_edges(times, clock, 0.2 * logic, 0.8 * logic)
+    return rising_edges(times, [-value for value in clock], -0.8 * logic, -0.2 * logic)
 
 
 def average(times, values, start, stop):
