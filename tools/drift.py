@@ -83,6 +83,31 @@ def read_waveform(path, columns):
     return dict(zip(columns, data))
 
 
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise DriftError(f"{time:g} s lies outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def mean_between(times, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    if not (times[0] <= start < stop <= times[-1]):
+        raise DriftError(f"the window {start:g} s to {stop:g} s lies outside the waveform")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def deck_body(deck, netlist_text):
     """The deck without its title and .end, its project includes read in, less any file that redefines a netlist cell."""
     given = subcircuits(netlist_text)

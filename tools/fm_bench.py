@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from drift import DriftError, read_waveform
+from drift import DriftError, mean_between, read_waveform
 from startup import rising_edges
 
 CLOCK = "v(clk)"
@@ -34,30 +34,6 @@ def edges(times, clock, logic, rising=True):
     if rising:
         return rising_edges(times, clock, 0.2 * logic, 0.8 * logic)
     return rising_edges(times, [-value for value in clock], -0.8 * logic, -0.2 * logic)
-
-
-def average(times, values, start, stop):
-    """Mean of a sampled signal over [start, stop] by the trapezoid rule."""
-    if not times[0] <= start < stop <= times[-1]:
-        raise DriftError(f"the window {start:g} s to {stop:g} s lies outside the waveform")
-    points = [(start, _value_at(times, values, start))]
-    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points.append((stop, _value_at(times, values, stop)))
-    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
-    return area / (stop - start)
-
-
-def _value_at(times, values, time):
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return values[low]
-    return values[low] + (time - times[low]) / (times[high] - times[low]) * (values[high] - values[low])
 
 
 # stimulus
@@ -176,7 +152,7 @@ def segments(data, logic, stimuli):
 def pin_current(data, segment):
     """Mean pin current over the segment's settled period."""
     low, high = segment.periods[-1]
-    return average(data["time"], data[PIN], low, high)
+    return mean_between(data["time"], data[PIN], low, high)
 
 
 def high(segment, logic):

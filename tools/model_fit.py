@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 import fm_bench
-from drift import DriftError, deck_body, figure, read_waveform, simulate
+from drift import DriftError, deck_body, figure, mean_between, read_waveform, simulate, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -71,31 +71,6 @@ def crossing(times, values, level, start, stop):
                 return times[previous] + (times[index] - times[previous]) * low / (low - high)
         previous = index
     raise DriftError(f"no crossing of {level:g} between {start:g} s and {stop:g} s")
-
-
-def value_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise DriftError(f"{time:g} s lies outside the waveform")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    share = (time - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
-
-
-def mean_between(times, values, start, stop):
-    """Time average over [start, stop] by the trapezoid rule."""
-    if not (times[0] <= start < stop <= times[-1]):
-        raise DriftError(f"the window {start:g} s to {stop:g} s lies outside the waveform")
-    points = [(start, value_at(times, values, start))]
-    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points.append((stop, value_at(times, values, stop)))
-    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
-    return area / (stop - start)
 
 
 def cumulative_charge(times, current):
