@@ -77,7 +77,7 @@ lock:
 define sim_figures
 	@mkdir -p build
 	@signoff sim $(or $(3),$(CONFIG)) $(2) -j $(JOBS) --out build/$(1) > build/$(1).log 2>&1 || true
-	@grep -E "^(osc|dac|dvccta|levels|rtc|stab|startup|model|trim|code_step|logic) " build/$(1).log
+	@grep -E "^(osc|dac|dvccta|levels|rtc|stab|startup|model|trim|code_step|logic|fm_static|fm_sweep|fm_step) " build/$(1).log
 	@! grep -q "ngspice:\|gave no value" build/$(1).log
 endef
 
@@ -121,11 +121,9 @@ crossings: $(MERGED)
 	$(call sim_figures,crossings_osc,osc $(CROSSING_CORNERS) --at trim=0$(comma)63,$(CROSSINGS))
 	$(call sim_figures,crossings_startup,startup $(CROSSING_CORNERS),$(CROSSINGS))
 	$(call sim_figures,crossings_stab,stab $(CROSSING_CORNERS),$(CROSSINGS))
-	@for bench in $(FM_BENCHES); do \
-	  signoff sim $(CROSSINGS) $$bench $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings_$$bench > build/crossings_$$bench.log 2>&1 || true; \
-	  grep "^$$bench " build/crossings_$$bench.log; \
-	done
-	@! grep -q "ngspice:\|gave no value" $(foreach bench,$(FM_BENCHES),build/crossings_$(bench).log)
+	$(call sim_figures,crossings_fm_static,fm_static $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_fm_sweep,fm_sweep $(CROSSING_CORNERS),$(CROSSINGS))
+	$(call sim_figures,crossings_fm_step,fm_step $(CROSSING_CORNERS),$(CROSSINGS))
 
 # the model fitted at every corner against the transistor macro at codes 0, 32 and 63, and the trim search on each fit
 model: $(MERGED)
