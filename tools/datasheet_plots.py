@@ -37,18 +37,20 @@ def save(fig, path):
     plt.close(fig)
 
 
-def frequency_plot(curves, target, path):
+def model_plot(curves, xlabel, right, path, target=None):
+    """Model curves as lines and transistor points as circles, one colour a corner."""
     fig, axes = figure()
     for corner, curve in curves.items():
-        codes, model = zip(*curve["model"])
-        axes.plot(codes, model, color=COLOURS.get(corner), label=f"model, {corner}")
+        settings, model = zip(*curve["model"])
+        axes.plot(settings, model, color=COLOURS.get(corner), label=f"model, {corner}")
         points, transistor = zip(*curve["transistor"])
         axes.plot(points, transistor, "o", color=COLOURS.get(corner), markerfacecolor="none",
                   label=f"transistors, {corner}")
-    axes.axhline(target, color="black", linestyle="--", linewidth=0.8, label=f"{target:g} MHz, span rows")
-    axes.set_xlabel("trim code")
+    if target is not None:
+        axes.axhline(target, color="black", linestyle="--", linewidth=0.8, label=f"{target:g} MHz, span rows")
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("frequency (MHz)")
-    axes.set_xlim(0, 63)
+    axes.set_xlim(0, right)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     save(fig, path)
@@ -111,22 +113,6 @@ def startup_plot(wave, limit_periods, path):
     save(fig, path)
 
 
-def fm_plot(curves, path):
-    fig, axes = figure()
-    for corner, curve in curves.items():
-        currents, model = zip(*curve["model"])
-        axes.plot(currents, model, color=COLOURS.get(corner), label=f"model, {corner}")
-        points, transistor = zip(*curve["transistor"])
-        axes.plot(points, transistor, "o", color=COLOURS.get(corner), markerfacecolor="none",
-                  label=f"transistors, {corner}")
-    axes.set_xlabel("current into IFM (uA), FM high, code 32")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_xlim(0, 10.5)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    save(fig, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--aboard", default="build/signoff/aboard_tick")
@@ -143,11 +129,11 @@ def main(argv=None):
         output = Path(args.output)
         output.mkdir(parents=True, exist_ok=True)
         plots = datasheet.PLOTS
-        frequency_plot(found["frequency"], rows["span_code63"].low, output / plots["frequency"])
+        model_plot(found["frequency"], "trim code", 63, output / plots["frequency"], rows["span_code63"].low)
         drift_plot(found["drift"], (rows["drift"].high, rows["drift_temp"].high), output / plots["drift"])
         duty_plot(found["duty"], (rows["duty"].low, rows["duty"].high), output / plots["duty"])
         startup_plot(found["startup"], rows["startup"].high, output / plots["startup"])
-        fm_plot(found["fm"], output / plots["fm"])
+        model_plot(found["fm"], "current into IFM (uA), FM high, code 32", 10.5, output / plots["fm"])
         datasheet.check_plots(output)
     except datasheet.DatasheetError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
