@@ -1,6 +1,7 @@
 aboard-tick oscillator core alone, fed by its nominal bias currents at mid code
 .include ../cells/osc_core.spice
-.include ../cells/timing.spice
+.include ../cells/timing_r.spice
+.include ../cells/timing_c.spice
 
 .param tpower=200n
 

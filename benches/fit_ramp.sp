@@ -2,7 +2,8 @@ osc_core with its dac, the capacitor voltage forced through both thresholds at t
 .include ../cells/osc_core.spice
 .include ../cells/bias_dac.spice
 .include ../cells/level_down.spice
-.include ../cells/timing.spice
+.include ../cells/timing_r.spice
+.include ../cells/timing_c.spice
 
 .param trim=0
 .param second_trim=63

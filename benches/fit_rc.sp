@@ -1,5 +1,6 @@
 timing resistor and capacitor at the corner, returned to mid-rail as in the macro
-.include ../cells/timing.spice
+.include ../cells/timing_r.spice
+.include ../cells/timing_c.spice
 
 vsupply vdd 0 {vdd}
 vhalf vmid 0 {vdd/2}

@@ -1,5 +1,5 @@
 timing resistor alone over temperature
-.include ../cells/timing.spice
+.include ../cells/timing_r.spice
 
 * returned to mid-rail and fed with i2, as in the macro
 vmid m 0 {vdd/2}

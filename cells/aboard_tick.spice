@@ -3,7 +3,8 @@
 .include level_up.spice
 .include level_down.spice
 .include fm_input.spice
-.include timing.spice
+.include timing_r.spice
+.include timing_c.spice
 
 .subckt aboard_tick vdd vss vddl ibias vmid ifm trim5 trim4 trim3 trim2 trim1 trim0 fm clk
 

@@ -6,11 +6,3 @@ xr3 n2 n3 vss rppd w=1u l=25.6u $ equal segments for a regular meander
 xr4 n3 n4 vss rppd w=1u l=25.6u $ equal segments for a regular meander
 xr5 n4 b vss rhigh w=2u l=3.06u $ 2 um width, so the head resistance stays a small part
 .ends timing_r
-
-.subckt timing_c a b
-* four units, because one 10 pF cap_cmim would break MIM.g (5625 um2 at most)
-xc1 a b cap_cmim w=40.8u l=40.8u $ 2.5 pF each, 1665 um2
-xc2 a b cap_cmim w=40.8u l=40.8u $ same unit
-xc3 a b cap_cmim w=40.8u l=40.8u $ same unit
-xc4 a b cap_cmim w=40.8u l=40.8u $ same unit
-.ends timing_c
