@@ -52,7 +52,8 @@ class KnownAnswer(unittest.TestCase):
 
     def test_summary_and_capacitors(self):
         text, summary = merge_extracted.merge(CASE.read_text())
-        self.assertEqual(summary, "fingers: 8 devices into 2, 2 shorted dummies dropped, 2 capacitors kept")
+        self.assertEqual(summary, "fingers: 8 transistors into 2, 2 shorted dummies dropped, "
+                                  "0 resistors and capacitors of the kit and 2 wiring elements kept")
         self.assertIn("Cw0 drain source 1.5e-15\n", text)
         self.assertIn("Cw1 gate vss 2.25e-16\n", text)
         self.assertTrue(text.rstrip().endswith(".ends fingers"))
@@ -75,6 +76,33 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(nmos["ad"] / (3.78e-12 - 0.76e-12 + 2.38e-12), 1.0, places=9)
         self.assertAlmostEqual(nmos["as"] / (3.38e-12 - 0.76e-12 + 2.38e-12), 1.0, places=9)
         self.assertAlmostEqual(nmos["pd"] / (29.5e-6 + 14.68e-6 - 6.94e-6), 1.0, places=9)
+
+
+class Passives(unittest.TestCase):
+    TEXT = """* timing, extracted by Magic
+.subckt timing a b c d vss
+X0 c d cap_cmim l=10u w=10u
+X1 b a vss rppd l=25.6u w=1u b=0
+X2 a b vss rhigh l=3.06u w=2u b=0
+Cw0 a net_0_0 3.935e-17
+Cw1 c vss 1.44665e-15
+Rfloat0 net_0_0 0 1e15
+.ends timing
+"""
+
+    def test_resistors_and_mim_pass_unchanged(self):
+        text, summary = merge_extracted.merge(self.TEXT)
+        body = self.TEXT.splitlines()[2:]
+        self.assertEqual(text.splitlines()[-len(body):], body)
+        self.assertEqual(summary, "timing: 0 transistors into 0, 0 shorted dummies dropped, "
+                                  "3 resistors and capacitors of the kit and 3 wiring elements kept")
+
+    def test_passive_with_too_few_nets_fails(self):
+        for old, new in (("X0 c d cap_cmim", "X0 c cap_cmim"), ("Rfloat0 net_0_0 0 1e15", "Rfloat0 net_0_0 0"),
+                         ("X1 b a vss rppd", "X1 b rppd")):
+            with self.subTest(line=new):
+                with self.assertRaises(merge_extracted.MergeError):
+                    merge_extracted.merge(self.TEXT.replace(old, new))
 
 
 class LeftApart(unittest.TestCase):
@@ -105,7 +133,7 @@ class Garbled(unittest.TestCase):
             "no length": text.replace("w=2u l=1u pre_layout=0\nX6", "w=2u pre_layout=0\nX6"),
             "no ends": text.replace(".ends fingers\n", ""),
             "no subckt": text.replace(".subckt fingers drain gate bias source vdd vss\n", ""),
-            "a resistor": text.replace("Cw1 gate vss", "R1 gate vss"),
+            "a resistor with no value": text.replace("Cw1 gate vss 2.25e-16", "R1 gate vss"),
             "a short device line": text.replace("X6 drain bias vdd vdd sg13_hv_pmos", "X6 drain bias vdd"),
             "an unknown model": text.replace("X6 drain bias vdd vdd sg13_hv_pmos", "X6 drain bias vdd vdd nokit_pmos"),
             "a multiplier": text.replace("w=2u l=1u pre_layout=0\nX6", "w=2u l=1u m=2 pre_layout=0\nX6"),

@@ -9,6 +9,8 @@ from pathlib import Path
 # wot of each model card (sg13g2_moshv_parm.lib, sg13g2_moslv_parm.lib)
 WIDTH_OFFSET = {"sg13_hv_nmos": 3e-8, "sg13_hv_pmos": 0.0, "sg13_lv_nmos": -1e-8, "sg13_lv_pmos": 1.5e-8}
 MOS_MODELS = tuple(WIDTH_OFFSET)
+# kit devices with no fingers to fold, written out as Magic extracted them
+PASSIVE_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim")
 JUNCTIONS = ("as", "ad", "ps", "pd")
 # the kit's own defaults for the diffusion it assumes when as is not given
 Z1 = 0.34e-6
@@ -93,17 +95,28 @@ def read_device(number, line):
             "others": tuple(sorted(parameters.items()))}
 
 
-def read_capacitor(number, line):
+def read_element(number, line):
     tokens = line.split()
     if len(tokens) != 4:
-        raise MergeError(f"line {number}: expected 'Cname net net value', read {line!r}")
+        raise MergeError(f"line {number}: expected 'name net net value', read {line!r}")
     spice_number(tokens[3])
     return line
 
 
+def passive(number, line):
+    tokens = line.split()
+    models = [index for index, token in enumerate(tokens) if token.lower() in PASSIVE_MODELS]
+    if not models:
+        return False
+    if models[0] < 3 or any("=" in token for token in tokens[:models[0]]):
+        raise MergeError(f"line {number}: expected a resistor or capacitor of the kit, read {line!r}")
+    return True
+
+
 def read_netlist(text):
-    """(head, subcircuit line, devices, capacitors, ends line) of a flat netlist with one subcircuit."""
-    head, subcircuit, devices, capacitors = [], None, [], []
+    """(head, subcircuit line, devices, passive devices, capacitors and resistors, ends line) of a flat netlist
+    with one subcircuit."""
+    head, subcircuit, devices, passives, elements = [], None, [], [], []
     ended = None
     for number, line in logical_lines(text):
         word = line.split()[0].lower()
@@ -121,17 +134,19 @@ def read_netlist(text):
             raise MergeError(f"line {number}: {line!r} before .subckt")
         elif word == ".ends":
             ended = line
+        elif word.startswith("x") and passive(number, line):
+            passives.append(line)
         elif word.startswith("x"):
             devices.append(read_device(number, line))
-        elif word.startswith("c"):
-            capacitors.append(read_capacitor(number, line))
+        elif word.startswith(("c", "r")):
+            elements.append(read_element(number, line))
         else:
             raise MergeError(f"line {number}: cannot take {line!r}")
     if subcircuit is None or ended is None:
         raise MergeError("no complete .subckt ... .ends")
-    if not devices:
+    if not devices and not passives:
         raise MergeError("the subcircuit holds no device")
-    return head, subcircuit, devices, capacitors, ended
+    return head, subcircuit, devices, passives, elements, ended
 
 
 def gate_edge(device, fingers=1):
@@ -187,14 +202,14 @@ def device_line(group):
 
 def merge(text):
     """(merged netlist text, summary line)."""
-    head, subcircuit, devices, capacitors, ends = read_netlist(text)
+    head, subcircuit, devices, passives, elements, ends = read_netlist(text)
     groups, dummies = fold(devices)
     name = subcircuit.split()[1] if len(subcircuit.split()) > 1 else "?"
-    summary = (f"{name}: {len(devices)} devices into {len(groups)}, {dummies} shorted dummies dropped, "
-               f"{len(capacitors)} capacitors kept")
+    summary = (f"{name}: {len(devices)} transistors into {len(groups)}, {dummies} shorted dummies dropped, "
+               f"{len(passives)} resistors and capacitors of the kit and {len(elements)} wiring elements kept")
     lines = head + ["* written by tools/merge_extracted.py: parallel fingers folded, shorted dummies dropped",
                     subcircuit]
-    lines += [device_line(group) for group in groups] + capacitors + [ends, ""]
+    lines += [device_line(group) for group in groups] + passives + elements + [ends, ""]
     return "\n".join(lines), summary
 
 
