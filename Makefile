@@ -12,11 +12,12 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
-# the drawn core, rebuilt from its scripts whenever one changes
-GDS := build/gds/osc_core.gds
-LAYOUT_SCRIPTS := $(wildcard layout/*.py)
-# its extraction with parallel fingers folded, which every bench that holds osc_core simulates
-MERGED := build/merged/osc_core.spice
+# drawn leaf cells, the core signed off in signoff/osc_core.toml and the blocks in signoff/blocks.toml
+BLOCKS := bias_dac fm_input timing_r timing_c
+DRAWN := osc_core $(BLOCKS)
+GDS := $(DRAWN:%=build/gds/%.gds)
+# their extractions with parallel fingers folded, which every bench that holds them simulates
+MERGED := $(DRAWN:%=build/merged/%.spice)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
@@ -41,28 +42,51 @@ test:
 
 gds: $(GDS)
 
-$(GDS): $(LAYOUT_SCRIPTS)
+build/gds/osc_core.gds: layout/osc_core.py layout/dvccta.py layout/draw.py
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/osc_core.py $@
+	$(PYTHON_EXE) $< $@
 
-# signoff extract refuses a configuration whose extracted file is missing, so merged is emptied for it, and its
+build/gds/bias_dac.gds build/gds/fm_input.gds: build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $* $@
+
+build/gds/timing_r.gds build/gds/timing_c.gds: build/gds/%.gds: layout/timing.py layout/draw.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $* $@
+
+# signoff extract refuses a configuration whose extracted files are missing, so they are emptied for it, and its
 # log goes to build/extract rather than to the sign-off run's folder, which it would empty
 merged: $(MERGED)
 
-$(MERGED): $(GDS) tools/merge_extracted.py cells/osc_core.spice cells/dvccta.spice
-	signoff extract -D merged= --out build/extract signoff/osc_core.toml osc_core
+build/merged/osc_core.spice: build/gds/osc_core.gds tools/merge_extracted.py cells/osc_core.spice cells/dvccta.spice
+	signoff extract -D osc_core= --out build/extract signoff/osc_core.toml osc_core
 	$(PYTHON) tools/merge_extracted.py build/extracted/osc_core.spice $@
 
-# drc, lvs in netgen, extraction and the core's own rows, then the macro's osc bench at tt on the extracted core
+$(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/merge_extracted.py cells/%.spice
+	signoff extract $(BLOCKS:%=-D %=) --out build/extract signoff/blocks.toml $*
+	$(PYTHON) tools/merge_extracted.py build/extracted/$*.spice $@
+
+# the kit rules that the project measures itself, drc, lvs in netgen, extraction and each block's own rows,
+# then the macro's osc bench at tt on the extracted blocks
 layout: $(MERGED)
-	$(PYTHON_EXE) tools/layout_rules.py $(GDS) osc_core
+	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell || exit 1; done
 	signoff run signoff/osc_core.toml -j $(JOBS)
+	signoff run signoff/blocks.toml -j $(JOBS)
 	$(call sim_figures,layout_osc,osc --corner tt --at trim=32 --samples 0)
 
-# the committed picture of the drawn core
-doc/osc_core_layout.png: $(LAYOUT_SCRIPTS)
-	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/osc_core.py $(GDS) --png $@
+# the committed pictures of the drawn cells
+LAYOUT_PICTURES := $(DRAWN:%=doc/%_layout.png)
+.PHONY: pictures
+pictures: $(LAYOUT_PICTURES)
+
+doc/osc_core_layout.png: build/gds/osc_core.gds
+	$(PYTHON_EXE) layout/osc_core.py $< --png $@
+
+doc/bias_dac_layout.png doc/fm_input_layout.png: doc/%_layout.png: build/gds/%.gds
+	$(PYTHON_EXE) layout/$*.py $* $< --png $@
+
+doc/timing_r_layout.png doc/timing_c_layout.png: doc/%_layout.png: build/gds/%.gds
+	$(PYTHON_EXE) layout/timing.py $* $< --png $@
 
 signoff: $(MERGED)
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status

@@ -31,6 +31,8 @@ let y_frequency = real(frequency)
 echo "c_admittance_real = $&y_real"
 echo "c_admittance_imag = $&y_imag"
 echo "c_frequency = $&y_frequency"
+let c_value = 1e12 * y_imag / (2 * pi * y_frequency)
+echo "c_pf = $&c_value"
 .endc
 
 .end
