@@ -15,16 +15,17 @@ from datasheet import DatasheetError  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 ABOARD = CASES / "datasheet_aboard_tick"
 CORE = CASES / "datasheet_osc_core"
+BLOCKS = CASES / "datasheet_blocks"
 DRIFT = CASES / "datasheet_drift_27"
 CONFIG = CASES / "datasheet_config"
 CORNERS = ["tt", "ss", "ff"]
 
 
 def case_copy(test):
-    """A copy of the three synthetic run folders and their configuration, for tests that damage them."""
+    """A copy of the four synthetic run folders and their configuration, for tests that damage them."""
     folder = Path(tempfile.mkdtemp())
     test.addCleanup(shutil.rmtree, folder)
-    for source in (ABOARD, CORE, DRIFT, CONFIG):
+    for source in (ABOARD, CORE, BLOCKS, DRIFT, CONFIG):
         shutil.copytree(source, folder / source.name)
     return folder
 
@@ -33,7 +34,8 @@ def read_case(folder=CASES):
     pending = datasheet.read_pending(CONFIG / "pending")
     aboard = datasheet.read_run(folder / ABOARD.name, CONFIG / "aboard_tick.toml", pending)
     core = datasheet.read_run(folder / CORE.name, CONFIG / "osc_core.toml", pending)
-    return aboard, core
+    blocks = datasheet.read_run(folder / BLOCKS.name, CONFIG / "blocks.toml", pending)
+    return aboard, core, blocks
 
 
 def by_name(run):
@@ -65,7 +67,7 @@ class KnownTable(unittest.TestCase):
         self.assertNotIn("flow_setup", values)
 
     def test_rows_of_a_run(self):
-        aboard, core = read_case()
+        aboard, core, blocks = read_case()
         rows = by_name(aboard)
         self.assertEqual(list(rows)[:3], ["freq_mid_typ", "span_code63", "trim_typ"])
         self.assertEqual(rows["drift"].worst, (1.44, "ss temp=125 vdd=3.0", 0.35, 1.44))
@@ -83,6 +85,16 @@ class KnownTable(unittest.TestCase):
         self.assertEqual(rows["logic_bench"].source, "RTL in Icarus")
         self.assertEqual(by_name(core)["core_duty"].source, "extracted core alone")
         self.assertEqual(by_name(core)["core_duty"].worst, (50.561, "ff", 50.097, 50.561))
+        self.assertEqual(by_name(blocks)["array_step"].source, "extracted DAC alone")
+        self.assertEqual(by_name(blocks)["capacitance"].source, "extracted R and C alone")
+
+    def test_layout_rows(self):
+        _, core, blocks = read_case()
+        rows = datasheet.layout_rows(core) + datasheet.layout_rows(blocks)
+        self.assertEqual([row[0] for row in rows], ["osc_core", "bias_dac", "fm_input", "timing_r", "timing_c"])
+        self.assertEqual(rows[1], ["bias_dac", "layout/bias_dac.py", "20512", "passed (no violation)",
+                                   "passed (41 devices and 18 ports match)", "signoff/blocks.toml"])
+        self.assertEqual(rows[4][1:3], ["layout/timing.py", "7390"])
 
     def test_conditions(self):
         rows = by_name(read_case()[0])
@@ -161,11 +173,14 @@ class Document(unittest.TestCase):
         self.addCleanup(shutil.rmtree, folder)
         for name in datasheet.PLOTS.values():
             (folder / name).write_bytes(b"png")
-        shutil.copy(ROOT / "doc" / "osc_core_layout.png", folder)
+        for name in datasheet.LAYOUT_PICTURES.values():
+            (folder / name).write_bytes(b"png")
         output = folder / "datasheet.rst"
         with contextlib.redirect_stdout(io.StringIO()):
-            status = datasheet.main(["write", "--aboard", str(ABOARD), "--core", str(CORE), "--aboard-config",
-                                     str(CONFIG / "aboard_tick.toml"), "--core-config", str(CONFIG / "osc_core.toml"),
+            status = datasheet.main(["write", "--aboard", str(ABOARD), "--core", str(CORE), "--blocks", str(BLOCKS),
+                                     "--aboard-config", str(CONFIG / "aboard_tick.toml"),
+                                     "--core-config", str(CONFIG / "osc_core.toml"),
+                                     "--blocks-config", str(CONFIG / "blocks.toml"),
                                      "--pending", str(CONFIG / "pending"), "--drift", str(DRIFT),
                                      "--drift-command", "signoff sim probe", "--output", str(output)])
         self.assertEqual(status, 0)
@@ -175,7 +190,9 @@ class Document(unittest.TestCase):
         self.assertIn("pending: the routed block has no timing report yet", text)
         self.assertIn("``signoff sim probe``", text)
         self.assertIn("code 28", text)
-        self.assertIn("DRC passed (no violation) and LVS passed (103 devices and 14 ports match)", text)
+        self.assertIn("passed (103 devices and 14 ports match)", text)
+        self.assertIn("passed (4 devices and 2 ports match)", text)
+        self.assertIn("Drawn blocks alone", text)
 
     def test_real_configuration_rows(self):
         rows = {row.name: row for row in datasheet.load_config(ROOT / "signoff" / "aboard_tick.toml")["rows"]}
@@ -202,6 +219,14 @@ class Failures(unittest.TestCase):
         folder = case_copy(self)
         (folder / ABOARD.name / "spec" / "values.csv").unlink()
         self.expect(folder, "values.csv is missing")
+
+    def test_layout_check_missing(self):
+        folder = case_copy(self)
+        path = folder / BLOCKS.name / "report.json"
+        path.write_text(path.read_text().replace('"lvs"', '"lvs_left_out"'))
+        _, _, blocks = read_case(folder)
+        with self.assertRaisesRegex(DatasheetError, "holds no lvs check"):
+            datasheet.layout_rows(blocks)
 
     def test_missing_report(self):
         folder = case_copy(self)
