@@ -19,10 +19,4 @@ xdummy i1 dump i1 vss sg13_hv_nmos w=1.5u l=0.5u $ cancels the select's channel 
 
 * the hold diode sits near the potential of i1 at full scale, so an fm edge barely moves the output node
 xhold hold hold vss vss sg13_hv_nmos w=1u l=12u $ 2.5 uA lands within about 20 mV of i1 at code 32
-
-* wire loads
-xcp_pg pg vss cparasitic c=5f $ short gate line
-xcp_copy copy vss cparasitic c=5f $ short cascode gate line
-xcp_out out vss cparasitic c=5f $ to the two switches
-
 .ends fm_input

@@ -164,3 +164,31 @@ def new_layout():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     return layout
+
+
+# resistors and the capacitor plates
+
+PLATES = {"m5": (67, 0), "tm1": (126, 0)}
+PLATE_PINS = {"m5": (67, 2), "tm1": (126, 2)}
+PLATE_TEXTS = {"m5": (67, 25), "tm1": (126, 25)}
+
+
+def resistor(block, kind, w, l, x, y):
+    """a straight rppd or rhigh pcell with its body's lower left at (x, y)"""
+    cell = block.layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+    block.place(cell, x, y)
+    return cell
+
+
+def plate(block, layer, x1, y1, x2, y2):
+    block.cell.shapes(block.layout.layer(*PLATES[layer])).insert(block.box(x1, y1, x2, y2))
+
+
+def plate_label(block, net, layer, x, y, size=1.0):
+    """a port on metal5 or topmetal1, as Block.label does on the lower metals"""
+    box = block.box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    block.cell.shapes(block.layout.layer(*PLATES[layer])).insert(box)
+    block.cell.shapes(block.layout.layer(*PLATE_PINS[layer])).insert(box)
+    dbu = block.layout.dbu
+    text = db.Text(net, db.Trans(round(snap(x) / dbu), round(snap(y) / dbu)))
+    block.cell.shapes(block.layout.layer(*PLATE_TEXTS[layer])).insert(text)
