@@ -993,3 +993,120 @@ for each volt, and the node sits at the input diode's voltage: 0.99925 V at 3.0 
 latter 0.18 fA over the limit (a copy of the dac bench printing both at the two crossings, run before commit
 0044fb0). A failed point would leave the capacitor charging instead. The dac bench and benches/fit_dac.sp now add
 that 1 pA/V back before the test, and the dac bench then passed at ss_wide with a largest step of 0.951 %.
+
+Drawn FM mirror, R and C
+------------------------
+
+fm_input, timing_r and timing_c are drawn as leaf cells by layout/fm_input.py and layout/timing.py, which take
+the cell name, the GDS path and an optional ``--png``. Every device is a PCell of the kit. fm_input follows the
+DVCCTA's house style, with one NMOS row on the bottom of a substrate ring, one PMOS row in a well framed by its
+own n ties, a channel of Metal3 tracks above each row and Metal2 stubs from every terminal. copy and out climb
+from the NMOS channel to the PMOS channel on Metal4. Each unit is a one-finger device, and each group's units
+are joined in metal, so tools/merge_extracted.py folds the extraction back into the schematic's ten devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units
+     - Arrangement
+   * - NMOS mirror
+     - xinput 4 and xcopy 1, 4u/6u
+     - D A A B A A D, the copy in the centre
+   * - NMOS steering
+     - xdummy, xselect, xdump, xhold
+     - beside the mirror, in that order
+   * - PMOS mirror
+     - xreference and xsource 2 each, 4u/2u
+     - D R S S R D
+   * - PMOS cascodes
+     - xreference_cascode and xcascode 2 each, 4u/1u
+     - D K C C K D, in the same row
+
+timing_r has four straight rppd segments (w=1u, l=25.6u) at a 2 um pitch, joined in Metal1 at alternate ends,
+with an rppd dummy of the same size at each side and the rhigh head (w=2u, l=3.06u) beyond the right dummy, all
+bodies vertical. The last segment reaches the head in Metal2 over the dummy's Metal1 drop. The dummies are
+PCells with both ends on vss, and netgen drops them as shorted devices. A substrate ring carries vss. Because
+signoff's LVS does not compare resistor bodies, the sizes were read from Magic's extraction, which lists the four
+segments and the head at the schematic's w and l. Magic also writes each resistor body as a floating node with
+3.8 to 4.4 fF to vss, which is joined to nothing. The kit's rppd and rhigh models carry their own body
+capacitance, so none is lost.
+
+timing_c places the four cap_cmim PCells (40.8 um square) 2 um apart in a 2 by 2 array. The top plates are
+2.48 um apart, over the 1.64 um of TM1.b, and are joined by 4 um TopMetal1 bridges at the middle of each facing
+side, so the longest run of TopMetal1 facing TopMetal1 is 18.16 um, short of the 50 um at which the 5 um wide
+metal space applies. One Metal5 sheet forms every bottom plate and reaches 3 um beyond the array on the left for
+the connection to b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Largest N+ to tie distance (um)
+   * - fm_input
+     - 76.98 by 25.22
+     - 1941.4
+     - 4.60
+   * - timing_r
+     - 18.16 by 30.08
+     - 546.25
+     - 0.00 (no N+)
+   * - timing_c
+     - 87.2 by 84.8
+     - 7394.6
+     - not measured (no Activ)
+
+All three cells pass the kit's DRC and LVS in netgen (``signoff run --only drc,lvs`` on a scratch configuration
+of kind analog with the corners of signoff/osc_core.toml, commit 36ffe39), and the folded extraction of fm_input
+matches its schematic as well. tools/layout_rules.py passes on fm_input and timing_r. On timing_c it stops with
+"no Activ in the cell", because the cell holds no diffusion, and the TopMetal1 runs above were measured with the
+script's spacing check set to TopMetal1 in a scratch copy.
+
+The first timing_r failed M2.d at its two port pads (a via's own Metal2 pad is 0.06 um2) and M1.b at the corners
+of the substrate ring, where the tie strips' inset Metal1 left notches. The ports now sit on 0.4 um Metal2 pads,
+and full-width Metal1 covers each side of the ring.
+
+Extraction of R and C
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below were taken at tt on commit 36ffe39, with the extracted cells given as ``extracted`` in a
+scratch copy of signoff/aboard_tick.toml: Magic's own netlist for timing_r and timing_c, and the folded one for
+fm_input. The schematic runs used the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Run
+   * - R of timing_r
+     - 28836 Ohm
+     - 28836 Ohm
+     - benches/fit_rc.sp
+   * - C of timing_c at 1 MHz
+     - 10.014 pF
+     - 10.047 pF
+     - benches/fit_rc.sp
+   * - I1/IFM at 10 uA
+     - 0.25154
+     - 0.25154
+     - benches/fit_dac.sp, code 32
+   * - I1/IFM at 1 uA
+     - 0.25543
+     - 0.25543
+     - benches/fit_dac.sp, code 32
+   * - f at code 32, FM low
+     - 1.28629 MHz
+     - 1.28232 MHz
+     - osc bench, ``--at trim=32``
+
+R does not change, since the extraction holds the same devices and adds no resistance. C rises by 0.33 %:
+Magic adds 20.8 fF between the plates (the bridges and the plate edges over Metal5) and 11.9 fF from the top
+plate to the substrate, while the 62.2 fF from the bottom plate lands on vmid as planned. With timing_r and
+timing_c extracted and fm_input still a schematic, the macro ran at 1.28233 MHz, so the whole move of -0.31 %
+comes from C, and the extracted fm_input leaves f unchanged with FM low. That is about a quarter of the -1.2 %
+that design review R25 allows the whole drawn macro, under half of it, so R was not re-centred. A macro
+transient with all three cells extracted took 48 s of one core, about as long as the run with their schematics.
