@@ -21,7 +21,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test gds merged layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow fm clean
+.PHONY: tb test gds merged rules layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow fm clean
 
 # signoff sim also judges rows of other codes and settings, so its exit status is ignored here and the run
 # fails only where one of the four figures is missing
@@ -66,10 +66,18 @@ $(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/me
 	signoff extract $(BLOCKS:%=-D %=) --out build/extract signoff/blocks.toml $*
 	$(PYTHON) tools/merge_extracted.py build/extracted/$*.spice $@
 
-# the kit rules that the project measures itself, drc, lvs in netgen, extraction and each block's own rows,
-# then the macro's osc bench at tt on the extracted blocks
-layout: $(MERGED)
-	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell || exit 1; done
+# LU.b and the wide-metal spaces, which the project measures itself on every drawn cell; timing_c holds
+# capacitor plates alone, so it is named passive and its latch-up part must find no diffusion at all
+PASSIVE := timing_c
+rules: $(GDS)
+	@for cell in $(DRAWN); do \
+	  case " $(PASSIVE) " in *" $$cell "*) flag=--passive ;; *) flag= ;; esac; \
+	  echo "== layout rules of $$cell"; \
+	  $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell $$flag || exit 1; \
+	done
+
+# drc, lvs in netgen, extraction and each block's own rows, then the macro's osc bench at tt on the extracted blocks
+layout: $(MERGED) rules
 	signoff run signoff/osc_core.toml -j $(JOBS)
 	signoff run signoff/blocks.toml -j $(JOBS)
 	$(call sim_figures,layout_osc,osc --corner tt --at trim=32 --samples 0)

@@ -73,6 +73,7 @@ CASES = {
     "m2_extra_break": LONE_TIE + box(METAL2, 0, 0, 11, 20) + box(METAL2, 11.55, 4, 12.55, 16),
     "tm2_hold": LONE_TIE + box(TOPMETAL2, 0, 0, 6, 80) + box(TOPMETAL2, 11, 10, 14, 70),
     "tm2_break": LONE_TIE + box(TOPMETAL2, 0, 0, 6, 80) + box(TOPMETAL2, 10.9, 10, 13.9, 70),
+    "plates_break": box(TOPMETAL2, 0, 0, 6, 80) + box(TOPMETAL2, 10.9, 10, 13.9, 70),
 }
 
 python_exe = None
@@ -117,8 +118,9 @@ class RulesCase(unittest.TestCase):
         if problem:
             self.fail(problem)
 
-    def run_rules(self, gds, cell="top"):
-        result = subprocess.run([python_exe, str(SCRIPT), str(gds), cell], capture_output=True, text=True, timeout=60)
+    def run_rules(self, gds, cell="top", *options):
+        result = subprocess.run([python_exe, str(SCRIPT), str(gds), cell, *options], capture_output=True, text=True,
+                                timeout=60)
         return result.returncode, dict(FIGURE.findall(result.stdout)), result.stdout
 
     def run_case(self, name):
@@ -286,6 +288,28 @@ class CannotRun(RulesCase):
     def test_no_activ(self):
         code, figures, _ = self.run_case("no_activ")
         self.assertNoFigures(code, figures)
+
+    def test_passive_cell_with_activ(self):
+        code, figures, _ = self.run_rules(Path(folder.name) / "m1_hold.gds", "top", "--passive")
+        self.assertNoFigures(code, figures)
+
+    def test_passive_cell_with_no_metal(self):
+        code, figures, _ = self.run_rules(Path(folder.name) / "lu_no_tie.gds", "top", "--passive")
+        self.assertNoFigures(code, figures)
+
+
+class Passive(RulesCase):
+    def test_capacitor_plates_alone(self):
+        code, figures, _ = self.run_rules(Path(folder.name) / "no_activ.gds", "top", "--passive")
+        self.assertEqual(code, 0)
+        self.assertFigure(figures, "rules.lu_b_violations", 0)
+        self.assertFigure(figures, "rules.wide_space_violations", 0)
+
+    def test_wide_space_still_measured(self):
+        code, figures, output = self.run_rules(Path(folder.name) / "plates_break.gds", "top", "--passive")
+        self.assertEqual(code, 1)
+        self.assertFigure(figures, "rules.topmetal2_wide_space_violations", 1)
+        self.assertIn("violation topmetal2", output)
 
 
 if __name__ == "__main__":

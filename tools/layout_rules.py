@@ -161,9 +161,14 @@ class TieDistance:
         return high * step
 
 
-def latchup(layout, cell):
+def latchup(layout, cell, passive=False):
     dbu = layout.dbu
     activ = flat_region(layout, cell, ACTIV)
+    # a cell of capacitors alone is named as such, so that an empty or wrong cell never passes unseen
+    if passive:
+        if not activ.is_empty():
+            raise LayoutError("the cell was named passive but holds Activ")
+        return [("rules.lu_b_max_um", "0.00"), ("rules.lu_b_violations", "0")], []
     if activ.is_empty():
         raise LayoutError("no Activ in the cell, so there is nothing to check")
 
@@ -286,9 +291,11 @@ def spacing(layout, cell, metal_layer):
     return figures, violations
 
 
-def measure(path, cell_name):
+def measure(path, cell_name, passive=False):
     layout, cell = load(path, cell_name)
-    figures, violations = latchup(layout, cell)
+    if passive and all(flat_region(layout, cell, metal.layer).is_empty() for metal in METALS):
+        raise LayoutError("the passive cell holds none of the checked metals")
+    figures, violations = latchup(layout, cell, passive)
 
     total = 0
     for metal_layer in METALS:
@@ -301,11 +308,12 @@ def measure(path, cell_name):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: layout_rules.py GDS CELL", file=sys.stderr)
+    passive = argv[3:] == ["--passive"]
+    if len(argv) != 3 and not passive:
+        print("usage: layout_rules.py GDS CELL [--passive]", file=sys.stderr)
         return 2
     try:
-        figures, violations = measure(argv[1], argv[2])
+        figures, violations = measure(argv[1], argv[2], passive)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
