@@ -4,6 +4,9 @@
 * a unit carries about 0.12 uA at 0.35 V overdrive, with 14.4 um2 of gate for about 0.8 % sigma
 * the trim bits take two 1.2u/23.75u fingers a unit instead, for about 0.4 % sigma
 * fingered devices stand for repeated unit cells of the layout, one mismatch draw per device
+* drawn in layout/bias_dac.py, so this block carries no wire loads of its own
+* each group's source to cascode node must stay one net in the layout, and all its fingers one size,
+* so that the folded extraction keeps one device a group
 
 * input mirror
 xinput ibias ibias vss vss sg13_hv_nmos w=8u l=4u ng=4 $ 0.92 V at 10 uA and tt, long for accuracy
@@ -76,11 +79,5 @@ xib1 ib1_node pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 10 uA
 xib1_cascode ib1 pc ib1_node vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cascodes
 xib2 ib2_node pg vdd vdd sg13_hv_pmos w=99.6u l=12u ng=83 $ 10 uA
 xib2_cascode ib2 pc ib2_node vdd sg13_hv_pmos w=99.6u l=2.4u ng=83 $ 83 unit cascodes
-
-* wire loads
-xcp_pg pg vss cparasitic c=60f $ gate line across about 500 unit fingers
-xcp_pc pc vss cparasitic c=60f $ cascode line, same run
-xcp_ibias ibias vss cparasitic c=10f $ short nmos gate line
-xcp_hold hold vss cparasitic c=10f $ along the six dump switches
 
 .ends bias_dac

@@ -164,3 +164,32 @@ def new_layout():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     return layout
+
+
+# rows of bare pcells joined by a gate bar of their own
+
+def bare_mos(block, kind, w, l, x, y, ng=1):
+    """a pcell with its active's lower left at (x, y) and no gate pad; returns the centres of its strips"""
+    name = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
+    cell = block.layout.create_cell(name, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+    block.place(cell, x, y)
+    return [snap(x + 0.15 + i * (l + 0.38)) for i in range(ng + 1)]
+
+
+def gate_bar(block, x1, x2, edge, side, spans):
+    """poly and metal1 along the gate ends beside the active edge at y = edge, above it for side 1 and below
+    it for side -1, with contacts over each (left, right) poly span; returns the metal1 box"""
+    def band(near, far):
+        return sorted((edge + side * near, edge + side * far))
+
+    block.rect("poly", x1, band(0.1, 0.48)[0], x2, band(0.1, 0.48)[1])
+    bottom, top = band(0.25, 0.25 + CONTACT)
+    for left, right in spans:
+        count = max(1, min(4, int((right - left - 0.14 - CONTACT) // CONTACT_PITCH) + 1))
+        start = (left + right - (count - 1) * CONTACT_PITCH - CONTACT) / 2
+        for i in range(count):
+            cx = start + i * CONTACT_PITCH
+            block.rect("cont", cx, bottom, cx + CONTACT, top)
+    y1, y2 = band(0.18, 0.48)
+    block.rect("m1", x1, y1, x2, y2)
+    return x1, y1, x2, y2
