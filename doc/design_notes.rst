@@ -993,3 +993,91 @@ for each volt, and the node sits at the input diode's voltage: 0.99925 V at 3.0 
 latter 0.18 fA over the limit (a copy of the dac bench printing both at the two crossings, run before commit
 0044fb0). A failed point would leave the capacitor charging instead. The dac bench and benches/fit_dac.sp now add
 that 1 pA/V back before the test, and the dac bench then passed at ss_wide with a largest step of 0.951 %.
+
+Drawn DAC
+---------
+
+bias_dac is drawn by layout/bias_dac.py as one PMOS array of single-finger PCells, six rows of cascodes below
+it and one NMOS row at the bottom. Every source finger is a site of its own, 13.0 um apart for the 1.2u/12u
+units and 24.75 um apart for the 1.2u/23.75u bit fingers, so any site can take any group. Rows come in pairs
+that face each other with their gate bars 0.3 um apart and share an n-tie strip with the next pair, which puts
+a row every 2.83 um. Each group's drain strips reach a Metal3 track of their own row by a short Metal2 line, and
+the tracks of a net meet at one Metal4 line of a spine left of the array. The reference drains join the gate
+bar in Metal1, and two Metal2 columns at the array centre join the bars of all source rows.
+
+The source array has 36 rows: 22 of 20 unit sites and 14 of 9 bit sites, each with a dummy site at both ends,
+and a row of dummies above and below. The script types the lower half of the pattern as a table. The upper half
+is that half turned by 180 degrees about the array centre, so every group of even count has its centroid exactly
+at the centre. Groups of odd count (83 and 105 fingers) give their last finger to a site of the middle row, whose
+turned copy holds another group or a spare dummy. ``--report`` prints each group's centroid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Fingers
+     - Centroid from the array centre (x, y)
+   * - bit0 to bit5
+     - 2, 4, 8, 16, 32, 64
+     - 0.000, 0.000 um
+   * - base
+     - 105
+     - -0.062, -0.012 um
+   * - reference, i2, ib1
+     - 83 each
+     - 0.078 to -0.078, 0.015 to -0.015 um
+   * - ib2
+     - 83
+     - 1.488, -0.015 um
+
+A linear gradient across the array therefore cancels at every carry, and the base follows the bits to within
+0.06 um over an array 286 um wide. ib2 takes the spare's partner at a row end because a DVCC bias current does not
+enter the frequency ratio. The cascodes lie in rows of one or two groups, where every node strip and every output
+strip goes to its own track. Each group's node is one net in metal, so the fold of the extraction
+(tools/merge_extracted.py) leaves one device a group.
+
+The ports are labelled on the lower edge: ibias, the trim bits and their complements, i1, i2, ib1 and ib2 on
+Metal4, vss on the substrate tie of the NMOS row and vdd on the n-tie ring, both on Metal1. The cell measures
+305.82 by 137.69 um (42,108 um2) against the 0.045 mm2 that the plan budgets for bias_dac and fm_input together.
+The kit's DRC and LVS in netgen passed on a configuration of kind analog that holds bias_dac with its layout
+(``signoff run --only drc,lvs``), and tools/layout_rules.py read 2.60 um as the largest distance from N+ to a
+substrate tie, with no wide-metal spacing violation (commit 8ee461f). The first draft failed DRC with contact
+bars on the n-tie ring: a row's tie height was summed two ways and differed in the last bit, so two strips and a
+ring segment of zero height were drawn at each tie. The heights are now snapped to the grid.
+
+Magic extracts 1209 transistors and 353 capacitors. The fold drops the 119 shorted dummies and leaves 43
+transistors, as many as the schematic holds, with every capacitor kept. One macro transient on each netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias_dac simulated as
+     - Transistors (DAC, macro)
+     - Frequency
+     - User CPU
+   * - schematic, no wire loads
+     - 43, 237
+     - 1.2863 MHz
+     - 45.9 s
+   * - folded extraction
+     - 43, 237
+     - 1.2864 MHz
+     - 49.7 s
+   * - Magic's extraction
+     - 1209, 1403
+     - 1.2865 MHz
+     - 350.7 s
+
+Each is the osc bench at tt, code 32, no mismatch, on commit 8ee461f, timed by /usr/bin/time over the whole
+``signoff sim`` command, with a copy of signoff/aboard_tick.toml that lists bias_dac with its layout and the
+extracted netlist named. The folded and Magic runs ran side by side. The folded DAC costs 8 % more than the
+schematic, which is its 353 capacitors, and Magic's netlist seven times as much.
+
+The dac bench reads the same figures on the folded extraction as on the schematic, because it is a DC sweep:
+a largest step of 0.95203 % at code 0, a smallest of 0.59871 % at code 62, I1 of 13.025, 16.992 and 20.835 uA
+at codes 0, 32 and 63 and 10.296 uA for I2 (dac bench at tt, no mismatch, commit 8ee461f).
+Over 200 mismatch samples the largest step ranged from 0.94378 to 0.96429 % (sample 36) and the smallest from
+0.58911 % (sample 3) to 0.60142 % (dac bench at tt, ``--samples 200 -j 2``, commit 8ee461f, 1148 s of user
+CPU). The folded netlist has one mismatch draw a group as the schematic has, but in another device order, so its
+samples are other draws than the schematic's 0.962 % worst of 200. The step stays where the schematic put it,
+and the array was not changed for it.

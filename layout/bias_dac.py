@@ -141,7 +141,7 @@ def source_rows():
     lower = [list(row) for row in HALF]
     upper = [list(reversed(row)) for row in reversed(HALF)]
     for (row, site), letter in PARTNER.items():
-        upper[17 - row][len(HALF[row]) - 1 - site] = letter
+        upper[len(HALF) - 1 - row][len(HALF[row]) - 1 - site] = letter
     rows = [Row("source", source_sites("".join(letters))) for letters in lower + upper]
     for row in rows:
         inner = "".join(site.letter for site in row.sites).strip("DS")
