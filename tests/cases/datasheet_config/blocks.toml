@@ -104,3 +104,12 @@ min = 9.81
 max = 10.21
 corners = ["tt"]
 reason = "a row on the drawn capacitor alone; its spread over process and temperature is the macro rows' to hold"
+
+
+# planted fault
+
+[[fault]]
+name = "fault_layout_dac"
+patch = "tests/faults/dac_bit2_unit_on_bit3.patch"
+build = "make -B build/gds/bias_dac.gds"
+fails = "lvs"
