@@ -1056,13 +1056,16 @@ the connection to b.
    * - timing_c
      - 87.2 by 84.8
      - 7394.6
-     - not measured (no Activ)
+     - none (no Activ, measured as passive)
 
 All three cells pass the kit's DRC and LVS in netgen (``signoff run --only drc,lvs`` on a scratch configuration
 of kind analog with the corners of signoff/osc_core.toml, commit 36ffe39), and the folded extraction of fm_input
-matches its schematic as well. tools/layout_rules.py passes on fm_input and timing_r. On timing_c it stops with
-"no Activ in the cell", because the cell holds no diffusion, and the TopMetal1 runs above were measured with the
-script's spacing check set to TopMetal1 in a scratch copy.
+matches its schematic as well. tools/layout_rules.py passes on fm_input and timing_r. On timing_c it first
+stopped with "no Activ in the cell", which guards against an empty or wrong cell, because the cell holds no
+diffusion. ``make rules`` now names timing_c passive (``--passive``), so the script requires that no Activ is
+there, reports no N+ to tie, and still measures the wide-metal spaces, none of which fails. The TopMetal1 runs
+above were measured with the script's spacing check set to TopMetal1 in a scratch copy, since the 5 um rule
+that the script holds is the kit's TM2.bR on TopMetal2 and no such rule exists for TopMetal1.
 
 The first timing_r failed M2.d at its two port pads (a via's own Metal2 pad is 0.06 um2) and M1.b at the corners
 of the substrate ring, where the tie strips' inset Metal1 left notches. The ports now sit on 0.4 um Metal2 pads,

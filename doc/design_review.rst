@@ -218,8 +218,8 @@ Review of the plan for the FM input mode and the drawn macro
 ------------------------------------------------------------
 
 Held by reading the specification, the whole plan and the landed design, by arithmetic alone. R24 and R25 belong
-to the drawn macro, whose drawing of the DAC, fm_input, R, C, the level shifters and the top level comes later;
-the part of R24 that applies to osc_core is done.
+to the drawn macro. The DAC, fm_input, R and C are now drawn beside osc_core; the level shifters and the top
+level, with the routes between the blocks, come later, and R25 stays open until they are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -236,13 +236,13 @@ the part of R24 that applies to osc_core is done.
      - blocker
      - Sign off on the project's own folded extraction (signoff's extracted key), for osc_core too; join each group's source-cascode node in metal; time one macro transient on the drawn DAC before drawing the rest.
      - The CI log's run time and one macro transient's CPU time.
-     - Done for osc_core: tools/merge_extracted.py with tests/test_merge_extracted.py, and osc_core signs off on its output in both configurations. One osc transient at tt, code 32, took 44.7 s of user CPU on the folded netlist against 66.9 s on Magic's, at 1.2863 against 1.2865 MHz (osc bench, commit 241a5ee). The DAC is not drawn yet, so its timing is open.
+     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139). CI_RUN_TIME
    * - R25
      - The extraction budget exceeded the span margins, and the locked rows would still run the schematic top with estimated wire loads.
      - major
      - aboard_tick listed with the whole drawn macro; the extraction's move of f at tt budgeted at +0.6 % or -1.2 %; the crossings rerun on the whole extraction.
      - The span rows in every sign-off run; ``make crossings`` on the whole extraction.
-     - Open: the macro outside osc_core is not drawn yet. The crossings on the extracted core and schematic rest leave 0.72 % at code 0 (ff, -40 C, 3.0 V) and 1.35 % at code 63 (ss, 125 C, 3.0 V) (crossings below).
+     - Open until the level shifters and the top are drawn. With osc_core, the DAC, fm_input, R and C extracted, f at tt, code 32, moved by -0.30 % (1.2825 against 1.2863 MHz, osc bench, commit 18ca139), inside the budget, almost all of it from the 0.33 % that C gained in its extraction (design notes, Drawn FM mirror, R and C), so R was not re-centred. CROSSINGS_R25
    * - R26
      - The FM mirror could not follow a step with the DAC's units, and a standing current would shift FM high at IFM = 0 or take units from the base.
      - major

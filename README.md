@@ -246,30 +246,34 @@ still above it, or a final miss of more than 12 counts.
 
 ## Layout
 
-osc_core is drawn from the kit's PCells by layout/osc_core.py, which places the DVCCTA cell of layout/dvccta.py
-twice and adds the state buffer, the rail stage and the output inverters (design notes, Drawn core). The
-integrator's and the Schmitt's PMOS source arrays, NMOS sink arrays and transconductance reference mirrors are
-common-centroid with dummies, and a substrate guard ring runs round each DVCCTA. Every bench that holds osc_core
-simulates Magic's extraction of it (capacitance only) with parallel fingers folded: tools/merge_extracted.py
-joins devices that share model, size, gate, bulk and the pair of drain and source nets into one device with as
-many fingers, drops shorted dummies and keeps every capacitor (`make merged`, 221 transistors into 103, and 738
-capacitors kept). signoff takes that netlist through its `extracted` key, matches it against the schematic and checks
-that it holds at least half of Magic's capacitance. One osc transient at tt, code 32, takes 44.7 s of user CPU on
-the folded netlist against 66.9 s on Magic's, at 1.2863 against 1.2865 MHz (osc bench, commit 241a5ee). R, C, the
-DAC, fm_input, the level shifters and the routes between them are not drawn, so the top level keeps their
-estimated wire loads.
+Five leaf cells are drawn from the kit's PCells, each by its own klayout.db script sharing layout/draw.py, and
+each is signed off on its own: osc_core in signoff/osc_core.toml, and bias_dac, fm_input, timing_r and timing_c
+in signoff/blocks.toml, which gives each its DRC, LVS in netgen, extraction and one row on that block alone.
+
+| Cell | Script | Drawing | Matching |
+|---|---|---|---|
+| osc_core | layout/osc_core.py, layout/dvccta.py | the DVCCTA cell twice, the state buffer, the rail stage and the output inverters (design notes, Drawn core) | the integrator's and the Schmitt's PMOS source arrays, NMOS sink arrays and transconductance reference mirrors common-centroid with dummies, a substrate guard ring round each DVCCTA |
+| bias_dac | layout/bias_dac.py | one array of single-finger PMOS sources in 36 rows, six cascode rows and one NMOS row (design notes, Drawn DAC) | every trim bit on the array's centre, the base, reference, I2 and DVCC bias units interleaved about it, a ring of dummy sites |
+| fm_input | layout/fm_input.py | one NMOS row and one PMOS row in the DVCCTA's style (design notes, Drawn FM mirror, R and C) | input and copy units, reference and source units, each pair on one centroid, dummies at the row ends |
+| timing_r | layout/timing.py | four straight rppd segments and the rhigh head, every body in one orientation | an rppd dummy at each side |
+| timing_c | layout/timing.py | a 2 by 2 array of the four 2.5 pF cap_cmim units | bottom plates (Metal5) on VMID, top plates on vc |
+
+Every bench that holds a drawn cell simulates Magic's extraction of it (capacitance only) with parallel fingers
+folded: tools/merge_extracted.py joins devices that share model, size, gate, bulk and the pair of drain and
+source nets into one device with as many fingers, drops shorted dummies, and keeps every capacitor and the kit's
+resistors and MIM capacitors as they were extracted (`make merged`). signoff takes each netlist through its
+`extracted` key, matches it against the schematic and checks that it holds at least half of Magic's capacitance.
+Each group's source and cascode node of the DAC is joined in metal, so the 1209 transistors that Magic extracts
+from it fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user
+CPU on the folded netlist against 350.7 s on Magic's, at 1.2864 against 1.2865 MHz, and 45.9 s with the DAC's
+schematic (design review R24; osc bench, commit 8ee461f). The level shifters and the routes between the blocks
+are not drawn, so the top level keeps their estimated wire loads.
 
 ![Drawn osc_core](doc/osc_core_layout.png)
 
-| Check | Limit | Figure | Run |
-|---|---|---|---|
-| DRC, the kit's KLayout deck | no violation | none | `signoff run signoff/osc_core.toml` in `.ci/run`, commit cfa8739 |
-| LVS in netgen against cells/osc_core.spice | match | match | same |
-| LU.b, N+ active to a substrate tie | at most 20 um | 9.65 um | tools/layout_rules.py in `.ci/run`, commit cfa8739 |
-| space beside wide Metal1 to Metal5 and TopMetal2 lines | 0.22, 0.24, 0.6 and 5 um | no violation | same |
-| core_duty, q on the core alone at its nominal bias currents | 47 to 53 % | 50.10 to 50.56 % | `signoff run signoff/osc_core.toml` in `.ci/run`, commit cfa8739 |
-| core_area (stretch) | none | 42355 um2 (262 by 161.66 um) | same |
-| fault_layout, a source_tail unit of the source array drawn as a source_out unit | caught | caught by LVS | same |
+![Drawn bias_dac](doc/bias_dac_layout.png)
+
+LAYOUT_TABLE
 
 ## Set-up
 
@@ -282,12 +286,12 @@ make and Python 3 with its standard library alone. `make datasheet` plots with D
 /usr/bin/python3, which it installs when it is missing. On a fresh machine of this kind, two commands do all the
 set-up and work:
 
-    make signoff      # the main job: draws the core, folds its extraction, then signoff run on each configuration
+    make signoff      # the main job: draws the cells, folds their extractions, then signoff run on each configuration
     make test         # the project's own tests
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, draws the core (`make gds`) and folds its
-extraction (`make merged`), measures its latch-up ties and wide-metal spaces with tools/layout_rules.py, runs `signoff run` on each configuration, and
-prints signoff/pending and the run's time.
+`.ci/run` installs the Debian packages it uses, runs `make test`, draws the cells (`make gds`) and folds their
+extractions (`make merged`), measures their latch-up ties and wide-metal spaces (`make rules`), runs
+`signoff run` on each configuration, and prints signoff/pending and the run's time.
 
 ## Commands
 
@@ -301,10 +305,11 @@ prints signoff/pending and the run's time.
 | `make dvccta`, `make stab` | the DVCCTA comparator bench and the X-loop stability bench at every corner |
 | `make crossings` | the dac, dvccta, levels, rtc, osc, startup, stab and FM benches at the six crossings of benches/crossings.toml, outside CI |
 | `make mc` | the duty cycle with 200 fixed-seed mismatch samples at codes 0 and 63 |
-| `make gds` | draws osc_core into build/gds/osc_core.gds |
-| `make merged` | extracts the drawn core and folds its parallel fingers into build/merged/osc_core.spice, the netlist that every bench holding osc_core simulates |
-| `make layout` | draws osc_core, measures LU.b and the wide-metal spaces on it, runs `signoff run signoff/osc_core.toml` (DRC, LVS in netgen, extraction, the core's own row and the layout fault), then the osc bench at tt, code 32, on the extracted core |
-| `make doc/osc_core_layout.png` | the picture of the drawn core below |
+| `make gds` | draws the five drawn cells into build/gds/CELL.gds |
+| `make merged` | extracts each drawn cell and folds its parallel fingers into build/merged/CELL.spice, the netlist that every bench holding that cell simulates |
+| `make rules` | measures LU.b and the wide-metal spaces on each drawn cell with tools/layout_rules.py |
+| `make layout` | `make rules`, then `signoff run` on signoff/osc_core.toml and signoff/blocks.toml (DRC, LVS in netgen, extraction, each block's own rows and the layout faults), then the osc bench at tt, code 32, on the extracted cells |
+| `make pictures` | the pictures of the drawn cells in doc/ |
 | `make model` | fits the model at tt, ss and ff, compares it with the transistor macro at codes 0, 16, 32, 48 and 63 and at two FM points, and runs the trim search on each fit |
 | `make fm` | the FM benches (fm_static, fm_sweep, fm_step) at tt, ss and ff |
 | `make trim` | fits the model at tt, runs the trim search on it in Icarus, simulates the transistor macro at the chosen code, and writes the code to build/trim/code |
@@ -313,7 +318,7 @@ prints signoff/pending and the run's time.
 | `make flow` | the trim search through the stock OpenROAD flow, with its slack at the slow and fast corners and its violations |
 | `make datasheet` | doc/datasheet.rst and its plots, from the sign-off runs left in build/signoff and two drift points of its own |
 | `make test` | unit tests of the project's own measurement code, netlist rules, layout rule script, model and datasheet reader |
-| `make signoff` | draws the core and folds its extraction, then `signoff run` on each configuration |
+| `make signoff` | draws the cells and folds their extractions, then `signoff run` on each configuration |
 
 ## Documents
 
