@@ -1201,3 +1201,82 @@ Over 200 mismatch samples the largest step ranged from 0.94378 to 0.96429 % (sam
 CPU). The folded netlist has one mismatch draw a group as the schematic has, but in another device order, so its
 samples are other draws than the schematic's 0.962 % worst of 200. The step stays where the schematic put it,
 and the array was not changed for it.
+
+Macro on the drawn blocks
+-------------------------
+
+With bias_dac, fm_input, timing_r and timing_c listed with their layouts in signoff/aboard_tick.toml, every bench
+that holds them simulates their folded extraction. The sign-off run of commit 18ca139 (``.ci/run`` on a clean
+clone) against that of commit 0044fb0, where only osc_core was extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Commit 0044fb0
+     - Commit 18ca139
+     - Cause
+   * - freq_mid_typ
+     - 1.2863 MHz
+     - 1.2825 MHz (-0.30 %)
+     - C gains 0.33 % in its extraction
+   * - span_code63, ss
+     - 1.2842 MHz
+     - 1.2807 MHz (-0.27 %)
+     - same
+   * - span_code0, ff
+     - 1.2255 MHz
+     - 1.2215 MHz (-0.33 %)
+     - same
+   * - trim_typ
+     - 0.115 % (code 28, 1.2514 MHz)
+     - 0.182 % (code 28, 1.2477 MHz)
+     - f at code 28 moves by -0.30 % with C, and the same code stays the nearest
+   * - startup, tt and ss
+     - 0.361 and 0.767 periods
+     - 0.656 and 0.852 periods
+     - the DAC's bias lines settle later after power-up (below)
+   * - jitter, tt, ss and ff
+     - 376.0, no figure, 353.8 ps
+     - 353.4, 472.0, 376.0 ps
+     - not traced; a stretch row, estimated from .noise, and at ss five of seven operating points came from the transient fallback
+   * - dac_step_mismatch
+     - 0.962 % (sample 113)
+     - 0.964 % (sample 36)
+     - the folded DAC lists its devices in another order, so each sample draws other values (design notes, Drawn DAC)
+   * - fm_step, ss
+     - -0.99 %
+     - -1.02 %, now beyond 1 %
+     - the row was already missed at tt and ff and stands in signoff/pending
+   * - fm_linearity, ff
+     - 0.434 %
+     - 0.413 %
+     - within 0.03 points, as are fm_zero, fm_off, fm_edge and fm_model
+
+Every other row moved by less than 0.5 % of its figure: drift 1.433 to 1.425 %, drift_temp 1.107 to 1.103 %,
+duty 49.71 to 50.62 % to 49.57 to 50.56 %, supply_current 0.4215 to 0.4213 mA, model_agreement 0.0338 to 0.0343 %,
+fm_sensitivity 17.38 to 17.33 kHz/uA, x_loop_peak -8.75 to -8.74 dB at ss. The dac rows, the DVCCTA rows and
+the level shifter rows did not move, because their benches are DC sweeps or hold none of the new extractions.
+
+Start-up on the extracted DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench at tt reads 0.374 periods with the DAC's schematic and 0.656 with its folded extraction, the
+first edge 225 ns later (startup bench at tt, signoff/aboard_tick.toml and a copy of it without the DAC's
+layout, commit 18ca139). The extraction puts 2.85 pF of wiring on pg, the gate
+line of 563 source fingers, where the schematic estimated 60 fF, and 1.7 to 1.9 pF on each source-cascode node
+of the base, I2 and the DVCC bias groups. The reference's 10 uA charges pg through the cascode diodes, so the
+bias currents reach their values later after the supply ramp. The row's limit is three periods and its worst
+figure 0.852 (ss), so nothing was changed.
+
+Faults on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the DAC and fm_input were signed off on their extractions, the two circuit faults that patched their
+schematics stopped reaching their rows: signoff refused the unchanged extraction as "not an extraction of this
+cell", and both rows gave no value (``.ci/run`` on commit 18ca139, faults check). A sizing slip in a drawn
+block has to sit in its layout and its schematic alike to reach a row, so fault_circuit_model now draws and
+netlists one unit of bit 4 as a unit of bit 5 (bit 5 holds 33 units and bit 4 holds 15), and its build rebuilds
+and folds the DAC's extraction. The dac_step row catches it at 2.220 to 2.224 %. fault_fm crosses the FM
+level shifter's outputs in the top level, which is still a schematic, and the fm_off row catches it at 13.54 to
+14.11 % (``signoff run signoff/aboard_tick.toml --only faults``, commit 2b343d0 before it was committed).

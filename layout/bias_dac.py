@@ -5,7 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import VIA, VIA_ENCLOSURE, Block, bare_mos, gate_bar, new_layout, snap  # noqa: E402
+from draw import VIA, VIA_ENCLOSURE, Block, bare_mos, gate_bar, new_layout, picture, save, snap  # noqa: E402
+from dvccta import tie  # noqa: E402
 
 PORTS = ["ibias", "t5", "t5b", "t4", "t4b", "t3", "t3b", "t2", "t2b", "t1", "t1b", "t0", "t0b",
          "i1", "i2", "ib1", "ib2", "vdd", "vss"]
@@ -181,14 +182,6 @@ def far_end(row, y):
     ends = (row.y + VIA / 2 + VIA_ENCLOSURE, row.y + FINGER - VIA / 2 - VIA_ENCLOSURE)
     return max(ends, key=lambda end: abs(end - y))
 
-
-def tie(block, kind, box, contacts=None):
-    x1, y1, x2, y2 = (snap(value) for value in box)
-    block.rect("activ", x1, y1, x2, y2)
-    if kind == "p":
-        block.rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    block.rect("m1", x1, y1, x2, y2)
-    block.contacts(*(contacts or (x1, y1, x2, y2)))
 
 
 def to_tie(block, row, x):
@@ -411,8 +404,7 @@ def main():
 
     layout = new_layout()
     block, rows = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    layout.write(args.gds)
+    save(layout, args.gds)
     if args.report:
         box = block.cell.dbbox()
         print(f"area = {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
@@ -420,7 +412,6 @@ def main():
         for group, count, dx, dy in centroids(rows):
             print(f"{group:10} {count:7d} {dx:8.3f} {dy:8.3f}")
     if args.png:
-        from osc_core import picture
         picture(args.gds, args.png)
 
 

@@ -221,3 +221,29 @@ def gate_bar(block, x1, x2, edge, side, spans):
     y1, y2 = band(0.18, 0.48)
     block.rect("m1", x1, y1, x2, y2)
     return x1, y1, x2, y2
+
+
+# output
+
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                   "sg13g2.lyp")
+
+
+def picture(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    if os.path.exists(LYP):
+        view.load_layer_props(LYP)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 600)
+
+
+def save(layout, gds, png=None):
+    """the GDS, and its picture where png names one"""
+    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
+    layout.write(gds)
+    if png:
+        picture(gds, png)

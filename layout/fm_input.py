@@ -5,10 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import VIA, VIA_ENCLOSURE, Block, new_layout, snap  # noqa: E402
+from draw import VIA, VIA_ENCLOSURE, Block, new_layout, save, snap  # noqa: E402
 from dvccta import (EDGE, GAP, NMOS_TIE_GAP, PAD, PITCH, PMOS_TIE_GAP, RING, TIE, TRACK_END, TRACK_START,  # noqa: E402
                     WELL_CLEAR, Part, Row, draw_part, dummy, tie)
-from osc_core import picture  # noqa: E402
 
 GROUP_GAP = 2.0
 RING_TOP = 1.0
@@ -165,10 +164,7 @@ def main():
 
     layout = new_layout()
     build(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    save(layout, args.gds, args.png)
 
 
 if __name__ == "__main__":

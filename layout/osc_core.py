@@ -6,7 +6,7 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Block, new_layout, snap  # noqa: E402
+from draw import Block, new_layout, save, snap  # noqa: E402
 import dvccta  # noqa: E402
 
 PORTS = ["vc", "vr", "q", "i1", "i2", "ib1", "ib2", "vmid", "integrator_x", "integrator_xs",
@@ -56,8 +56,6 @@ WELL_MARGIN = 1.0
 OXIDE_MARGIN = 1.2
 ROW_MARGIN = 6.0
 
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                   "sg13g2.lyp")
 
 
 def device_width(l):
@@ -160,18 +158,6 @@ def build(layout):
     return core, track_y
 
 
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    if os.path.exists(LYP):
-        view.load_layer_props(LYP)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 800, 600)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
@@ -180,10 +166,7 @@ def main():
 
     layout = new_layout()
     build(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    save(layout, args.gds, args.png)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Block, new_layout, plate, plate_label, resistor  # noqa: E402
-from osc_core import picture  # noqa: E402
+from draw import Block, new_layout, plate, plate_label, resistor, save  # noqa: E402
 
 # timing_r: rppd segments in series, then the rhigh head, all bodies vertical
 SEGMENTS = 4
@@ -118,10 +117,7 @@ def main():
 
     layout = new_layout()
     {"timing_r": draw_timing_r, "timing_c": draw_timing_c}[args.cell](layout)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    save(layout, args.gds, args.png)
 
 
 if __name__ == "__main__":

@@ -35,46 +35,62 @@ sunk at IFM is added to I1, so the frequency follows IFM.
 ## Results
 
 The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
-0044fb0 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds osc_core
-simulates the folded extraction of the drawn core (Layout, below), beside the schematics of the DAC, fm_input, the
-level shifters and the clock buffer, which are not drawn, so signoff's own tables mark such rows "met on the
-schematic". The last column gives the same row in the previous sign-off run (commit 3b45a66), before the FM input,
-the hold diodes of the trim steering and the folded extraction.
+18ca139 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds
+osc_core, bias_dac, fm_input, timing_r or timing_c simulates the folded extraction of that drawn cell (Layout,
+below), beside the schematics of the level shifters and the kit's netlist of the clock buffer, which are not
+drawn, so signoff's own tables mark such rows "met on the schematic". The last column gives the same row in the
+previous sign-off run (commit 0044fb0), where osc_core alone was extracted.
 
-| Row | Limit | Figure | Where | Commit 3b45a66 |
+| Row | Limit | Figure | Where | Commit 0044fb0 |
 |---|---|---|---|---|
-| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2863 MHz | tt, code 32 | 1.2865 MHz |
-| span_code63 | at least 1.25 MHz | 1.2842 MHz worst (ss) | every corner, code 63 | 1.2844 MHz |
-| span_code0 | at most 1.25 MHz | 1.2255 MHz worst (ff) | every corner, code 0 | 1.2256 MHz |
-| drift | at most 2.0 % | 1.43 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | 1.44 % |
-| drift_temp (stretch) | at most 1.0 % | 1.11 % worst (ff, 125 C), missed | -40 and 125 C, 3.3 V, every corner | 1.11 % |
-| duty | 47 to 53 % | 49.71 to 50.45 % (code 0), 49.86 to 50.62 % (code 63) | mean and 3 sigma bounds of 30 samples, tt | 49.74 to 50.42 %, 49.87 to 50.62 % |
-| startup | at most 3 periods | 0.77 periods worst (ss) | 10 us supply ramp, every corner | 0.77 periods |
+| freq_mid_typ | 1.1875 to 1.3125 MHz | 1.2825 MHz | tt, code 32 | 1.2863 MHz |
+| span_code63 | at least 1.25 MHz | 1.2807 MHz worst (ss) | every corner, code 63 | 1.2842 MHz |
+| span_code0 | at most 1.25 MHz | 1.2215 MHz worst (ff) | every corner, code 0 | 1.2255 MHz |
+| drift | at most 2.0 % | 1.42 % worst (ss, 125 C, 3.0 V) | -40 and 125 C, 3.0 and 3.6 V, every corner | 1.43 % |
+| drift_temp (stretch) | at most 1.0 % | 1.10 % worst (ff, 125 C), missed | -40 and 125 C, 3.3 V, every corner | 1.11 % |
+| duty | 47 to 53 % | 49.57 to 50.43 % (code 0), 49.83 to 50.56 % (code 63) | mean and 3 sigma bounds of 30 samples, tt | 49.71 to 50.45 %, 49.86 to 50.62 % |
+| startup | at most 3 periods | 0.85 periods worst (ss) | 10 us supply ramp, every corner | 0.77 periods |
 | supply_current | at most 0.7 mA | 0.421 mA | tt, code 32 | 0.421 mA |
 | swing | at least 90 % | 99.998 % worst | every corner | 99.998 % |
-| stability | at least 45 deg | 180 deg (no crossover) | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, code 32 with FM low and code 63 with FM high at 10 uA, every corner | 180 deg, code 32 alone |
-| x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.8 dB ss, -17.1 dB ff | same static points and bias states | -12.5, -8.8, -17.1 dB |
-| jitter (stretch) | at most 200 ps | 376 ps tt, 354 ps ff, missed; not measured at ss | every corner | 352, 423, 374 ps |
-| model_agreement | at most 1 % | 0.029 % tt, 0.011 % ss, 0.034 % ff | model against transistors, codes 0, 16, 32, 48 and 63, every corner | 0.013, 0.011, 0.091 % at codes 0, 32 and 63 |
-| trim_typ | at most 1.5 % | 0.115 % (code 28, 1.25144 MHz) | tt, code chosen by the trim search on the model fitted at tt | 0.131 % (code 28) |
-| trim_miss (design review R17) | at most 12 counts | 1 tt (code 28), 1 ss (code 58), 3 ff (code 2) | trim search on the model fitted at each corner | 1, 0, 3 |
+| stability | at least 45 deg | 180 deg (no crossover) | X loop broken at the X outputs on osc_core, VMID through 200 Ohm and 1 kOhm, code 32 with FM low and code 63 with FM high at 10 uA, every corner | 180 deg |
+| x_loop_peak (design review R13) | at most -6 dB | -12.5 dB tt, -8.7 dB ss, -17.1 dB ff | same static points and bias states | -12.5, -8.8, -17.1 dB |
+| jitter (stretch) | at most 200 ps | 353 ps tt, 472 ps ss, 376 ps ff, missed | every corner | 376 ps tt, 354 ps ff, none at ss |
+| model_agreement | at most 1 % | 0.030 % tt, 0.013 % ss, 0.034 % ff | model against transistors, codes 0, 16, 32, 48 and 63, every corner | 0.029, 0.011, 0.034 % |
+| trim_typ | at most 1.5 % | 0.182 % (code 28, 1.2477 MHz) | tt, code chosen by the trim search on the model fitted at tt | 0.115 % (code 28) |
+| trim_miss (design review R17) | at most 12 counts | 2 tt (code 28), 2 ss (code 59), 3 ff (code 3) | trim search on the model fitted at each corner | 1, 1, 3 |
 | trim_error_flag (design review R17) | 0 | 0 | same | 0 |
-| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.07 to 50.58 % | osc_core alone at its nominal bias, every corner | 50.10 to 50.56 % |
+| dac_step | at most 1.0 % | 0.953 % worst (ff) | every corner, all 64 codes | 0.953 % |
+| dac_monotonic | at least 0 % | 0.598 % worst (ss) | every corner, all 64 codes | 0.598 % |
+| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.964 % (sample 36), 0.589 % (sample 3) | 200 samples, tt | 0.962 %, 0.590 % |
+| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.07 to 50.58 % | osc_core alone at its nominal bias, every corner | 50.07 to 50.58 % |
 | core_area (stretch) | none | 42355 um2 | drawn core | 42355 um2 |
 
-No row moved by more than 0.5 % except the jitter estimate, which rose by 7 % at tt and fell by 5 % at ff, and
-model_agreement, which now takes the worst of five codes. The jitter moves were not traced. At ss the jitter
-bench's operating point failed: every step of ngspice's search, gmin stepping, source stepping and the transient
-fallback, stopped, where before the transient fallback found it (design notes, Jitter bench at ss). The row gates
-nothing and stands in signoff/pending.
+f fell by 0.27 to 0.33 % at the span ends and at mid code, because C gained 0.33 % in its extraction, inside the
++0.6 to -1.2 % that design review R25 allows the drawn macro. trim_typ follows that move at the same code.
+startup rose by 0.29 periods at tt, because the DAC's extracted bias lines settle later after power-up. The
+jitter estimate moved by 6 % at tt and ff without a traced cause, and at ss it now gives a figure, from operating
+points that ngspice's transient fallback found. The mismatch rows of the DAC draw other samples, because the
+folded netlist lists its devices in another order. Every other row moved by less than 0.5 % (design notes, Macro
+on the drawn blocks).
 
-These rows hold blocks that are not drawn, so the same schematics are simulated as before:
+The planted faults are caught in the sign-off run. fault_circuit (no I1 into the integrator) is caught by the
+startup row. fault_circuit_model (one unit of bit 4 drawn and netlisted as a unit of bit 5, in the DAC's layout
+and schematic alike) is caught by the dac_step row at 2.220 to 2.224 %. fault_fm (the two outputs of the FM level
+shifter crossed onto fm_input's select and dump pins in the top level) is caught by the fm_off row at 13.54 to
+14.11 %. fault_logic (the trim search's nearer-code comparison reversed) is caught by the logic_bench row.
+fault_layout and fault_layout_dac are caught by LVS (Layout, below).
+
+CI_PARAGRAPH
+
+aboard_tick's verdict is SIGNOFF OPEN: every row is met but fm_step, which stands in signoff/pending after three
+recorded designs (FM input mode, below), beside the two stretch rows drift_temp and jitter. The configurations of
+the drawn cells, signoff/osc_core.toml and signoff/blocks.toml, give SIGNOFF PASS. Only SIGNOFF PASS is signed
+off.
+
+These rows hold blocks that are simulated as schematics alone, as before:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| dac_step | at most 1.0 % | 0.953 % worst (ff) | every corner, all 64 codes |
-| dac_monotonic | at least 0 % | 0.598 % worst (ss) | every corner, all 64 codes |
-| dac_step_mismatch, dac_monotonic_mismatch (second review, DAC matching) | at most 1.0 %, at least 0 % | 0.962 %, 0.590 % worst sample (sample 113) | 200 samples, tt |
 | x_current, z_current (design review R3) | at most 30 uA | 3.18 uA (ff), 19.68 uA (ss) worst | DVCCTA schematic alone, integrator at 16 and 23 uA, every corner |
 | om_swing (design review R28) | at most 0.3 % | 0.058 % worst (ss, 23 uA) | change of the O- current over VMID plus or minus 0.45 V, DVCCTA schematic alone, 16 and 23 uA, every corner |
 | ta_mean_integrator, ta_mean_schmitt (second review, mirror matching) | within 1.2 % | 0.618 %, 0.793 % (mean plus 3 sigma) | DVCCTA schematic alone, 30 samples |
@@ -162,21 +178,21 @@ to exactly 1/4, and the row fm_sensitivity holds it within 10 %. The trim search
 it cannot see an FM current.
 
 The FM rows are the project's own, at code 32 and every corner unless stated, from the sign-off run of commit
-0044fb0. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
+18ca139, with fm_input extracted. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
 adds, so the points "1 uA" and "10 uA" lie at about 1.27 and 10.25 uA (design notes, FM benches and model).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| fm_linearity | at most 1 % of the full-scale deviation | 0.365 % | 0.339 % | 0.434 % | fm_sweep, five currents from 1 to 10 uA |
-| fm_sensitivity | 15.57 to 19.03 kHz/uA at tt | 17.38 kHz/uA | 14.66 (printed) | 20.53 (printed) | fm_sweep, slope through 1 and 10 uA |
-| fm_zero | within 0.05 % | 0.0083 % | 0.0065 % | 0.0098 % | fm_static, FM high with IFM open against FM low |
-| fm_off | within 0.05 % | -0.0008 % | -0.00004 % | -0.0044 % | fm_static, FM low, 10 uA against IFM open |
-| fm_step | within 1 % | -2.16 %, missed | -0.99 % | -4.91 %, missed | fm_step, 1 to 10 uA and back at 1/8, 3/8, 5/8 and 7/8 of the period |
-| fm_edge | at most 1 % | 0.088 % | 0.160 % | 0.446 % | fm_sweep, FM edges both ways at 10 uA, four phases |
-| fm_duty | 47 to 53 % | 50.23 % | 50.01 % | 50.53 % | fm_sweep, FM high at 10 uA |
-| fm_model | within 1 % | 0.012 % | 0.011 % | 0.054 % | model bench, FM high at 1 and 10 uA |
+| fm_linearity | at most 1 % of the full-scale deviation | 0.367 % | 0.328 % | 0.413 % | fm_sweep, five currents from 1 to 10 uA |
+| fm_sensitivity | 15.57 to 19.03 kHz/uA at tt | 17.33 kHz/uA | 14.62 (printed) | 20.46 (printed) | fm_sweep, slope through 1 and 10 uA |
+| fm_zero | within 0.05 % | 0.0064 % | 0.0050 % | 0.0089 % | fm_static, FM high with IFM open against FM low |
+| fm_off | within 0.05 % | -0.0033 % | -0.0019 % | -0.0049 % | fm_static, FM low, 10 uA against IFM open |
+| fm_step | within 1 % | -2.20 %, missed | -1.02 %, missed | -4.97 %, missed | fm_step, 1 to 10 uA and back at 1/8, 3/8, 5/8 and 7/8 of the period |
+| fm_edge | at most 1 % | 0.079 % | 0.152 % | 0.439 % | fm_sweep, FM edges both ways at 10 uA, four phases |
+| fm_duty | 47 to 53 % | 50.23 % | 50.00 % | 50.53 % | fm_sweep, FM high at 10 uA |
+| fm_model | within 1 % | 0.014 % | 0.010 % | 0.051 % | model bench, FM high at 1 and 10 uA |
 
-fm_step misses at tt and ff. The integrator follows a step of I1 through its input diode and the large mirrors
+fm_step misses at every corner; at ss it read -0.99 % before fm_input and the DAC were extracted (commit 0044fb0). The integrator follows a step of I1 through its input diode and the large mirrors
 behind it with about 100 ns of lag, so a step that lands just before a period begins moves that whole period. An
 ideal current step into i1 already leaves 2.6 % at tt and 4.6 % at ff. A lead capacitor of 1.4 pF from IFM to
 the mirror output cut the excess of a step from 22.3 to 12.2 ns upward and from 31.0 to 22.5 ns downward at tt,
