@@ -242,7 +242,7 @@ level, with the routes between the blocks, come later, and R25 stays open until 
      - major
      - aboard_tick listed with the whole drawn macro; the extraction's move of f at tt budgeted at +0.6 % or -1.2 %; the crossings rerun on the whole extraction.
      - The span rows in every sign-off run; ``make crossings`` on the whole extraction.
-     - Open until the level shifters and the top are drawn. With osc_core, the DAC, fm_input, R and C extracted, f at tt, code 32, moved by -0.30 % (1.2825 against 1.2863 MHz, osc bench, commit 18ca139), inside the budget, almost all of it from the 0.33 % that C gained in its extraction (design notes, Drawn FM mirror, R and C), so R was not re-centred. CROSSINGS_R25
+     - Open until the level shifters and the top are drawn. With osc_core, the DAC, fm_input, R and C extracted, f at tt, code 32, moved by -0.30 % (1.2825 against 1.2863 MHz, osc bench, commit 18ca139), inside the budget, almost all of it from the 0.33 % that C gained in its extraction (design notes, Drawn FM mirror, R and C), so R was not re-centred. At the crossings on the same extractions the closest span ends are code 0 at ff, -40 C, 1.2369 MHz (1.05 % below 1.25 MHz), and code 63 at ss, 125 C, 1.2636 MHz (1.09 % above), against 0.72 and 1.35 % on the extracted core alone (``make crossings``, commit 2b343d0; crossings below).
    * - R26
      - The FM mirror could not follow a step with the DAC's units, and a standing current would shift FM high at IFM = 0 or take units from the base.
      - major
@@ -696,3 +696,130 @@ corners too (R26). fm_sensitivity follows RC and the currents, as the frequency 
 alone. The closest span ends are code 0 at ff, -40 C (0.72 % below 1.25 MHz) and code 63 at ss, 125 C (1.35 %
 above), as before. om_swing reads 0.202 % at ss, 125 C, the most of any crossing, at 16 uA; the crossings ran the
 dvccta bench at 16 uA only.
+
+With the DAC, fm_input, R and C drawn, every bench ran once more at the six crossings on the folded extractions of
+all five drawn cells (``make crossings`` on commit 2b343d0). The dvccta and levels benches hold no drawn cell and
+read as in the table above, and the rtc bench reads the same R, because the extraction of timing_r adds no
+resistance. The figures that moved:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 11 11 11 11 11 11
+
+   * - Figure (bench)
+     - Limit
+     - ss, 125 C, 3.0 V, wcs
+     - ff, -40 C, 3.0 V, bcs
+     - ss, -40 C, 3.0 V, bcs
+     - ff, 125 C, 3.6 V, wcs
+     - ss, -40 C, 3.6 V, VDDL 1.08 V
+     - ff, 125 C, 3.6 V, VDDL 1.08 V
+   * - span_code0 (osc, code 0), MHz
+     - at most 1.25
+     - 0.8222
+     - 1.2369
+     - 1.2271
+     - 0.8285
+     - 0.8269
+     - 1.2215
+   * - span_code63 (osc, code 63), MHz
+     - at least 1.25
+     - 1.2636
+     - 1.9064
+     - 1.8855
+     - 1.2839
+     - 1.2848
+     - 1.8756
+   * - duty (osc, codes 0 and 63), %
+     - 47 to 53
+     - 49.67 to 49.77
+     - 50.04 to 50.22
+     - 49.90 to 49.95
+     - 49.98 to 50.25
+     - 50.02 to 50.19
+     - 50.15 to 50.43
+   * - startup (startup), periods
+     - at most 3
+     - 0.04
+     - 0.19
+     - 0.38
+     - 0.01
+     - 0.94
+     - 0.71
+   * - dac_step (dac), %
+     - at most 1.0
+     - 0.955
+     - 0.948
+     - 0.951
+     - 0.953
+     - 0.951
+     - 0.953
+   * - x_loop_peak (stab, both states), dB
+     - at most -6
+     - -14.0
+     - -10.9
+     - -10.7
+     - -15.1
+     - -9.1
+     - -17.1
+   * - fm_zero (fm_static), %
+     - within 0.05
+     - -0.0074
+     - 0.0056
+     - 0.0065
+     - 0.0073
+     - 0.0067
+     - 0.0089
+   * - fm_off (fm_static), %
+     - within 0.05
+     - -0.0203
+     - -0.0011
+     - -0.0002
+     - -0.0063
+     - -0.0000
+     - -0.0073
+   * - fm_linearity (fm_sweep), %
+     - at most 1
+     - 0.495
+     - 0.378
+     - 0.384
+     - 0.394
+     - 0.310
+     - 0.412
+   * - fm_sensitivity (fm_sweep), kHz/uA
+     - 15.57 to 19.03 at tt
+     - 13.93
+     - 21.38
+     - 21.04
+     - 14.31
+     - 14.54
+     - 20.46
+   * - fm_edge (fm_sweep), %
+     - at most 1
+     - 0.247
+     - 0.164
+     - 0.185
+     - 0.084
+     - 0.149
+     - 0.438
+   * - fm_duty (fm_sweep), %
+     - 47 to 53
+     - 49.85
+     - 50.22
+     - 50.00
+     - 50.36
+     - 50.19
+     - 50.51
+   * - fm_step (fm_step), %
+     - within 1
+     - -2.30
+     - -2.67
+     - -2.67
+     - -2.21
+     - -0.98
+     - -4.97
+
+Every figure is inside its row but fm_step, which misses at the locked corners too. The closest span ends are
+now code 0 at ff, -40 C, 1.2369 MHz (1.05 % below 1.25 MHz), and code 63 at ss, 125 C, 1.2636 MHz (1.09 %
+above). f fell by 0.2 to 0.3 % at both ends, as it did at tt, so the margin at code 0 grew from 0.72 % and the
+one at code 63 shrank from 1.35 %.

@@ -117,24 +117,6 @@ Longer runs, outside CI, on the schematic before the core was drawn:
 | VMID through 200 against 1 Ohm (design review R2) | within 0.3 % | 1.2875 against 1.2882 MHz, 0.05 % | tt, code 32, `make vmid`, commit 786dddf |
 | one macro transient | under 60 s of one core | 37.3 s of user CPU | tt, code 32, `make tb`, first macro |
 
-The planted faults are caught in the sign-off run. fault_circuit (no I1 into the integrator) is caught by the
-startup row, which reads 7.5 to 9.58 periods, lower bounds, at tt, ss and ff. fault_circuit_model (bit 5 of the
-trim DAC drawn with 33 units, which moves the model's fitted bit current by one unit) is caught by the dac_step row
-at 1.469 to 1.471 %. fault_fm (the two outputs of the FM level shifter crossed onto fm_input's select and dump
-switches) is caught by the fm_off row at 13.54 to 14.11 %. fault_logic (the trim search's nearer-code comparison
-reversed) is caught by the logic_bench row with 9 failed checks. fault_layout is caught by LVS (Layout, below).
-
-`.ci/run` on that clean clone took 1742 s on 8 cores and 208.9 min of user CPU, within the 30 minute aim. The
-spec check took 1575 s and the faults 112 s. Summed over the runs of each bench, the drift bench took 61.6
-minutes, osc 56.4, dvccta 20.0, dac 18.2, stab 13.5, model 6.9, fm_sweep 5.1, jitter 5.1, fm_step 4.4, the flow
-3.6 and fm_static 2.9 (wall time of each run folder, 8 runs at a time). The previous run (commit 3b45a66) took
-1847 s and 228.9 min without the FM benches; the folded extraction (design notes, Folded extraction) and the
-shorter dvccta transient made the room for them. Worst means worst over the corners and conditions of the row.
-
-aboard_tick's verdict is SIGNOFF OPEN: every row is met but fm_step, which stands in signoff/pending after three
-recorded designs (FM input mode, below), beside the two stretch rows drift_temp and jitter. osc_core's own
-configuration, signoff/osc_core.toml, gives SIGNOFF PASS. Only SIGNOFF PASS is signed off.
-
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -289,7 +271,30 @@ are not drawn, so the top level keeps their estimated wire loads.
 
 ![Drawn bias_dac](doc/bias_dac_layout.png)
 
-LAYOUT_TABLE
+| Cell | Area | DRC, the kit's KLayout deck | LVS in netgen | LU.b, N+ to a substrate tie (at most 20 um) | Space beside wide Metal1 to Metal5 and TopMetal2 lines | Wiring extracted |
+|---|---|---|---|---|---|---|
+| osc_core | 42355 um2 (262 by 161.66 um) | no violation | 103 devices and 14 ports match | 9.65 um | no violation | 1863 fF |
+| bias_dac | 42108 um2 (305.82 by 137.69 um) | no violation | 43 devices and 19 ports match | 2.60 um | no violation | 9344 fF |
+| fm_input | 1941 um2 (76.98 by 25.22 um) | no violation | 10 devices and 6 ports match | 4.60 um | no violation | 75 fF |
+| timing_r | 546 um2 (18.16 by 30.08 um) | no violation | 5 devices and 3 ports match | no N+ | no violation | 29 fF |
+| timing_c | 7395 um2 (87.2 by 84.8 um) | no violation | 4 devices and 2 ports match | no diffusion (passive) | no violation | 95 fF |
+
+DRC, LVS and the wiring come from `signoff run` on signoff/osc_core.toml and signoff/blocks.toml, and LU.b and
+the wide-metal spaces from `make rules`, all in `.ci/run` on a clean clone of commit COMMIT. The rows on the drawn
+blocks alone, each at tt:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| core_duty (signoff/osc_core.toml) | 47 to 53 % | 50.07 to 50.58 %, every corner | osc_core alone at its nominal bias currents |
+| array_step | at most 1.0 % | 0.952 % | dac bench on the extracted DAC alone |
+| mirror_ratio | 0.245 to 0.255 | 0.2515 | fm_mirror bench, 10 uA into the extracted fm_input, i1 into the core's ta diode |
+| resistance | 28260 to 29410 Ohm (the schematic's 28836 Ohm within 2 %) | 28836 Ohm | rc bench (benches/fit_rc.sp), 10 uA from mid-rail |
+| capacitance | 9.81 to 10.21 pF (the schematic's 10.01 pF within 2 %) | 10.047 pF | rc bench, admittance at 1 MHz |
+
+The layout faults are caught by LVS: fault_layout (a source_tail unit of the integrator's source array drawn as a
+source_out unit) and fault_layout_dac (one unit of bit 2 typed as bit 3 in the DAC's pattern, so bit 2 draws 6
+fingers and bit 3 18). The DAC is 42108 um2 against the 45000 um2 that the plan gives the DAC and fm_input
+together, so the two take 44050 um2, and about 2400 um2 beside the DAC's NMOS row is empty.
 
 ## Set-up
 
