@@ -236,7 +236,7 @@ level, with the routes between the blocks, come later, and R25 stays open until 
      - blocker
      - Sign off on the project's own folded extraction (signoff's extracted key), for osc_core too; join each group's source-cascode node in metal; time one macro transient on the drawn DAC before drawing the rest.
      - The CI log's run time and one macro transient's CPU time.
-     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139). CI_RUN_TIME
+     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139). ``.ci/run`` on a clean clone of commit eee6faf took 1680 s on 8 cores, against 1742 s on commit 0044fb0.
    * - R25
      - The extraction budget exceeded the span margins, and the locked rows would still run the schematic top with estimated wire loads.
      - major

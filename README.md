@@ -35,7 +35,7 @@ sunk at IFM is added to I1, so the frequency follows IFM.
 ## Results
 
 The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
-18ca139 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds
+eee6faf with an empty HOME (the sign-off run; the run of commit 18ca139 gave the same figures), unless the table names another run. Every bench that holds
 osc_core, bias_dac, fm_input, timing_r or timing_c simulates the folded extraction of that drawn cell (Layout,
 below), beside the schematics of the level shifters and the kit's netlist of the clock buffer, which are not
 drawn, so signoff's own tables mark such rows "met on the schematic". The last column gives the same row in the
@@ -80,7 +80,14 @@ shifter crossed onto fm_input's select and dump pins in the top level) is caught
 14.11 %. fault_logic (the trim search's nearer-code comparison reversed) is caught by the logic_bench row.
 fault_layout and fault_layout_dac are caught by LVS (Layout, below).
 
-CI_PARAGRAPH
+`.ci/run` on that clean clone took 1680 s on 8 cores, within the 30 minute aim. The spec check of
+signoff/aboard_tick.toml took 1483 s and its faults 119 s. Summed over the runs of each bench, the drift bench took
+55.6 minutes, osc 53.3, dvccta 19.5, dac 19.2, stab 12.9, model 6.3, fm_sweep 5.3, fm_step 4.4, the flow 3.4,
+levels 2.9, fm_static 2.8, jitter 2.6 and startup 2.3, 192.8 minutes in all (wall time of each run folder, one
+thread a run, 8 runs at a time; the run's user CPU was not measured). signoff/blocks.toml and
+signoff/osc_core.toml took under a minute each. The previous sign-off run (commit 0044fb0) took 1742 s. One osc
+transient at tt, code 32, with all five drawn cells folded took 56.5 s of user CPU (osc bench, commit 18ca139),
+against 44.7 s with the core alone extracted. Worst means worst over the corners and conditions of the row.
 
 aboard_tick's verdict is SIGNOFF OPEN: every row is met but fm_step, which stands in signoff/pending after three
 recorded designs (FM input mode, below), beside the two stretch rows drift_temp and jitter. The configurations of
@@ -160,7 +167,7 @@ to exactly 1/4, and the row fm_sensitivity holds it within 10 %. The trim search
 it cannot see an FM current.
 
 The FM rows are the project's own, at code 32 and every corner unless stated, from the sign-off run of commit
-18ca139, with fm_input extracted. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
+eee6faf, with fm_input extracted. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
 adds, so the points "1 uA" and "10 uA" lie at about 1.27 and 10.25 uA (design notes, FM benches and model).
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -280,7 +287,7 @@ are not drawn, so the top level keeps their estimated wire loads.
 | timing_c | 7395 um2 (87.2 by 84.8 um) | no violation | 4 devices and 2 ports match | no diffusion (passive) | no violation | 95 fF |
 
 DRC, LVS and the wiring come from `signoff run` on signoff/osc_core.toml and signoff/blocks.toml, and LU.b and
-the wide-metal spaces from `make rules`, all in `.ci/run` on a clean clone of commit COMMIT. The rows on the drawn
+the wide-metal spaces from `make rules`, all in `.ci/run` on a clean clone of commit eee6faf. The rows on the drawn
 blocks alone, each at tt:
 
 | Row | Limit | Figure | Bench |
