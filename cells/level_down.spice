@@ -8,11 +8,6 @@ xmn_sharpen qb a vss vss sg13_hv_nmos w=1u l=0.45u $ small, keeps the load on th
 xmp_drop qd qb vddl vddl sg13_hv_pmos w=4u l=0.4u $ wide, has only vddl of gate drive
 xmn_drop qd qb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small, its gate swings to vdd
 
-* wire loads
-xcp_qb qb vss cparasitic c=3f $ short wiring between stages
-xcp_qd qd vss cparasitic c=3f $ short wiring between stages
-xcp_clkb clkb vss cparasitic c=2f $ short wiring between stages
-
 * clock buffer
 xmp_buffer clkb qd vddl vddl sg13_lv_pmos w=1.5u l=0.13u $ tapers up to the output stage
 xmn_buffer clkb qd vss vss sg13_lv_nmos w=0.75u l=0.13u $ half the pmos

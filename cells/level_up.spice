@@ -10,10 +10,6 @@ xmn_reset n ab vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ matches xmn_set
 xmp_set n nb vdd vdd sg13_hv_pmos w=0.3u l=2u $ long and narrow so the nmos always wins the fight
 xmp_reset nb n vdd vdd sg13_hv_pmos w=0.3u l=2u $ matches xmp_set
 
-* latch wire loads
-xcp_n n vss cparasitic c=3f $ short latch wiring
-xcp_nb nb vss cparasitic c=3f $ short latch wiring
-
 * output drivers
 xmp_y y nb vdd vdd sg13_hv_pmos w=2u l=0.4u $ drives about 10 ff of trim switch gates
 xmn_y y nb vss vss sg13_hv_nmos w=1u l=0.45u $ half the pmos for a mid-rail threshold

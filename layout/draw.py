@@ -247,3 +247,49 @@ def save(layout, gds, png=None):
     layout.write(gds)
     if png:
         picture(gds, png)
+
+
+# thin and thick devices with the gate pad on either side
+
+PCELLS = {("nmos", True): "nmosHV", ("pmos", True): "pmosHV", ("nmos", False): "nmos", ("pmos", False): "pmos"}
+
+
+def row_mos(block, kind, w, l, x, y, ng=1, thick=True, side=1, gate_x=None):
+    """a pcell with its active's lower left at (x, y) and a contacted poly pad across its gates, above the
+    active for side 1 and below it for side -1; the pad reaches out to gate_x where a via1 is meant to land"""
+    cell = block.layout.create_cell(PCELLS[kind, thick], "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+    block.place(cell, x, y)
+    finger = w / ng
+    strips = [snap(x + 0.15 + i * (l + 0.38)) for i in range(ng + 1)]
+    poly_left, poly_right = x + 0.34, x + 0.34 + (ng - 1) * (l + 0.38) + l
+    if gate_x is None:
+        gate_x = (poly_left + poly_right) / 2
+    left = min(poly_left, gate_x - VIA / 2 - 0.01)
+    right = max(poly_right, gate_x + VIA / 2 + 0.01)
+    if right - left < CONTACT + 0.14:
+        middle = (left + right) / 2
+        left, right = middle - CONTACT / 2 - 0.07, middle + CONTACT / 2 + 0.07
+
+    edge = y + finger if side > 0 else y
+
+    def band(near, far):
+        return sorted((edge + side * near, edge + side * far))
+
+    block.rect("poly", left, band(0.1, 0.48)[0], right, band(0.1, 0.48)[1])
+    bottom, top = band(0.25, 0.25 + CONTACT)
+    count = max(1, int((right - left - 0.14 - CONTACT) // CONTACT_PITCH) + 1)
+    start = (left + right - (count - 1) * CONTACT_PITCH - CONTACT) / 2
+    for i in range(count):
+        # snapped before the width is added, so that rounding never leaves a 0.165 um cut, which is a bar
+        cx = snap(start + i * CONTACT_PITCH)
+        block.rect("cont", cx, bottom, cx + CONTACT, top)
+    y1, y2 = band(0.18, 0.48)
+    block.rect("m1", left, y1, right, y2)
+    return Device(kind, w, l, ng, x, y, strips, (left, y1, right, y2))
+
+
+def riser(block, x, y1, y2, vias=()):
+    """a vertical metal2 wire from y1 to y2 with a via1 at each of vias"""
+    block.rect("m2", x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
+    for y in vias:
+        block.via("m2", x, y)
