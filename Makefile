@@ -21,7 +21,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
-.PHONY: tb test gds merged rules layout signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow fm clean
+.PHONY: tb test gds merged rules layout abstract signoff lock span span-mc vmid rtc dvccta stab mc crossings model trim code-step logic flow fm clean
 
 # signoff sim also judges rows of other codes and settings, so its exit status is ignored here and the run
 # fails only where one of the four figures is missing
@@ -40,7 +40,7 @@ tb: $(MERGED)
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-gds: $(GDS)
+gds: $(GDS) build/gds/aboard_tick.gds
 
 build/gds/osc_core.gds: layout/osc_core.py layout/dvccta.py layout/draw.py
 	@mkdir -p $(dir $@)
@@ -53,6 +53,31 @@ build/gds/bias_dac.gds build/gds/fm_input.gds: build/gds/%.gds: layout/%.py layo
 build/gds/timing_r.gds build/gds/timing_c.gds: build/gds/%.gds: layout/timing.py layout/draw.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $* $@
+
+# level shifters and decoupling cells, which the top places
+ROW_CELLS := level_up level_down
+DECAPS := decap_vdd decap_vddl decap_vmid
+
+$(ROW_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/level_row.py layout/draw.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $* $@
+
+$(DECAPS:%=build/gds/%.gds): build/gds/%.gds: layout/decap.py layout/draw.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $* $@
+
+# the top reads every block's GDS from its own folder and places it by its box and labels
+TOP_BLOCKS := $(DRAWN) $(ROW_CELLS) $(DECAPS)
+
+build/gds/aboard_tick.gds: layout/aboard_tick.py layout/draw.py $(TOP_BLOCKS:%=build/gds/%.gds)
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< aboard_tick $@
+
+# the macro's LEF abstract and black-box Verilog, from the top's GDS and its port table
+abstract: build/lef/aboard_tick.lef
+
+build/lef/aboard_tick.lef build/verilog/aboard_tick.v &: build/gds/aboard_tick.gds layout/abstract.py layout/aboard_tick.py
+	$(PYTHON_EXE) layout/abstract.py $< build/lef/aboard_tick.lef build/verilog/aboard_tick.v
 
 # signoff extract refuses a configuration whose extracted files are missing, so they are emptied for it, and its
 # log goes to build/extract rather than to the sign-off run's folder, which it would empty
@@ -69,8 +94,8 @@ $(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/me
 # LU.b and the wide-metal spaces, which the project measures itself on every drawn cell; timing_c holds
 # capacitor plates alone, so it is named passive and its latch-up part must find no diffusion at all
 PASSIVE := timing_c
-rules: $(GDS)
-	@for cell in $(DRAWN); do \
+rules: $(GDS) build/gds/aboard_tick.gds
+	@for cell in $(DRAWN) aboard_tick; do \
 	  case " $(PASSIVE) " in *" $$cell "*) flag=--passive ;; *) flag= ;; esac; \
 	  echo "== layout rules of $$cell"; \
 	  $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell $$flag || exit 1; \
@@ -83,7 +108,7 @@ layout: $(MERGED) rules
 	$(call sim_figures,layout_osc,osc --corner tt --at trim=32 --samples 0)
 
 # the committed pictures of the drawn cells
-LAYOUT_PICTURES := $(DRAWN:%=doc/%_layout.png)
+LAYOUT_PICTURES := $(DRAWN:%=doc/%_layout.png) doc/aboard_tick_layout.png
 .PHONY: pictures
 pictures: $(LAYOUT_PICTURES)
 
@@ -95,6 +120,9 @@ doc/bias_dac_layout.png doc/fm_input_layout.png: doc/%_layout.png: build/gds/%.g
 
 doc/timing_r_layout.png doc/timing_c_layout.png: doc/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) layout/timing.py $* $< --png $@
+
+doc/aboard_tick_layout.png: build/gds/aboard_tick.gds
+	$(PYTHON_EXE) layout/aboard_tick.py aboard_tick $< --png $@
 
 signoff: $(MERGED)
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
