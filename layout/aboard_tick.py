@@ -57,7 +57,7 @@ CORE_X = 24.0
 CORE_Y = 2.0
 DAC_X = 3.0
 BAND_GAP = 1.0
-FM_GAP = 4.0
+FM_GAP = 4.4
 ROW_GAP = 3.0
 CHANNEL_A_START = 1.6
 CHANNEL_B_GAP = 1.2
@@ -68,15 +68,26 @@ TOP_MARGIN = 0.6
 # left channel columns on metal4, left to right; i1 and i2 between vss shields, ib1 and ib2 beside them
 SHIELD_LEFT, I1_X, I2_X, SHIELD_MIDDLE, IB1_X, IB2_X, SHIELD_RIGHT, VMID_X = 3.6, 4.3, 5.0, 5.7, 7.1, 7.8, 8.5, 9.5
 VDD_TRUNK = (0.3, 1.7)
+
+# bias lines: dac pin, core port, column, and the jog below the dac's edge where the column is not under the pin;
+# ib1 and ib2 step right to make room for the shield beside i2
+BIAS_LINES = [
+    ("i1", "i1", I1_X, None),
+    ("i2", "i2", I2_X, None),
+    ("ib1", "ib1", IB1_X, 1.4),
+    ("ib2", "ib2", IB2_X, 0.6),
+]
 VC_DROP_X = 21.7
 VC_LEAD = 2.0
 
-# decoupling cells beside the capacitor, and the vss and vdd columns on metal4 that feed them
+# the gap right of the capacitor: vss and vdd columns for the decoupling cells, then the fm steering lines,
+# all on metal4, at these offsets from the capacitor's edge
+VSS_COLUMN, VDD_COLUMN, SELECT_COLUMN, DUMP_COLUMN = 1.0, 1.8, 2.6, 3.4
+
+# decoupling cells, their left ends over the steering lines
 DECAP_OFFSET = 2.4
 DECAP_GAP = 1.5
 DECAP_TOP = 0.6
-DECAP_VSS_X = 0.4
-DECAP_VDD_X = 1.2
 DECAP_GATE_X = 2.0
 
 
@@ -146,6 +157,22 @@ class Placed:
         else:
             run = db.DBox(piece.left, box.bottom, piece.right, box.top)
         return self.trans * run
+
+
+    def rail(self, net):
+        """a labelled rail that runs across the whole cell, read at the cell's left edge, where nothing else
+        joins it"""
+        metal, point = self.labels[net][0]
+        dbu = self.source.dbu
+        region = db.Region(self.cell.begin_shapes_rec(self.source.layer(METAL[metal], DRAWING))).merged()
+        local = self.trans.inverted() * point
+        box = self.cell.dbbox()
+        window = db.DBox(box.left, box.bottom, box.left + 0.05, box.top)
+        for piece in (region & db.Region(window.to_itype(dbu))).merged().each():
+            run = piece.bbox().to_dtype(dbu)
+            if run.bottom <= local.y <= run.top:
+                return self.trans * db.DBox(box.left, run.bottom, box.right, run.top)
+        raise SystemExit(f"aboard_tick: the {net} rail of {self.cell.name} does not reach its left edge")
 
 
 class Top:
@@ -327,7 +354,8 @@ def build(layout, blocks):
             for shape in probe.cell("bias_dac").shapes(index).each():
                 if shape.is_text():
                     dac_pin[shape.text_string] = DAC_X + shape.dtext.trans.disp.x
-    select_x = {"fm_select": snap(capacitor.box.right + 1.2), "fm_dump": snap(capacitor.box.right + 2.0)}
+    select_x = {"fm_select": snap(capacitor.box.right + SELECT_COLUMN),
+                "fm_dump": snap(capacitor.box.right + DUMP_COLUMN)}
     spans = [("ibias", 0.0, dac_pin["ibias"])]
     for instance, _, outputs in SHIFTERS:
         for pin, net in zip(("y", "yb"), outputs):
@@ -342,17 +370,16 @@ def build(layout, blocks):
     height = snap(dac.box.top + TOP_MARGIN)
     top.right = width
 
-    # i1 and i2 from the dac to the core between vss shields; ib1 and ib2 step right to make room
+    # bias lines down the left channel to the core's rows
     edge = dac.box.bottom
-    for net, x_column in (("i1", I1_X), ("i2", I2_X)):
-        routes.append(Route(net, SIGNAL, [("m4", dac.port(net).x, edge + 0.3), ("m4", x_column, row_y[net]),
-                                          ("m3", x_column, row_y[net]), ("m3", CORE_X + 0.5, row_y[net])]))
-    for net, x_column, jog in (("ib1", IB1_X, 1.4), ("ib2", IB2_X, 0.6)):
+    for net, port, x_column, jog in BIAS_LINES:
         x_pin = dac.port(net).x
-        routes.append(Route(net, SIGNAL, [
-            ("m4", x_pin, edge + 0.3), ("m4", x_pin, edge - jog), ("m3", x_pin, edge - jog),
-            ("m3", x_column, edge - jog), ("m4", x_column, edge - jog), ("m4", x_column, row_y[net]),
-            ("m3", x_column, row_y[net]), ("m3", CORE_X + 0.5, row_y[net])]))
+        path = [("m4", x_pin, edge + 0.3)]
+        if jog is not None:
+            path += [("m4", x_pin, edge - jog), ("m3", x_pin, edge - jog), ("m3", x_column, edge - jog),
+                     ("m4", x_column, edge - jog)]
+        path += [("m4", x_column, row_y[port]), ("m3", x_column, row_y[port]), ("m3", CORE_X + 0.5, row_y[port])]
+        routes.append(Route(net, SIGNAL, path))
     for x_column, start in ((SHIELD_MIDDLE, edge - 2.0), (SHIELD_RIGHT, edge - 2.0)):
         routes.append(Route("vss", SIGNAL, [("m4", x_column, start), ("m4", x_column, row_y["vss"]),
                                             ("m3", x_column, row_y["vss"])]))
@@ -373,7 +400,7 @@ def build(layout, blocks):
     routes.append(Route("vss", STRAP, [("m3", 0.0, row_y["vss"]), ("m3", CORE_X + 0.5, row_y["vss"])]))
 
     # the shifter row's vss rail from the bus, its vdd rail from the right trunk
-    rail = {net: shifters["xup_fm"].strip(net, "left") for net in ("vss", "vddl", "vdd")}
+    rail = {net: shifters["xup_fm"].rail(net) for net in ("vss", "vddl", "vdd")}
     rail_y = {net: box.center().y for net, box in rail.items()}
     rail_height = {net: box.height() for net, box in rail.items()}
     top.metal("m1", row_left - 1.5, rail["vss"].bottom, row_left + 0.5, rail["vss"].top)
@@ -424,9 +451,15 @@ def build(layout, blocks):
     routes.append(Route("vdd", 0.6, [("m2", trunk_x, fm_vdd.y), ("m2", fm_vdd.x, fm_vdd.y), ("m1", fm_vdd.x, fm_vdd.y)]))
 
     # decoupling supplies
-    vss_x, vdd_x = decap_x + DECAP_VSS_X, decap_x + DECAP_VDD_X
-    rails = {name: (cell.strip("vss", "left").center().y, cell.strip(gate, "left").center().y)
+    # the cuts land on rail stubs left of the cells, clear of the cells' own risers
+    vss_x, vdd_x = capacitor.box.right + VSS_COLUMN, capacitor.box.right + VDD_COLUMN
+    rails = {name: (cell.rail("vss").center().y, cell.rail(gate).center().y)
              for (name, cell), gate in zip(decaps.items(), ("vdd", "vddl", "vmid"))}
+    for name in ("decap_vdd", "decap_vmid"):
+        box = decaps[name].rail("vss")
+        top.metal("m1", vss_x - 0.2, box.bottom, decap_x + 0.3, box.top)
+    box = decaps["decap_vdd"].rail("vdd")
+    top.metal("m2", vdd_x - 0.2, box.bottom, decap_x + 0.3, box.top)
     routes.append(Route("vss", 0.4, [("m2", vss_x, bus_y), ("m4", vss_x, bus_y),
                                      ("m4", vss_x, rails["decap_vmid"][0]), ("m1", vss_x, rails["decap_vmid"][0])]))
     routes.append(Route("vss", 0.4, [("m4", vss_x, rails["decap_vdd"][0]), ("m1", vss_x, rails["decap_vdd"][0])]))
@@ -439,8 +472,7 @@ def build(layout, blocks):
     # decap_vddl: its vss rail from the row's vss riser, its gate rail from the row's vddl rail
     vddl_cell = decaps["decap_vddl"]
     vddl_rails = rails["decap_vddl"]
-    top.metal("m1", row_left - 1.5, vddl_cell.strip("vss", "left").bottom, row_left + 0.5,
-              vddl_cell.strip("vss", "left").top)
+    top.metal("m1", row_left - 1.5, vddl_cell.rail("vss").bottom, row_left + 0.5, vddl_cell.rail("vss").top)
     routes.append(Route("vss", 0.4, [("m2", row_left - 1.0, rail_y["vss"]), ("m2", row_left - 1.0, vddl_rails[0]),
                                      ("m1", row_left - 1.0, vddl_rails[0])]))
     top.metal("m1", row_left - 2.4, rail["vddl"].bottom, row_left + 0.5, rail["vddl"].top)
