@@ -13,9 +13,11 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 # drawn leaf cells, the core signed off in signoff/osc_core.toml and the blocks in signoff/blocks.toml
-BLOCKS := bias_dac fm_input timing_r timing_c
+BLOCKS := bias_dac fm_input timing_r timing_c level_up level_down
 DRAWN := osc_core $(BLOCKS)
-GDS := $(DRAWN:%=build/gds/%.gds)
+# the MOS decoupling capacitors of the top level, drawn but with no schematic of their own
+DECAPS := decap_vdd decap_vddl decap_vmid
+GDS := $(DRAWN:%=build/gds/%.gds) $(DECAPS:%=build/gds/%.gds)
 # their extractions with parallel fingers folded, which every bench that holds them simulates
 MERGED := $(DRAWN:%=build/merged/%.spice)
 # a comma inside an argument of $(call) has to be written as $(comma)
@@ -54,6 +56,14 @@ build/gds/timing_r.gds build/gds/timing_c.gds: build/gds/%.gds: layout/timing.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $* $@
 
+build/gds/level_up.gds build/gds/level_down.gds: build/gds/%.gds: layout/%.py layout/level_row.py layout/draw.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $* $@
+
+$(DECAPS:%=build/gds/%.gds): build/gds/%.gds: layout/decap.py layout/draw.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $* $@
+
 # signoff extract refuses a configuration whose extracted files are missing, so they are emptied for it, and its
 # log goes to build/extract rather than to the sign-off run's folder, which it would empty
 merged: $(MERGED)
@@ -70,7 +80,7 @@ $(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/me
 # capacitor plates alone, so it is named passive and its latch-up part must find no diffusion at all
 PASSIVE := timing_c
 rules: $(GDS)
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) $(DECAPS); do \
 	  case " $(PASSIVE) " in *" $$cell "*) flag=--passive ;; *) flag= ;; esac; \
 	  echo "== layout rules of $$cell"; \
 	  $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell $$flag || exit 1; \
@@ -95,6 +105,9 @@ doc/bias_dac_layout.png doc/fm_input_layout.png: doc/%_layout.png: build/gds/%.g
 
 doc/timing_r_layout.png doc/timing_c_layout.png: doc/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) layout/timing.py $* $< --png $@
+
+doc/level_up_layout.png doc/level_down_layout.png: doc/%_layout.png: build/gds/%.gds
+	$(PYTHON_EXE) layout/$*.py $* $< --png $@
 
 signoff: $(MERGED)
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
