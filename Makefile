@@ -13,9 +13,11 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 # drawn leaf cells, the core signed off in signoff/osc_core.toml and the blocks in signoff/blocks.toml
-BLOCKS := bias_dac fm_input timing_r timing_c
+BLOCKS := bias_dac fm_input timing_r timing_c level_up level_down
 DRAWN := osc_core $(BLOCKS)
-GDS := $(DRAWN:%=build/gds/%.gds)
+# the MOS decoupling capacitors of the top level, drawn but with no schematic of their own
+DECAPS := decap_vdd decap_vddl decap_vmid
+GDS := $(DRAWN:%=build/gds/%.gds) $(DECAPS:%=build/gds/%.gds)
 # their extractions with parallel fingers folded, which every bench that holds them simulates
 MERGED := $(DRAWN:%=build/merged/%.spice)
 # a comma inside an argument of $(call) has to be written as $(comma)
@@ -54,11 +56,7 @@ build/gds/timing_r.gds build/gds/timing_c.gds: build/gds/%.gds: layout/timing.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $* $@
 
-# level shifters and decoupling cells, which the top places
-ROW_CELLS := level_up level_down
-DECAPS := decap_vdd decap_vddl decap_vmid
-
-$(ROW_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/level_row.py layout/draw.py
+build/gds/level_up.gds build/gds/level_down.gds: build/gds/%.gds: layout/%.py layout/level_row.py layout/draw.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $* $@
 
@@ -67,9 +65,7 @@ $(DECAPS:%=build/gds/%.gds): build/gds/%.gds: layout/decap.py layout/draw.py
 	$(PYTHON_EXE) $< $* $@
 
 # the top reads every block's GDS from its own folder and places it by its box and labels
-TOP_BLOCKS := $(DRAWN) $(ROW_CELLS) $(DECAPS)
-
-build/gds/aboard_tick.gds: layout/aboard_tick.py layout/draw.py $(TOP_BLOCKS:%=build/gds/%.gds)
+build/gds/aboard_tick.gds: layout/aboard_tick.py layout/draw.py $(GDS)
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< aboard_tick $@
 
@@ -95,7 +91,7 @@ $(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/me
 # capacitor plates alone, so it is named passive and its latch-up part must find no diffusion at all
 PASSIVE := timing_c
 rules: $(GDS) build/gds/aboard_tick.gds
-	@for cell in $(DRAWN) aboard_tick; do \
+	@for cell in $(DRAWN) $(DECAPS) aboard_tick; do \
 	  case " $(PASSIVE) " in *" $$cell "*) flag=--passive ;; *) flag= ;; esac; \
 	  echo "== layout rules of $$cell"; \
 	  $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell $$flag || exit 1; \
@@ -120,6 +116,9 @@ doc/bias_dac_layout.png doc/fm_input_layout.png: doc/%_layout.png: build/gds/%.g
 
 doc/timing_r_layout.png doc/timing_c_layout.png: doc/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) layout/timing.py $* $< --png $@
+
+doc/level_up_layout.png doc/level_down_layout.png: doc/%_layout.png: build/gds/%.gds
+	$(PYTHON_EXE) layout/$*.py $* $< --png $@
 
 doc/aboard_tick_layout.png: build/gds/aboard_tick.gds
 	$(PYTHON_EXE) layout/aboard_tick.py aboard_tick $< --png $@
