@@ -103,14 +103,18 @@ class Route:
 class Placed:
     """a block read from its own GDS, copied into the top layout and placed by a transformation"""
 
-    def __init__(self, top, path, name, trans):
-        source = db.Layout()
-        source.read(path)
+    def __init__(self, top, path, name, trans, copies):
+        # one copy of each GDS serves every instance of it
+        if path not in copies:
+            source = db.Layout()
+            source.read(path)
+            if source.cell(name) is None:
+                raise SystemExit(f"aboard_tick: no cell {name} in {path}")
+            copy = top.create_cell(name)
+            copy.copy_tree(source.cell(name))
+            copies[path] = (source, copy)
+        source, copy = copies[path]
         cell = source.cell(name)
-        if cell is None:
-            raise SystemExit(f"aboard_tick: no cell {name} in {path}")
-        copy = top.create_cell(name)
-        copy.copy_tree(cell)
         self.copy, self.trans = copy, trans
         self.source, self.cell = source, cell
         self.box = trans * cell.dbbox()
@@ -180,6 +184,7 @@ class Top:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.right = None
+        self.copies = {}
 
     def layer(self, metal, datatype=DRAWING):
         return self.layout.layer(METAL[metal], datatype)
@@ -196,7 +201,7 @@ class Top:
         self.rect(self.layer(metal), x1, y1, x2, y2)
 
     def place(self, path, name, trans):
-        placed = Placed(self.layout, path, name, trans)
+        placed = Placed(self.layout, path, name, trans, self.copies)
         self.cell.insert(db.DCellInstArray(placed.copy.cell_index(), trans))
         return placed
 
