@@ -1280,3 +1280,221 @@ netlists one unit of bit 4 as a unit of bit 5 (bit 5 holds 33 units and bit 4 ho
 and folds the DAC's extraction. The dac_step row catches it at 2.220 to 2.224 %. fault_fm crosses the FM
 level shifter's outputs in the top level, which is still a schematic, and the fm_off row catches it at 13.54 to
 14.11 % (``signoff run signoff/aboard_tick.toml --only faults``, commit 2b343d0 before it was committed).
+
+Drawn top and abstract
+----------------------
+
+layout/aboard_tick.py draws the top cell. It reads each block's GDS from the folder of its own output
+(build/gds), copies it into the top layout once and places every instance by the block's bounding box and the
+port labels read from that GDS, so a block that grows by a few um still fits. The joins are a table of straight
+routes, each a net, a width and a list of points on named metals. Two points at the same place on different
+metals get a stack of cuts, and a route that would bend without changing metal stops the script.
+
+The core sits at the bottom with a 24 um channel on its left, where its ports come out on Metal3. The timing
+resistor is turned by 180 degrees in that channel under the port rows, so its pads face up. A band over the core
+holds timing_c next to the channel, fm_input beside it with its ports facing a narrow gap on the capacitor's
+right, and the row of level shifters (xup_fm, xup0 to xup5, then xdown) further right. The decoupling cells sit
+over fm_input and over the row's left end, and decap_vmid spans both under the band's top edge. bias_dac is on
+top with its pins down, over channel b, which carries every horizontal between the DAC, the shifters and the FM
+mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Lower left (um)
+     - Size (um)
+   * - osc_core
+     - 24, 2
+     - 262 by 161.66
+   * - timing_r, turned
+     - 3.84, 102.08
+     - 18.16 by 30.08
+   * - timing_c
+     - 25, 164.66
+     - 87.2 by 84.8
+   * - fm_input
+     - 116.6, 164.66
+     - 76.98 by 25.22
+   * - level shifter row
+     - 196.58, 171.06
+     - 105.1 by 15.7
+   * - decap_vdd
+     - 114.6, 191.38
+     - 43.02 by 12.09
+   * - decap_vddl
+     - 196.58, 188.26
+     - 23.02 by 7.09
+   * - decap_vmid
+     - 114.6, 224.93
+     - 115.3 by 23.94
+   * - bias_dac
+     - 3, 261.86
+     - 305.82 by 137.69
+
+The macro is 311.42 by 399.55 um, 0.1244 mm2, against the 0.125 mm2 that the architecture budgets (Drawn
+macro). signoff's LVS gives aboard_tick.area_um2 as 123,810 um2, the box of the drawn shapes, which starts 2 um
+above the macro's lower edge.
+
+Routes
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Metal and width
+     - Path
+   * - i1, i2
+     - Metal4 0.2 um, 0.7 um pitch
+     - straight down from the DAC's pins to the core's rows, between vss shields at 3.6 and 5.7 um
+   * - ib1, ib2
+     - Metal4 0.2 um
+     - step right by 1.4 um on Metal3 just under the DAC, then down beside i2 with a third shield at 8.5 um
+   * - i1 of fm_input
+     - Metal3 0.2 um
+     - from the mirror's port under timing_c to the i1 column
+   * - vc
+     - TopMetal1 2 um
+     - from the capacitor's top plate down over the channel to a stack onto the core's vc row
+   * - vr, vmid
+     - Metal2 and Metal4 0.2 um
+     - vr climbs from the resistor's pad to its row, and vmid joins the resistor, the core's vmid row and its
+       four x rows to the capacitor's Metal5 plate, which decap_vmid's gate rail reaches on Metal5
+   * - ibias, ifm
+     - Metal3 0.2 um
+     - to the left edge, ibias through channel b
+   * - t0 to t5, t0b to t5b, fm_select, fm_dump
+     - Metal4 up from the shifters, Metal3 across channel b, Metal4 down to the DAC or the FM mirror
+     - one channel b level each, packed by their spans
+   * - trim0 to trim5, fm, clk
+     - Metal2 down from the row, Metal3 to the right edge
+     - channel a under the row
+   * - q
+     - Metal3 and Metal4 0.2 um
+     - from the core's right edge up the right strip to channel b and down to level_down's input
+   * - vss
+     - Metal3 1 um row to the left edge, Metal2 0.6 um bus under the band, the left shield
+     - joins the core, the DAC's lower tie, fm_input's ring, the resistor's ring, the row and the decoupling cells
+   * - vdd
+     - Metal3 1 um row to the left edge, Metal2 trunks of 1.4 and 1 um
+     - the left trunk climbs to a Metal2 strap over the DAC's upper ring, the right trunk comes down to the row's
+       vdd rail, and a Metal2 branch feeds fm_input's well ring and decap_vdd
+   * - vddl
+     - Metal1 rail stubs, Metal3 0.6 um
+     - the row's middle rail to the right edge, and up to decap_vddl's gate rail
+
+Every port is labelled in the top cell on a 1 um piece of Metal3 at the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Metal
+     - Direction
+     - Use
+   * - vdd, vss
+     - left
+     - Metal3, 1 um
+     - inout
+     - power, ground
+   * - vmid, ibias, ifm
+     - left
+     - Metal3, 0.2 um
+     - input
+     - analog
+   * - trim5 to trim0, fm
+     - right
+     - Metal3, 0.2 um
+     - input
+     - signal
+   * - clk
+     - right
+     - Metal3, 0.2 um
+     - output
+     - signal
+   * - vddl
+     - right
+     - Metal3, 0.6 um
+     - inout
+     - power
+
+layout/abstract.py writes the LEF abstract (build/lef/aboard_tick.lef, CLASS BLOCK, the kit's layer names) and a
+black-box Verilog module with the supplies as inout ports (build/verilog/aboard_tick.v) from the GDS and the port
+table of layout/aboard_tick.py. Each pin is the pin shape under its label, which must reach the macro's edge. Every
+metal that the macro uses is an obstruction over the whole macro except the pin shapes themselves. ``make
+abstract`` builds both.
+
+Checks
+~~~~~~
+
+On a scratch configuration of kind analog with the corners of signoff/osc_core.toml, and cells/aboard_tick.spice
+less its estimated wire loads as the schematic, ``signoff run --only drc,lvs,lef`` passes with no DRC violation,
+246 devices and 14 ports matched in LVS, and 14 pins with no metal outside a pin or obstruction in the LEF
+(commit 5ed2813). Yosys reads the Verilog module. ``make rules`` passes on every drawn cell and the top, whose
+largest N+ to tie distance is 10.70 um (in the decoupling cells) with no wide-metal space violation.
+
+The whole extraction holds 1578 transistors, which tools/merge_extracted.py folds into 237. The routes add
+far less capacitance to vc and vr than the wire loads that leave cells/aboard_tick.spice. The table gives each
+net's capacitance in the folded extraction of the top less that of its pieces in the blocks' own folded
+extractions (commit 5ed2813).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimated wire load
+     - Added by the routes
+   * - vc
+     - 40 fF
+     - 5.4 fF
+   * - vr
+     - 30 fF
+     - 1.6 fF
+   * - i1
+     - 20 fF
+     - 37.2 fF (with the FM mirror's branch)
+   * - i2
+     - 20 fF
+     - 25.7 fF
+   * - ib1, ib2
+     - 20 fF each
+     - 19.6 and 25.7 fF
+   * - q
+     - 10 fF
+     - 15.1 fF
+
+With aboard_tick listed in a scratch copy of signoff/aboard_tick.toml with its layout and folded extraction, the
+osc bench at tt, code 32 reads 1.29055 MHz, 50.13 % duty and 0.4213 mA, and its 'Schematic of' line names
+sg13g2_buf_1 alone. The same bench on signoff/aboard_tick.toml, where the top is still the schematic with its
+wire loads, reads 1.2825 MHz, so the whole extraction moves f by +0.63 % (osc bench, ``--corner tt --at trim=32
+--samples 0 -j 1``, both on commit 911f300, whose folded extraction equals that of commit 5ed2813). The command
+took 54.0 s of one core against 52.9 s. The 34.6 fF that vc loses against its estimate accounts for about
+0.34 % of the move (against the 10.1 pF of the vc node), and vr, the threshold node, loses 28 fF. No run
+separated the two shares.
+
+The move is 0.03 points over the +0.6 % that design review R25 allows. At the crossings on the same extraction
+(benches/crossings.toml in a scratch copy with aboard_tick listed, commit 911f300) code 0 reads 1.2437 MHz at
+ff, -40 C (0.50 % below 1.25 MHz, against 1.05 % on the blocks' extractions) and code 63 reads 1.2726 MHz at
+ss, 125 C (1.81 % above, against 1.09 %), so both span ends still hold. R has not been re-centred, which stays
+open with the crossings on the whole extraction.
+
+Mistakes and their fixes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first placement of the decoupling cells read their rails as the middle of each labelled shape, but the gate
+risers merge with the gate rail and the strip drops with the vss rail, so the stacks landed inside the cells.
+LVS found decap_vmid's gate net unmatched and DRC found three M1.b spaces. Rails are now read where they cross
+the cell's left edge, where nothing else joins them. The next build failed M2.b and V1.b where the vss stack on
+decap_vmid's rail sat 0.2 um from the cell's first riser. The cuts now land on rail stubs left of the cells, from
+Metal4 columns in the gap right of the capacitor, beside the FM steering lines.
+
+Layout fault
+~~~~~~~~~~~~
+
+tests/faults/macro_i1_i2_crossed.patch crosses i1 and i2 in the bias line table, so the DAC's i1 reaches the
+core's i2 row and the DAC's i2 the core's i1 row. On a copy with the patch applied and the top rebuilt, DRC passes
+and LVS fails with "nets wired differently in the layout" against xcore/xintegrator/source_gate,
+xcore/xintegrator/copy_gate, xcore/xschmitt/source_gate and xcore/xschmitt/copy_gate (``make
+build/gds/aboard_tick.gds`` and the scratch configuration above, on a copy of commit 5ed2813).
