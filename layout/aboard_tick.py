@@ -63,7 +63,6 @@ CHANNEL_A_START = 1.6
 CHANNEL_B_GAP = 1.2
 DAC_GAP = 2.4
 RIGHT_MARGIN = 2.6
-TOP_MARGIN = 0.6
 
 # left channel columns on metal4, left to right; i1 and i2 between vss shields, ib1 and ib2 beside them
 SHIELD_LEFT, I1_X, I2_X, SHIELD_MIDDLE, IB1_X, IB2_X, SHIELD_RIGHT, VMID_X = 3.6, 4.3, 5.0, 5.7, 7.1, 7.8, 8.5, 9.5
@@ -161,7 +160,6 @@ class Placed:
         else:
             run = db.DBox(piece.left, box.bottom, piece.right, box.top)
         return self.trans * run
-
 
     def rail(self, net):
         """a labelled rail that runs across the whole cell, read at the cell's left edge, where nothing else
@@ -264,6 +262,12 @@ class Top:
         self.cell.shapes(self.layer(metal, TEXT)).insert(text)
 
 
+def cell_box(path, name):
+    layout = db.Layout()
+    layout.read(path)
+    return layout.cell(name).dbbox()
+
+
 def packed_levels(spans, clearance=1.0):
     """first-fit of horizontal spans (name, left, right) onto levels; returns name -> level index"""
     levels, found = [], {}
@@ -294,18 +298,14 @@ def build(layout, blocks):
     row_y = {net: core.port(net).y for net in core.labels}
 
     # timing resistor turned over in the channel under the port rows, so its pads face up
-    probe = db.Layout()
-    probe.read(gds["timing_r"])
-    r_box = probe.cell("timing_r").dbbox()
+    r_box = cell_box(gds["timing_r"], "timing_r")
     r_top = row_y["vss"] - 3.0
     resistor = top.place(gds["timing_r"], "timing_r",
                          db.DTrans(db.DTrans.R180, db.DVector(CORE_X - 2.0 + r_box.left, r_top + r_box.bottom)))
 
     # band over the core: the capacitor next to the channel, the fm mirror, then the shifter row
     band = core.box.top + BAND_GAP
-    probe = db.Layout()
-    probe.read(gds["timing_c"])
-    c_box = probe.cell("timing_c").dbbox()
+    c_box = cell_box(gds["timing_c"], "timing_c")
     capacitor = top.place(gds["timing_c"], "timing_c",
                           db.DTrans(CORE_X + 1.0 - c_box.left, band - c_box.bottom))
     fm = top.place(gds["fm_input"], "fm_input", db.DTrans(capacitor.box.right + FM_GAP, band))
@@ -315,15 +315,11 @@ def build(layout, blocks):
     row_bottom = snap(max(channel_a.values()) + 0.6)
     x = fm.box.right + ROW_GAP
     shifters = {}
+    box = cell_box(gds["level_up"], "level_up")
     for instance, _, _ in SHIFTERS:
-        probe = db.Layout()
-        probe.read(gds["level_up"])
-        box = probe.cell("level_up").dbbox()
         shifters[instance] = top.place(gds["level_up"], "level_up", db.DTrans(x - box.left, row_bottom - box.bottom))
         x = shifters[instance].box.right
-    probe = db.Layout()
-    probe.read(gds["level_down"])
-    box = probe.cell("level_down").dbbox()
+    box = cell_box(gds["level_down"], "level_down")
     down = top.place(gds["level_down"], "level_down", db.DTrans(x - box.left, row_bottom - box.bottom))
     row_left, row_right = shifters["xup_fm"].box.left, down.box.right
     row_top = down.box.top
@@ -335,9 +331,7 @@ def build(layout, blocks):
     for name, x, y, anchor in (("decap_vdd", decap_x, fm.box.top + DECAP_GAP, "bottom"),
                                ("decap_vddl", row_left, row_top + DECAP_GAP, "bottom"),
                                ("decap_vmid", decap_x, capacitor.box.top - DECAP_TOP, "top")):
-        probe = db.Layout()
-        probe.read(gds[name])
-        box = probe.cell(name).dbbox()
+        box = cell_box(gds[name], name)
         y = y - box.bottom if anchor == "bottom" else y - box.top
         decaps[name] = top.place(gds[name], name, db.DTrans(x - box.left, y))
     if decaps["decap_vmid"].box.bottom < max(decaps["decap_vdd"].box.top, decaps["decap_vddl"].box.top) + 1.0:
@@ -350,15 +344,15 @@ def build(layout, blocks):
 
     # channel b: every horizontal between the dac's lower edge and the band
     band_top = max(capacitor.box.top, fm.box.top, row_top)
-    probe = db.Layout()
-    probe.read(gds["bias_dac"])
-    dac_box = probe.cell("bias_dac").dbbox()
+    dac_source = db.Layout()
+    dac_source.read(gds["bias_dac"])
+    dac_box = dac_source.cell("bias_dac").dbbox()
     dac_pin = {}
-    for index in probe.layer_indexes():
-        if probe.get_info(index).datatype == TEXT:
-            for shape in probe.cell("bias_dac").shapes(index).each():
+    for index in dac_source.layer_indexes():
+        if dac_source.get_info(index).datatype == TEXT:
+            for shape in dac_source.cell("bias_dac").shapes(index).each():
                 if shape.is_text():
-                    dac_pin[shape.text_string] = DAC_X + shape.dtext.trans.disp.x
+                    dac_pin[shape.text_string] = DAC_X - dac_box.left + shape.dtext.trans.disp.x
     select_x = {"fm_select": snap(capacitor.box.right + SELECT_COLUMN),
                 "fm_dump": snap(capacitor.box.right + DUMP_COLUMN)}
     spans = [("ibias", 0.0, dac_pin["ibias"])]
@@ -372,7 +366,6 @@ def build(layout, blocks):
     channel_b = {net: snap(band_top + CHANNEL_B_GAP + index * PITCH) for net, index in level.items()}
     dac_y = snap(band_top + CHANNEL_B_GAP + (count - 1) * PITCH + DAC_GAP + 1.0)
     dac = top.place(gds["bias_dac"], "bias_dac", db.DTrans(DAC_X - dac_box.left, dac_y - dac_box.bottom))
-    height = snap(dac.box.top + TOP_MARGIN)
     top.right = width
 
     # bias lines down the left channel to the core's rows
@@ -397,8 +390,8 @@ def build(layout, blocks):
     top.cuts("m1", dac_vss.left + 0.2, dac_vss.center().y - 0.1, dac_vss.right - 0.2, dac_vss.center().y + 0.1)
     routes.append(Route("vss", SIGNAL, [
         ("m2", SHIELD_LEFT, dac_vss.center().y), ("m4", SHIELD_LEFT, dac_vss.center().y),
-        ("m4", SHIELD_LEFT, bus_y), ("m2", SHIELD_LEFT, bus_y), ("m4", SHIELD_LEFT, bus_y),
         ("m4", SHIELD_LEFT, row_y["vss"]), ("m3", SHIELD_LEFT, row_y["vss"])]))
+    routes.append(Route("vss", SIGNAL, [("m4", SHIELD_LEFT, bus_y), ("m2", SHIELD_LEFT, bus_y)]))
     routes.append(Route("vss", 0.6, [("m2", SHIELD_LEFT, bus_y), ("m2", row_left - 1.0, bus_y)]))
     fm_vss = fm.strip("vss", "bottom")
     top.cuts("m1", fm_vss.left + 0.2, bus_y - 0.1, fm_vss.right - 0.2, bus_y + 0.1)
@@ -407,7 +400,6 @@ def build(layout, blocks):
     # the shifter row's vss rail from the bus, its vdd rail from the right trunk
     rail = {net: shifters["xup_fm"].rail(net) for net in ("vss", "vddl", "vdd")}
     rail_y = {net: box.center().y for net, box in rail.items()}
-    rail_height = {net: box.height() for net, box in rail.items()}
     top.metal("m1", row_left - 1.5, rail["vss"].bottom, row_left + 0.5, rail["vss"].top)
     routes.append(Route("vss", 0.4, [("m2", row_left - 1.0, bus_y), ("m2", row_left - 1.0, rail_y["vss"]),
                                      ("m1", row_left - 1.0, rail_y["vss"])]))
@@ -455,8 +447,7 @@ def build(layout, blocks):
     fm_vdd = fm.port("vdd")
     routes.append(Route("vdd", 0.6, [("m2", trunk_x, fm_vdd.y), ("m2", fm_vdd.x, fm_vdd.y), ("m1", fm_vdd.x, fm_vdd.y)]))
 
-    # decoupling supplies
-    # the cuts land on rail stubs left of the cells, clear of the cells' own risers
+    # decoupling supplies: the cuts land on rail stubs left of the cells, clear of the cells' own risers
     vss_x, vdd_x = capacitor.box.right + VSS_COLUMN, capacitor.box.right + VDD_COLUMN
     rails = {name: (cell.rail("vss").center().y, cell.rail(gate).center().y)
              for (name, cell), gate in zip(decaps.items(), ("vdd", "vddl", "vmid"))}
@@ -542,15 +533,11 @@ def build(layout, blocks):
              "ibias": channel_b["ibias"], "vddl": rail_y["vddl"], "clk": channel_a["clk"]}
     pin_y.update({source: channel_a[source] for _, source, _ in SHIFTERS})
     pin_width = {"vdd": STRAP, "vss": STRAP, "vddl": 0.6}
-    pins = {}
     for net, _, _, side in PORTS:
         w = pin_width.get(net, SIGNAL)
         x1, x2 = (0.0, PIN_LENGTH) if side == "left" else (width - PIN_LENGTH, width)
-        box = db.DBox(x1, pin_y[net] - w / 2, x2, pin_y[net] + w / 2)
-        top.pin(net, "m3", box)
-        pins[net] = ("m3", box)
-
-    return top, db.DBox(0, 0, width, height), pins
+        top.pin(net, "m3", db.DBox(x1, pin_y[net] - w / 2, x2, pin_y[net] + w / 2))
+    return top
 
 
 def main():
