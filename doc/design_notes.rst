@@ -1280,3 +1280,140 @@ netlists one unit of bit 4 as a unit of bit 5 (bit 5 holds 33 units and bit 4 ho
 and folds the DAC's extraction. The dac_step row catches it at 2.220 to 2.224 %. fault_fm crosses the FM
 level shifter's outputs in the top level, which is still a schematic, and the fm_off row catches it at 13.54 to
 14.11 % (``signoff run signoff/aboard_tick.toml --only faults``, commit 2b343d0 before it was committed).
+
+Drawn level shifters and decoupling
+-----------------------------------
+
+level_up and level_down are drawn by layout/level_up.py and layout/level_down.py on a common row frame in
+layout/level_row.py, so that both cells are 15.7 um tall and abut in one row. Each has a vss rail (0 to 0.75 um)
+over a substrate tie on its bottom edge, a vddl rail (8.5 to 9.1 um) over the n tie of a full-width vddl well,
+and a vdd rail (14.6 um to the top) over the n tie of a full-width vdd well. The wells end at the cell's sides, so
+neighbours merge them, and every n tie stays 0.62 um inside its well, as NW.e1 asks in thick oxide. NMOS devices sit in
+one row above the vss rail with their gate pads above them, and PMOS devices on vddl or vdd sit in the row below
+their rail with the gate pads below. Every signal terminal reaches a Metal1 track in the channel between two rows
+by a Metal2 riser, and each pull-down is placed under the pull-up on its own drain so that one riser joins both.
+ThickGateOx covers each cell except islands 0.42 um round the sg13_lv devices' active, which keeps them 0.86 um
+or more from the cell's sides and bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal2 stub at
+     - level_up x (um)
+     - level_down x (um)
+   * - a
+     - bottom edge of level_up, top edge of level_down
+     - 1.55
+     - 0.85
+   * - y, yb
+     - top edge
+     - 10.93, 12.66
+     -
+   * - clk
+     - bottom edge
+     -
+     - 7.62
+
+The schematics keep their devices and sizes and lose their wire loads. Three level_down devices are drawn with
+more fingers than their schematic lists (xmp_drop 4u as two fingers, xmn_clk 3u as two, xmp_clk 6u as four), which
+LVS accepts as the same total width. decap_vdd, decap_vddl and decap_vmid are drawn by layout/decap.py as the top
+level's MOS capacitors with the same device, w, l and ng. A vss rail in Metal1 over a substrate tie runs along the
+bottom edge, and the gate fingers rise in Metal2 to a gate rail along the top edge. Twenty fingers of 11 um make
+decap_vmid 229 um long, so it is drawn as two rows of ten with a tie and a vss bar between them, which keeps the
+upper row's N+ 10.7 um from a tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Largest N+ to tie distance (um)
+   * - level_up
+     - 13.5 by 15.7
+     - 211.95
+     - 2.70
+   * - level_down
+     - 10.6 by 15.7
+     - 166.42
+     - 2.20
+   * - decap_vdd
+     - 43.02 by 12.085
+     - 519.9
+     - 10.70
+   * - decap_vddl
+     - 23.02 by 7.085
+     - 163.1
+     - 5.70
+   * - decap_vmid
+     - 115.3 by 23.935
+     - 2759.7
+     - 10.70
+
+Seven level_up and one level_down take 1650 um2 and the three decoupling cells 3443 um2, inside the 0.004 mm2
+that the area budget gives decoupling. All five cells pass the kit's DRC and LVS in netgen (``signoff run --only
+drc,lvs`` on a scratch configuration of kind analog with the corners of signoff/osc_core.toml, the decoupling
+cells against scratch schematics that hold their one device, commit 14f88bd), and tools/layout_rules.py finds
+no violation on any of them. A scratch row of seven level_up between two level_down, with a mirrored level_up at
+its end, passes the kit's DRC as well. A scratch copy of signoff/blocks.toml passes drc, lvs and pex on all six
+blocks (commit 14f88bd), with 16.7 fF of wiring on level_up and 11.4 fF on level_down.
+
+The first drawing failed the kit's DRC on four counts. TGO.a failed at the bottom substrate tie, which lay 0.15 um from the cell
+edge where the thick oxide ends, so the tie moved up to 0.3 um and the vss rail grew to 0.75 um. pSD.b failed
+between neighbouring PMOS PCells whose implants were 0.23 to 0.29 um apart, so the row frame fills pSD gaps under
+0.31 um. CntB.a1 and CntB.b2 failed on the gate pad of xmp_drop, where a contact rounded to 0.165 um wide is read
+as a bar, so row_mos snaps each contact's corner before adding its width. M1.d failed on the 0.3 um fingers of
+xmp_set and xmp_reset, where the strip and its via pad cover 0.06 um2, so every signal strip gets a 0.45 um via pad.
+
+The levels bench then stopped in signoff/blocks.toml with "Undefined parameter [vddl]", because that
+configuration's corners gave no logic supply. They now carry the vddl of the locked corners (1.2, 1.08 and 1.32
+V).
+
+The levels bench was run on the folded extractions in a scratch copy of signoff/aboard_tick.toml that lists the
+two layouts (commit 14f88bd), against the schematics with their estimated wire loads under the same
+configuration (commit 5f6c8c4), at every corner with ``--samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic tt, ss, ff
+     - Extracted tt, ss, ff
+   * - up_delay_ns
+     - 3.522, 6.279, 3.333
+     - 3.560, 6.321, 3.357
+   * - down_rise_ns
+     - 0.654, 0.962, 0.580
+     - 0.524, 0.745, 0.479
+   * - down_fall_ns
+     - 0.530, 0.670, 0.423
+     - 0.455, 0.579, 0.356
+   * - down_skew_ns
+     - 0.124, 0.292, 0.157
+     - 0.069, 0.166, 0.123
+   * - clk_duty_pct
+     - 49.984, 49.964, 49.980
+     - 49.991, 49.979, 49.985
+   * - idd_ua
+     - 0.240, 0.149, 0.348
+     - 0.233, 0.142, 0.341
+   * - iddl_ua
+     - 0.166, 0.148, 0.331
+     - 0.152, 0.136, 0.317
+
+level_up is 0.7 to 1.1 % slower, because its latch nodes carry 6.4 fF (n) and 4.8 fF (nb) of extracted wiring
+where the schematic estimated 3 fF each. level_down is 14 to 23 % faster, and its skew falls by 22 to 45 %. Most
+of that is the schematic's wire loads of 3, 3 and 2 fF on qb, qd and clkb: without them the schematic already
+reads 0.544 ns rising and 0.464 ns falling at tt (signoff/blocks.toml with ``--schematic``, commit 14f88bd),
+against 0.531 and 0.467 ns extracted in the same configuration. The extracted wiring on those nodes (3.0, 2.2 and
+3.4 fF) is then offset, most likely by pre_layout=0 on the extracted devices, which drops the model's own fringe
+capacitance and shortens its gate overlap. That share was not measured apart. up_ok is 1 at every corner in both
+runs.
+
+signoff/blocks.toml holds one row on each drawn shifter at tt. up_delay reads 3.559 ns against 8 ns and down_skew
+0.065 ns against 0.5 ns there (levels bench, tt, commit 14f88bd). Note that signoff/blocks.toml sets none of the
+macro's [spice] options, and its levels runs read the clock's 10 to 90 % edges 1.4 to 2.4 times as long as the same
+netlists in signoff/aboard_tick.toml (0.147 against 0.086 ns rising at tt, extracted). The bench prints at
+0.1 ns steps and these edges last about one step, so the edge figures depend on the time step that the options
+allow. The delays and the skew moved by less than 0.02 ns between the two configurations.
