@@ -18,8 +18,9 @@ DRAWN := osc_core $(BLOCKS)
 # the MOS decoupling capacitors of the top level, drawn but with no schematic of their own
 DECAPS := decap_vdd decap_vddl decap_vmid
 GDS := $(DRAWN:%=build/gds/%.gds) $(DECAPS:%=build/gds/%.gds)
-# their extractions with parallel fingers folded, which every bench that holds them simulates
-MERGED := $(DRAWN:%=build/merged/%.spice)
+# their extractions with parallel fingers folded, which every bench that holds them simulates, and the whole
+# macro's, which every bench that holds the top simulates
+MERGED := $(DRAWN:%=build/merged/%.spice) build/merged/aboard_tick.spice
 # a comma inside an argument of $(call) has to be written as $(comma)
 comma := ,
 
@@ -86,6 +87,10 @@ build/merged/osc_core.spice: build/gds/osc_core.gds tools/merge_extracted.py cel
 $(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/merge_extracted.py cells/%.spice
 	signoff extract $(BLOCKS:%=-D %=) --out build/extract signoff/blocks.toml $*
 	$(PYTHON) tools/merge_extracted.py build/extracted/$*.spice $@
+
+build/merged/aboard_tick.spice: build/gds/aboard_tick.gds build/lef/aboard_tick.lef tools/merge_extracted.py $(DRAWN:%=cells/%.spice) cells/aboard_tick.spice
+	signoff extract -D aboard_tick= --out build/extract signoff/macro.toml aboard_tick
+	$(PYTHON) tools/merge_extracted.py build/extracted/aboard_tick.spice $@
 
 # LU.b and the wide-metal spaces, which the project measures itself on every drawn cell; timing_c holds
 # capacitor plates alone, so it is named passive and its latch-up part must find no diffusion at all

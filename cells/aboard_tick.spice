@@ -38,17 +38,4 @@ xdecap_logic vss vddl vss vss sg13_lv_nmos w=20u l=5u ng=4 $ 1.3 pF, thin oxide,
 * vmid decoupling: the x currents, i1 and i2 reverse at every flip, and this slows the step they make on the vmid source
 xdecap_mid vss vmid vss vss sg13_hv_nmos w=200u l=11u ng=20 $ 9.5 pF at 1.65 V, tt
 
-* estimated wire loads
-xw_vc vc vss cparasitic c=40f $ 40 um run to the capacitor array
-xw_vr vr vss cparasitic c=30f $ resistor meander feed
-xw_q q vss cparasitic c=10f $ core to level_down
-xw_clk clk vss cparasitic c=15f $ route to the macro pin
-xw_i1 i1 vss cparasitic c=20f $ bias lines across the macro
-xw_i2 i2 vss cparasitic c=20f $ same run as i1
-xw_ib1 ib1 vss cparasitic c=20f $ same run as i1
-xw_ib2 ib2 vss cparasitic c=20f $ same run as i1
-xw_ifm ifm vss cparasitic c=20f $ pin to fm_input beside the dac
-xw_fm fm vss cparasitic c=10f $ pin to the level_up row
-xw_fm_select fm_select vss cparasitic c=15f $ level_up row to fm_input
-xw_fm_dump fm_dump vss cparasitic c=15f $ same run as fm_select
 .ends aboard_tick
