@@ -226,10 +226,10 @@ flow:
 clean:
 	rm -rf build
 
-# the datasheet, read from the sign-off runs of the three configurations, which it never starts; it runs the two
+# the datasheet, read from the sign-off runs of the four configurations, which it never starts; it runs the two
 # drift points at 27 C that the sign-off leaves out, again whenever the sign-off run is newer
 DATASHEET_PYTHON ?= /usr/bin/python3
-DATASHEET_RUNS := --aboard build/signoff/aboard_tick --core build/signoff/osc_core --blocks build/signoff/blocks
+DATASHEET_RUNS := --aboard build/signoff/aboard_tick --core build/signoff/osc_core --blocks build/signoff/blocks --macro build/signoff/macro
 DATASHEET_DRIFT := build/datasheet/drift_27
 DATASHEET_DRIFT_RUN := signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0$(comma)3.6 -j $(JOBS) --out $(DATASHEET_DRIFT)
 

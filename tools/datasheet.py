@@ -32,11 +32,14 @@ PLOTS = {
 }
 COMPARED_CODES = (0, 16, 32, 48, 63)
 PLOT_BYTES = 100_000
-CELL_WORDS = {"osc_core": "core", "bias_dac": "DAC", "fm_input": "FM input", "timing_r": "R", "timing_c": "C",
-              "level_up": "level shifters", "level_down": "level shifters", "dvccta": "DVCCTA"}
+MACRO = "aboard_tick"
+CELL_WORDS = {"aboard_tick": "top", "osc_core": "core", "bias_dac": "DAC", "fm_input": "FM input", "timing_r": "R",
+              "timing_c": "C", "level_up": "level shifters", "level_down": "level shifters", "dvccta": "DVCCTA"}
 LAYOUT_SCRIPTS = {"osc_core": "layout/osc_core.py", "bias_dac": "layout/bias_dac.py", "fm_input": "layout/fm_input.py",
-                  "timing_r": "layout/timing.py", "timing_c": "layout/timing.py"}
-LAYOUT_PICTURES = {"osc_core": "osc_core_layout.png", "bias_dac": "bias_dac_layout.png"}
+                  "timing_r": "layout/timing.py", "timing_c": "layout/timing.py", "level_up": "layout/level_up.py",
+                  "level_down": "layout/level_down.py", "aboard_tick": "layout/aboard_tick.py"}
+LAYOUT_PICTURES = {"aboard_tick": "aboard_tick_layout.png"}
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 
 
 class DatasheetError(Exception):
@@ -260,33 +263,59 @@ class RowResult:
     source: str
     reason: str
     no_corners: bool = False
+    layout: bool = False
 
 
 def joined(words):
     return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def cells_text(run):
-    """What one run simulated, from the cells that signoff handed it."""
+def simulated(run):
+    """Whether a run held any cell and the whole macro's extraction, and the words of its other cells."""
     cells = simulated_cells(run / "cells.spice")
-    if not cells:
-        own = list(dict.fromkeys(CELL_WORDS.get(name.lower(), name) for name in deck_cells(run / "run.sp")))
-        return f"{joined(own)} schematic alone" if own else "the bench deck alone"
     order = list(CELL_WORDS)
     names = sorted({name for name, _ in cells if name in CELL_WORDS}, key=order.index)
-    extracted = list(dict.fromkeys(CELL_WORDS[name] for name in names if (name, True) in cells))
+    whole = (MACRO, True) in cells
+    extracted = list(dict.fromkeys(CELL_WORDS[name] for name in names if name != MACRO and (name, True) in cells))
     schematic = list(dict.fromkeys(CELL_WORDS[name] for name in names if (name, False) in cells))
+    return bool(cells), whole, extracted, schematic
+
+
+def blocks_text(words):
+    """The extracted blocks beside the whole macro, by name unless they are every block of it."""
+    every = {word for name, word in CELL_WORDS.items() if name in LAYOUT_SCRIPTS and name != MACRO}
+    return "extracted blocks" if set(words) >= every else f"extracted {joined(words)}"
+
+
+def cells_text(run):
+    """What one run simulated, from the cells that signoff handed it."""
+    listed, whole, extracted, schematic = simulated(run)
+    if not listed:
+        own = list(dict.fromkeys(CELL_WORDS.get(name.lower(), name) for name in deck_cells(run / "run.sp")))
+        return f"{joined(own)} schematic alone" if own else "the bench deck alone"
+    if whole:
+        parts = ["whole extracted macro"] + ([blocks_text(extracted)] if extracted else [])
+        text = " and ".join(parts)
+        return text + (f", schematic {joined(schematic)}" if schematic else "")
     parts = [f"{word} {joined(words)}" for word, words in (("extracted", extracted), ("schematic", schematic)) if words]
     if not parts:
         return "kit cells alone"
     return ", ".join(parts) + (" alone" if not schematic else "")
 
 
+def is_layout_row(row, benches):
+    return row.bench not in benches and row.figure.endswith(LAYOUT_FIGURES)
+
+
+def layout_source(row):
+    return "drawn macro (layout)" if row.bench == MACRO else f"drawn {CELL_WORDS.get(row.bench, row.bench)} (layout)"
+
+
 def source_text(row, spec_folder, benches):
     """What a row's runs simulated, or '' where the bench left no run folder."""
     bench = row.bench
     if bench not in benches:
-        return "drawn core (layout)" if row.figure.endswith(("area_um2", "width_um", "height_um")) else ""
+        return layout_source(row) if is_layout_row(row, benches) else ""
     folder = spec_folder / bench
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:
@@ -297,10 +326,19 @@ def source_text(row, spec_folder, benches):
         return "routed gates (stock flow)"
     text = cells_text(runs[0])
     if bench == "model":
+        # the model is fitted on benches of the blocks alone and compared with the macro's own runs
+        _, whole, extracted, schematic = simulated(runs[0])
+        if whole and extracted and not schematic:
+            return f"model fitted on {blocks_text(extracted)}, against whole extracted macro"
         return f"model against {text}"
     if bench == "trim":
         return f"{text}, at the code chosen on the model"
     return text
+
+
+def transistor_text(run):
+    """What the transistor points of a plot came from: the whole macro where a run holds it."""
+    return "whole extracted macro" if simulated(run)[1] else cells_text(run)
 
 
 def read_run(folder, config_path, pending):
@@ -341,7 +379,8 @@ def read_run(folder, config_path, pending):
         if not source:
             raise DatasheetError(f"{row.name}: {folder}/spec/{row.bench} holds no run folder")
         no_corners = bool(config["benches"].get(row.bench, {}).get("no_corners"))
-        results.append(RowResult(row, name, status, found, worst, source, reason, no_corners))
+        results.append(RowResult(row, name, status, found, worst, source, reason, no_corners,
+                                 is_layout_row(row, config["benches"])))
     extra = [about for about in table if about not in {row.about for row in config["rows"]}]
     if extra:
         raise DatasheetError(f"{folder}/spec/table.md has rows that {config_path} does not define: {extra}")
@@ -564,6 +603,8 @@ def conditions_text(result, corner_names):
     row = result.row
     if result.no_corners:
         return "no transistor corner"
+    if result.layout:
+        return "drawn layout, no corner"
     found = {where.split()[0] for _, where, *_ in result.values if where.split()}
     if found:
         corners = [name for name in corner_names if name in found] + sorted(found - set(corner_names))
@@ -596,6 +637,10 @@ def row_lines(result, corner_names):
     else:
         value, where, least, greatest = result.worst
         worst = figure_text(value, row.unit)
+        if row.figure == f"{MACRO}.area_um2" and row.unit == "um2":
+            # signoff's table rounds to five digits, so the area is read from values.csv as the layout table is
+            area = result.values[0][0] if len(result.values) == 1 else value
+            worst = f"{area:.0f} um2 ({area / 1e6:.4g} mm2)"
         spread = figure_text(least) + " to " + figure_text(greatest, row.unit) if len(result.values) > 1 else ""
     return [row.name, row.about, row.limit_text(), worst, spread, where, conditions_text(result, corner_names),
             result.source, status_text(result)]
@@ -630,10 +675,26 @@ def layout_rows(run):
         area = report.get("figures", {}).get(f"{cell}.area_um2")
         if lvs is None or area is None or cell not in LAYOUT_SCRIPTS:
             raise DatasheetError(f"{run['folder']}/report.json gives {cell} no LVS item, area or known script")
-        rows.append([cell, LAYOUT_SCRIPTS[cell], f"{area:.0f}",
-                     *(f"{'passed' if item['status'] == 'pass' else 'failed'} ({item['text']})" for item in (drc, lvs)),
+        rows.append([cell, LAYOUT_SCRIPTS[cell], f"{area:.0f}", *(check_text(item) for item in (drc, lvs)),
                      f"signoff/{run['name']}.toml"])
-    return rows
+    order = list(LAYOUT_SCRIPTS)
+    return sorted(rows, key=lambda row: order.index(row[0]))
+
+
+def check_text(item):
+    return f"{'passed' if item['status'] == 'pass' else 'failed'} ({item['text']})"
+
+
+def lef_sentence(run, cell=MACRO):
+    """signoff's lef check of a cell's abstract, one sentence over its items."""
+    found = run["report"].get("checks", {}).get("lef")
+    items = [item for item in (found or {}).get("items", []) if item["name"].split("/")[0] == cell]
+    if not items:
+        raise DatasheetError(f"{run['folder']}/report.json holds no lef check of {cell}")
+    verdict = "passed" if all(item["status"] == "pass" for item in items) else "failed"
+    parts = [f"{item['name'].partition('/')[2] or 'abstract'} {check_text(item)}" for item in items]
+    return (f"The LEF abstract of {cell} {verdict} signoff's lef check in signoff/{run['name']}.toml, whose items "
+            f"read {joined(parts)}.")
 
 
 def changes_sentence(changes):
@@ -649,10 +710,50 @@ def fm_table(aboard, corner_names):
     return ["FM input mode", "~~~~~~~~~~~~~", "", *list_table(ROW_HEADER, rows, ROW_WIDTHS)]
 
 
-def write_document(aboard, core, blocks, drift_points_found, drift_command, drift_folder):
+def bench_groups(run):
+    """The transistor benches of a run by what their first run folder simulated."""
+    groups = {"whole": [], "blocks": [], "schematic": []}
+    for bench in run["config"]["benches"]:
+        if bench in ("logic", "flow"):
+            continue
+        folder = Path(run["folder"]) / "spec" / bench
+        runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not runs:
+            continue
+        _, whole, extracted, _ = simulated(runs[0])
+        groups["whole" if whole else "blocks" if extracted else "schematic"].append((bench, runs[0]))
+    return groups
+
+
+def extraction_lines(aboard):
+    """The description's paragraph on which netlist each bench of the macro's run simulated."""
+    groups = bench_groups(aboard)
+    names = {key: [bench for bench, _ in found] for key, found in groups.items()}
+    if not names["whole"]:
+        raise DatasheetError(f"no bench of {aboard['folder']} simulated the whole extracted macro")
+    words = [
+        f"Every bench that holds the top ({joined(names['whole'])}) simulates the netlist extracted from the whole "
+        "macro, the routes between the blocks included."]
+    if names["blocks"]:
+        plural = len(names["blocks"]) > 1
+        words.append(f"The {joined(names['blocks'])} {'benches hold' if plural else 'bench holds'} blocks alone and "
+                     f"{'simulate' if plural else 'simulates'} the extraction of each block on its own, as do the "
+                     "runs of the drawn core and blocks alone.")
+    words.append("Every extraction carries capacitance only, with parallel fingers folded into one device each.")
+    for bench, run in groups["schematic"]:
+        words.append(f"The {bench} bench simulates the {cells_text(run)}.")
+    if "model" in names["whole"]:
+        words.append("The model is fitted on benches of the extracted blocks and compared with the whole extracted "
+                     "macro.")
+    words.append("The Source column of each row under Characteristics names what its runs simulated.")
+    return [" ".join(words), ""]
+
+
+def write_document(aboard, core, blocks, macro, drift_points_found, drift_command, drift_folder):
     aboard_corners = [corner["name"] for corner in aboard["config"]["corners"]]
     core_corners = [corner["name"] for corner in core["config"]["corners"]]
     block_corners = [corner["name"] for corner in blocks["config"]["corners"]]
+    macro_corners = [corner["name"] for corner in macro["config"]["corners"]]
     code = drift_points_found[1]
     lines = [
         "Generated by tools/datasheet.py (make datasheet) from the sign-off runs named below; edit the generator, "
@@ -688,27 +789,27 @@ def write_document(aboard, core, blocks, drift_points_found, drift_command, drif
         "steer their currents, so that IFM stays sunk and a change of FM or of the code while running pulls no "
         "charge from the i1 net.",
         "",
-        "The core (both DVCCTAs, the state buffer, the rail stage and the output inverters), the DAC, fm_input, R "
-        "and C are drawn, and every bench that holds one of them simulates the netlist extracted from its layout "
-        "(capacitance only), with parallel fingers folded into one device each. The level shifters and the routes "
-        "between the blocks are not drawn yet and are simulated as schematics with estimated wire loads.",
+        "Every block is drawn. The top cell aboard_tick places the core (both DVCCTAs, the state buffer, the rail "
+        "stage and the output inverters), the DAC, fm_input, R, C, the level shifters and the decoupling cells, "
+        "and joins them by its routes.",
         "",
+        *extraction_lines(aboard),
         "Layout",
         "------",
         "",
-        "Each drawn cell is signed off on its own. Area is that of the cell's layout, and DRC and LVS are signoff's "
-        "checks in the sign-off runs named under Characteristics.",
+        "Each leaf cell is signed off on its own, and the top cell is signed off whole with its abstract. Area is "
+        "that of the cell's layout, and DRC and LVS are signoff's checks in the sign-off runs named under "
+        "Characteristics.",
         "",
-        *list_table(["Cell", "Drawn by", "Area (um2)", "DRC", "LVS", "Run"], layout_rows(core) + layout_rows(blocks)),
-        ".. figure:: osc_core_layout.png",
+        *list_table(["Cell", "Drawn by", "Area (um2)", "DRC", "LVS", "Run"],
+                    layout_rows(core) + layout_rows(blocks) + layout_rows(macro)),
+        lef_sentence(macro),
+        "",
+        f".. figure:: {LAYOUT_PICTURES[MACRO]}",
         "   :width: 480",
         "",
-        "   The drawn core, as layout/osc_core.py places it.",
-        "",
-        ".. figure:: bias_dac_layout.png",
-        "   :width: 480",
-        "",
-        "   The drawn DAC, as layout/bias_dac.py places it.",
+        "   The drawn macro, as layout/aboard_tick.py places it. Above the core, a band holds timing_c, fm_input "
+        "and the row of level shifters with the decoupling cells over them, and bias_dac is on top.",
         "",
         "Ports",
         "-----",
@@ -761,12 +862,14 @@ def write_document(aboard, core, blocks, drift_points_found, drift_command, drif
         "",
         f"Every row below comes from the sign-off run of signoff/aboard_tick.toml (folder {aboard['folder']}, "
         f"{aboard['tree']}), except the rows of the drawn core alone, which come from the sign-off run of "
-        f"signoff/osc_core.toml (folder {core['folder']}, {core['tree']}), and those of the drawn blocks alone, "
-        f"from the sign-off run of signoff/blocks.toml (folder {blocks['folder']}, {blocks['tree']}). Worst is the "
-        "value nearest its limit over the row's corners, conditions and samples, and Range spans every value. "
-        "Source names what was simulated. Stretch rows gate nothing. The three runs ended SIGNOFF "
-        f"{aboard['report']['verdict']}, SIGNOFF {core['report']['verdict']} and SIGNOFF "
-        f"{blocks['report']['verdict']}.{changes_sentence(aboard['changes'])}",
+        f"signoff/osc_core.toml (folder {core['folder']}, {core['tree']}), those of the drawn blocks alone, "
+        f"from the sign-off run of signoff/blocks.toml (folder {blocks['folder']}, {blocks['tree']}), and those "
+        f"of the whole drawn macro, from the sign-off run of signoff/macro.toml (folder {macro['folder']}, "
+        f"{macro['tree']}). Worst is the value nearest its limit over the row's corners, conditions and samples, "
+        "and Range spans every value. Source names what was simulated. Stretch rows gate nothing. The four runs "
+        f"ended SIGNOFF {aboard['report']['verdict']}, SIGNOFF {core['report']['verdict']}, SIGNOFF "
+        f"{blocks['report']['verdict']} and SIGNOFF {macro['report']['verdict']}."
+        f"{changes_sentence(aboard['changes'])}",
         "",
         "Rows of the specification",
         "~~~~~~~~~~~~~~~~~~~~~~~~~",
@@ -788,10 +891,14 @@ def write_document(aboard, core, blocks, drift_points_found, drift_command, drif
         "~~~~~~~~~~~~~~~~~~",
         "",
         *list_table(ROW_HEADER, [row_lines(result, block_corners) for result in blocks["rows"]], ROW_WIDTHS),
+        "Whole drawn macro",
+        "~~~~~~~~~~~~~~~~~",
+        "",
+        *list_table(ROW_HEADER, [row_lines(result, macro_corners) for result in macro["rows"]], ROW_WIDTHS),
     ]
 
     _, _, (ref_vdd, ref_temp) = drift_points_found
-    model_source = cells_text(run_folders(Path(aboard["folder"]) / "spec", "model", "tt")[0])
+    model_source = transistor_text(run_folders(Path(aboard["folder"]) / "spec", "model", "tt")[0])
     fm_source = cells_text(run_folders(Path(aboard["folder"]) / "spec", "fm_sweep", "tt")[0])
     lines += [
         "Typical curves",
@@ -864,9 +971,11 @@ def main(argv=None):
     parser.add_argument("--aboard", default="build/signoff/aboard_tick")
     parser.add_argument("--core", default="build/signoff/osc_core")
     parser.add_argument("--blocks", default="build/signoff/blocks")
+    parser.add_argument("--macro", default="build/signoff/macro")
     parser.add_argument("--aboard-config", default="signoff/aboard_tick.toml")
     parser.add_argument("--core-config", default="signoff/osc_core.toml")
     parser.add_argument("--blocks-config", default="signoff/blocks.toml")
+    parser.add_argument("--macro-config", default="signoff/macro.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--drift", help="folder of the extra drift run at 27 C")
     parser.add_argument("--drift-command", default="", help="the command that made it, as the datasheet names it")
@@ -877,6 +986,7 @@ def main(argv=None):
         aboard = read_run(args.aboard, args.aboard_config, pending)
         core = read_run(args.core, args.core_config, pending)
         blocks = read_run(args.blocks, args.blocks_config, pending)
+        macro = read_run(args.macro, args.macro_config, pending)
         if args.action == "check":
             spec = Path(args.aboard) / "spec"
             model_curves(spec)
@@ -884,10 +994,13 @@ def main(argv=None):
             duty_samples(spec)
             startup_wave(spec)
             fm_curves(spec)
+            extraction_lines(aboard)
             layout_rows(core)
             layout_rows(blocks)
-            print(f"datasheet: {args.aboard}, {args.core} and {args.blocks} hold every row and file that the "
-                  "datasheet reads")
+            layout_rows(macro)
+            lef_sentence(macro)
+            print(f"datasheet: {args.aboard}, {args.core}, {args.blocks} and {args.macro} hold every row and file "
+                  "that the datasheet reads")
             return 0
         if not args.drift:
             raise DatasheetError(f"{args.action} needs --drift")
@@ -910,7 +1023,8 @@ def main(argv=None):
         aboard["changes"] = tree_changes(own)
         core["tree"] = tree_note(core["report"], own)
         blocks["tree"] = tree_note(blocks["report"], own)
-        text = write_document(aboard, core, blocks, found_drift, args.drift_command, args.drift)
+        macro["tree"] = tree_note(macro["report"], own)
+        text = write_document(aboard, core, blocks, macro, found_drift, args.drift_command, args.drift)
         check_rst(text, str(output))
         output.write_text(text)
         print(f"datasheet: wrote {output}")

@@ -1,12 +1,16 @@
 include = "tests/cases/datasheet_config/aboard_tick.limits.toml"
 
 [library]
-cells = ["osc_core", "bias_dac", "level_up", "level_down"]
+cells = ["osc_core", "bias_dac", "fm_input", "timing_r", "timing_c", "level_up", "level_down", "aboard_tick"]
 schematic = "cells/{cell}.spice"
 
 [[cell]]
 name = "osc_core"
 layout = "build/gds/osc_core.gds"
+
+[[cell]]
+name = "aboard_tick"
+layout = "build/gds/aboard_tick.gds"
 
 [[bench]]
 name = "osc"
@@ -20,7 +24,7 @@ post = "python3 tools/startup.py"
 [[bench]]
 name = "drift"
 command = "python3 tools/drift.py benches/osc.sp"
-cell = ["osc_core", "bias_dac", "level_up", "level_down", "sg13g2_buf_1"]
+cell = ["aboard_tick", "osc_core", "bias_dac", "fm_input", "timing_r", "timing_c", "level_up", "level_down", "sg13g2_buf_1"]
 
 [[bench]]
 name = "jitter"
@@ -37,12 +41,12 @@ deck = "benches/levels.sp"
 [[bench]]
 name = "model"
 command = "python3 tools/model_fit.py"
-cell = ["osc_core", "bias_dac", "level_up", "level_down", "sg13g2_buf_1"]
+cell = ["aboard_tick", "osc_core", "bias_dac", "fm_input", "timing_r", "timing_c", "level_up", "level_down", "sg13g2_buf_1"]
 
 [[bench]]
 name = "trim"
 command = "python3 tools/model_fit.py --trim"
-cell = ["osc_core", "bias_dac", "level_up", "level_down", "sg13g2_buf_1"]
+cell = ["aboard_tick", "osc_core", "bias_dac", "fm_input", "timing_r", "timing_c", "level_up", "level_down", "sg13g2_buf_1"]
 
 [[bench]]
 name = "logic"

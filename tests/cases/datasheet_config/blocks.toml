@@ -26,7 +26,7 @@ cap = "bcs"
 hbt = "bcs"
 
 [library]
-cells = ["bias_dac", "fm_input", "timing_r", "timing_c"]
+cells = ["bias_dac", "fm_input", "timing_r", "timing_c", "level_up", "level_down"]
 layout = "build/gds/{cell}.gds"
 schematic = "cells/{cell}.spice"
 
@@ -37,6 +37,8 @@ bias_dac = "build/merged/bias_dac.spice"
 fm_input = "build/merged/fm_input.spice"
 timing_r = "build/merged/timing_r.spice"
 timing_c = "build/merged/timing_c.spice"
+level_up = "build/merged/level_up.spice"
+level_down = "build/merged/level_down.spice"
 
 [[cell]]
 name = "bias_dac"
@@ -54,6 +56,14 @@ extracted = "$timing_r"
 name = "timing_c"
 extracted = "$timing_c"
 
+[[cell]]
+name = "level_up"
+extracted = "$level_up"
+
+[[cell]]
+name = "level_down"
+extracted = "$level_down"
+
 [[bench]]
 name = "dac"
 deck = "benches/dac.sp"
@@ -65,6 +75,10 @@ deck = "benches/fm_mirror.sp"
 [[bench]]
 name = "rc"
 deck = "benches/fit_rc.sp"
+
+[[bench]]
+name = "levels"
+deck = "benches/levels.sp"
 
 [[spec]]
 name = "array_step"
@@ -104,6 +118,23 @@ min = 9.81
 max = 10.21
 corners = ["tt"]
 reason = "a row on the drawn capacitor alone; its spread over process and temperature is the macro rows' to hold"
+
+[[spec]]
+name = "up_delay"
+about = "slower of the rising and falling delays of the drawn level_up, from the 1.2 V input to y"
+figure = "levels.up_delay_ns"
+unit = "ns"
+max = 8
+corners = ["tt"]
+
+[[spec]]
+name = "down_skew"
+about = "rising minus falling delay of the drawn level_down"
+figure = "levels.down_skew_ns"
+unit = "ns"
+min = -0.5
+max = 0.5
+corners = ["tt"]
 
 
 # planted fault

@@ -9,7 +9,7 @@
 | first full-swing output edge after the supply crosses 3.0 V, in 800 ns periods | at most 3 | 0.7667 |  | ss | 0.3606 | 0.7667 | met on the schematic |
 | model frequency against transistor frequency, worst of codes 0, 32 and 63 | at most 1 | 0.63 | % | ss | 0.38 | 0.63 | met on the schematic |
 | period jitter, estimated from .noise at the comparator inputs | at most 200 | 422.7 | ps | ss | 351.6 | 422.7 | missed on the schematic (stretch) |
-| drawn core area (both DVCCTAs) | no limit | 42355 | um2 | tt | 42355 | 42355 | measured (stretch) |
+| drawn core area (both DVCCTAs) | no limit | 42355 | um2 | the bounding box of osc_core | 42355 | 42355 | measured (stretch) |
 | self-checking bench of the trim search around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed trim search, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | largest X-branch current of a DVCCTA in either direction, on the DVCCTA schematic alone | at most 30 | 3.1771 | uA | ff | 2.9552 | 3.1771 | met |
