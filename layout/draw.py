@@ -1,12 +1,20 @@
 #!/usr/bin/env python3
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# the kit's pcell library writes and deletes one fixed file name in the temporary folder while it loads, so
+# layout builds that run at once would remove each other's file; each build gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
