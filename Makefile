@@ -75,6 +75,7 @@ abstract: build/lef/aboard_tick.lef
 
 build/lef/aboard_tick.lef build/verilog/aboard_tick.v &: build/gds/aboard_tick.gds layout/abstract.py layout/aboard_tick.py
 	$(PYTHON_EXE) layout/abstract.py $< build/lef/aboard_tick.lef build/verilog/aboard_tick.v
+	yosys -q -p "read_verilog build/verilog/aboard_tick.v"
 
 # signoff extract refuses a configuration whose extracted files are missing, so they are emptied for it, and its
 # log goes to build/extract rather than to the sign-off run's folder, which it would empty
