@@ -123,14 +123,14 @@ vforce drive vmid pwl(0 0 {tpower} {-far} {tsettle} {-far} {tsettle+0.4u} 0 {t_h
 + {t_slow_up_start} {threshold-window} {t_slow_up_end} {threshold+window} {t_stop} {threshold+window})
 vmeter_c drive vc 0
 
-* estimated wire loads of the top level
-xw_vc vc 0 cparasitic c=40f
-xw_vr vr 0 cparasitic c=30f
-xw_q q 0 cparasitic c=10f
-xw_i1 i1 0 cparasitic c=20f
-xw_i2 i2 0 cparasitic c=20f
+* the top's routes, as the whole extraction gives them (design notes, Drawn top and abstract)
+xw_vc vc 0 cparasitic c=5.4f
+xw_vr vr 0 cparasitic c=1.6f
+xw_q q 0 cparasitic c=15f
+xw_i1 i1 0 cparasitic c=37f
+xw_i2 i2 0 cparasitic c=26f
 xw_ib1 ib1 0 cparasitic c=20f
-xw_ib2 ib2 0 cparasitic c=20f
+xw_ib2 ib2 0 cparasitic c=26f
 
 .csparam t_high={t_high}
 .csparam t_cap={t_cap}

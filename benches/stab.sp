@@ -54,13 +54,14 @@ xc vc vmid timing_c
 xdecap_mid 0 vmid 0 0 sg13_hv_nmos w=200u l=11u ng=20
 xdown q clk vddl vdd 0 level_down
 cclk clk 0 50f
-xw_vc vc 0 cparasitic c=40f
-xw_vr vr 0 cparasitic c=30f
-xw_q q 0 cparasitic c=10f
-xw_i1 i1 0 cparasitic c=20f
-xw_i2 i2 0 cparasitic c=20f
+* the top's routes, as the whole extraction gives them (design notes, Drawn top and abstract)
+xw_vc vc 0 cparasitic c=5.4f
+xw_vr vr 0 cparasitic c=1.6f
+xw_q q 0 cparasitic c=15f
+xw_i1 i1 0 cparasitic c=37f
+xw_i2 i2 0 cparasitic c=26f
 xw_ib1 ib1 0 cparasitic c=20f
-xw_ib2 ib2 0 cparasitic c=20f
+xw_ib2 ib2 0 cparasitic c=26f
 
 * static point
 * vc is held against vmid, so it follows vmid at ac as it does through c, and takes the o- current of the integrator
