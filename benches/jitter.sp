@@ -1,6 +1,10 @@
 aboard-tick period jitter estimate from .noise
 .include ../cells/aboard_tick.spice
 
+* node sets near the settled point, without which ss finds its operating points only by ngspice's transient
+* fallback, which stops before the bias lines have settled (design notes, Jitter by noise source)
+.include jitter_nodeset.inc
+
 .param trim=32
 
 * supplies and references
@@ -70,8 +74,9 @@ setplot previous
 set threshold_plot = $curplot
 
 * comparator offset nulled, then its own noise referred to its input through its low-frequency transconductance
+* the sweep stays within 5 mV of balance, where the node sets still lead to the first point
 setplot const
-dc vcompare_in -20m 20m 10u
+dc vcompare_in -5m 5m 10u
 meas dc null_in when i(vprobe_x)=0
 set null_text = "$&null_in"
 let below = null_in - 100u
