@@ -91,16 +91,16 @@ xcopy_stack_top copy_gate copy_gate copy_stack vss sg13_hv_nmos w=1.25u l=1u
 xcopy_stack_bottom copy_stack copy_stack vss vss sg13_hv_nmos w=2u l=4u
 
 * pmos sources
-* 336 um2 and about 0.46 V vdsat, for matching
-xsource_ref source_ref source_gate vdd vdd sg13_hv_pmos w=28u l=12u ng=4
+* 240 um2, narrower than for matching alone, because the thermal noise of source_out into r sets most of the jitter
+xsource_ref source_ref source_gate vdd vdd sg13_hv_pmos w=20u l=12u ng=4
 * cascode
 xsource_ref_cascode source_gate cascode_gate source_ref vdd sg13_hv_pmos w=8u l=1u ng=2
 * constant source into om, matched to the tail source
-xsource_out source_out source_gate vdd vdd sg13_hv_pmos w=28u l=12u ng=4
+xsource_out source_out source_gate vdd vdd sg13_hv_pmos w=20u l=12u ng=4
 * cascode
 xsource_out_cascode om cascode_gate source_out vdd sg13_hv_pmos w=8u l=1u ng=2
 * feeds the sink reference, matched to the out source
-xsource_tail source_tail source_gate vdd vdd sg13_hv_pmos w=28u l=12u ng=4
+xsource_tail source_tail source_gate vdd vdd sg13_hv_pmos w=20u l=12u ng=4
 * cascode
 xsource_tail_cascode sink_gate cascode_gate source_tail vdd sg13_hv_pmos w=8u l=1u ng=2
 

@@ -175,9 +175,9 @@ def build_rows():
     source = {"A": "source_ref", "B": "source_out", "C": "source_tail"}
     source_rows = []
     for index, pattern in enumerate(("ABCCBA", "CBAABC")):
-        parts = [dummy("pmos", 7, 12)]
-        parts += [Part(source[key], "pmos", 7, 12, d=source[key], g="source_gate", s="vdd") for key in pattern]
-        parts.append(dummy("pmos", 7, 12))
+        parts = [dummy("pmos", 5, 12)]
+        parts += [Part(source[key], "pmos", 5, 12, d=source[key], g="source_gate", s="vdd") for key in pattern]
+        parts.append(dummy("pmos", 5, 12))
         source_rows.append(Row(f"source{index}", "pmos", parts, array="source_gate"))
 
     rows = ta_rows + sink_rows + [bias_row, load_row] + source_rows
