@@ -2,7 +2,7 @@ aboard-tick period jitter estimate from .noise
 .include ../cells/aboard_tick.spice
 
 * node sets near the settled point, without which ss finds its operating points only by ngspice's transient
-* fallback, which stops before the bias lines have settled (design notes, Jitter by noise source)
+* fallback, which stops before the bias lines have settled (design notes, Jitter bench operating point)
 .include jitter_nodeset.inc
 
 .param trim=32

@@ -1280,3 +1280,306 @@ netlists one unit of bit 4 as a unit of bit 5 (bit 5 holds 33 units and bit 4 ho
 and folds the DAC's extraction. The dac_step row catches it at 2.220 to 2.224 %. fault_fm crosses the FM
 level shifter's outputs in the top level, which is still a schematic, and the fm_off row catches it at 13.54 to
 14.11 % (``signoff run signoff/aboard_tick.toml --only faults``, commit 2b343d0 before it was committed).
+
+Drift over temperature, re-centred
+----------------------------------
+
+drift_temp read 1.103 % at ff, 125 C, against its 1.0 % stretch limit. The drift bench gave these signed figures
+at 3.3 V, each against 27 C at the same corner and at the code that trims 27 C (drift bench at each corner with
+``--at temp=-40,125 --at vdd=3.3``, commit 5f6c8c4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - -40 C
+     - 125 C
+   * - tt, 28
+     - +0.119 %
+     - -0.900 %
+   * - ss, 58
+     - -0.026 %
+     - -0.824 %
+   * - ff, 1
+     - +0.333 %
+     - -1.103 %
+
+R alone does not explain it. With an rhigh share of 7.8 % at tt (6.7 % at bcs, 8.7 % at wcs), R rises from
+27 C by +0.46, +0.27 and +0.61 % at -40 C and by +0.18, +0.43 and -0.02 % at 125 C at tt, ff and ss passives
+(the cell's rppd and rhigh alone at each corner, in a scratch deck). Taking -0.91 times R's change as its share
+of the frequency, since about 9 % of the period is loop delay, the rest of the macro moves the frequency by
++0.53 to +0.58 % at -40 C and by -0.72 to -0.84 % at 125 C at all three corners, about -80 ppm/K. R must fall
+with temperature to offset it, which needs a larger rhigh share than the 7.7 % of the plan.
+
+Over the kit's corners rhigh moves by +16.35 % at -40 C and -20.52 % at 125 C from 27 C, and rppd by -0.88 % and
++1.93 %, so each point of share moves the drift by about -0.16 % at -40 C and +0.20 % at 125 C. Both ends move
+the same way at every corner, so the share can only trade the cold end against the hot end. The worst of the six
+figures is smallest where ss at -40 C and ff at 125 C meet, near a share of 10.9 % at tt, which the sum predicted
+at 0.56 %. The head became 4.31 um long and the four segments 24.74 um, which keeps R at tt within 1 Ohm, and the
+drawing keeps one orientation for every body and the rppd dummies at both ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing_r
+     - Segments (w, l)
+     - Head (w, l)
+     - rhigh share at tt, bcs, wcs
+     - R at tt, 27 C
+   * - before (commit 5f6c8c4)
+     - 1u, 25.6u
+     - 2u, 3.06u
+     - 7.8, 6.7, 8.7 %
+     - 28836 Ohm
+   * - re-centred (commit 6e56095)
+     - 1u, 24.74u
+     - 2u, 4.31u
+     - 10.9, 9.3, 12.1 %
+     - 28837 Ohm (``make rtc``)
+
+R itself now moves from 27 C by +0.99 and -0.51 % at tt, +1.20 and -0.78 % at ss and +0.73 and -0.17 % at ff
+passives, at -40 and 125 C (``make rtc``, commit 6d48ef6, whose timing_r is that of 6e56095). That is more than
+the 0.75 % that design review R4 gives R alone, and the drift of the whole macro is what the share now centres.
+The drift bench then read (commit 6e56095, the same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - -40 C, 3.3 V
+     - 125 C, 3.3 V
+     - Predicted
+   * - tt, 28
+     - -0.374 %
+     - -0.262 %
+     - -0.365, -0.269 %
+   * - ss, 59
+     - -0.568 %
+     - -0.121 %
+     - -0.562, -0.125 %
+   * - ff, 1
+     - -0.091 %
+     - -0.558 %
+     - -0.083, -0.561 %
+
+drift_temp is now 0.568 % at worst (ss, -40 C), against 1.103 %, and ff at 125 C reads 0.558 %. The locked drift
+row, at 3.0 and 3.6 V, reads at most 0.742 % (ss, 125 C, 3.0 V), inside its 2.0 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 3.0 V
+     - -40 C, 3.6 V
+     - 125 C, 3.0 V
+     - 125 C, 3.6 V
+   * - tt
+     - -0.496 %
+     - -0.278 %
+     - -0.438 %
+     - -0.160 %
+   * - ss
+     - -0.717 %
+     - -0.453 %
+     - -0.742 %
+     - +0.074 %
+   * - ff
+     - -0.194 %
+     - -0.005 %
+     - -0.660 %
+     - -0.481 %
+
+(drift bench at each corner with ``--at temp=-40,125 --at vdd=3.0,3.6``, commit 6e56095). One attempt was made
+and kept. timing_r passes the kit's DRC, LVS in netgen (``signoff run --only drc,lvs`` on a scratch configuration
+of kind analog with the corners of signoff/osc_core.toml) and ``make rules``, and measures 18.16 by 29.22 um
+(530.64 um2, from 546.25).
+
+A larger share widens R's spread between passive corners, so the span ends move while the frequency at tt does not
+(osc bench, commit 6e56095, against the sign-off run of commit 18ca139):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Commit 18ca139
+     - Commit 6e56095
+     - Margin to 1.25 MHz
+   * - freq_mid_typ (tt, code 32)
+     - 1.2825 MHz
+     - 1.2824 MHz
+     - not a span end
+   * - span_code63 (ss, -40 C, code 63)
+     - 1.2807 MHz
+     - 1.2693 MHz (-0.89 %)
+     - 1.5 %
+   * - span_code0 (ff, 125 C, code 0)
+     - 1.2215 MHz
+     - 1.2341 MHz (+1.03 %)
+     - 1.3 %
+
+The crossings that left about 1 % at each span end pair the passives with the opposite temperature, where the
+share's two effects nearly cancel. By the same sum, R at ff, -40 C falls by 0.06 %, which raises code 0 there by
+about 0.06 % towards 1.25 MHz, and R at ss, 125 C falls by 0.36 %, which raises code 63 there by about 0.3 %, away
+from it. The crossings were not rerun.
+
+Jitter bench operating point
+----------------------------
+
+At ss the jitter bench reached five of its seven operating points only by ngspice's transient fallback on commit
+5f6c8c4, and six on commit 6e56095. The fallback runs the circuit for a fixed time and keeps the state that it
+reaches, which had not settled: the integrator current that sets the ramp slope read 6 % low. At ss the slope
+read 1.421 V/us from the fallback and 1.510 V/us from a converged point, and the estimate 454.3 against 427.6 ps
+(jitter bench at ss, commit 6e56095, and the same deck with the node sets below).
+
+A scratch copy of the bench at ss that held the macro's blocks alone failed the same way, while the comparator
+copy alone converged by gmin stepping. These options each left the macro's point to the fallback (copies at ss,
+commit 6e56095): ``noopiter``, 100 gmin and source steps, ``itl1`` and ``itl6`` at 1000, ``gmin=1e-15``,
+``reltol=1e-3``, ``abstol=1e-10 vntol=1e-5``, ``noopiter`` with 200 gmin steps, and source stepping alone in 50
+and 300 steps. Source stepping alone in 1000 steps found the macro's point, but in the whole bench it failed
+every operating point at tt and two at ss, and ``srcsteps=1000`` with gmin stepping left all seven at ss to the
+fallback.
+
+Node sets now start every analysis near the settled point. tools/nodeset.py writes benches/jitter_nodeset.inc from
+the node voltages that a copy of the bench printed after its first operating point at ss, for every node of
+bias_dac, osc_core and the comparator copy and the nets between them (106 nodes), with the nodes above mid-rail
+written from vdd down so that the file serves every supply. Subsets that an elimination kept on the macro alone
+(41 and 47 nodes) were less robust, and the 41 rounded to 1 mV left two points of the whole bench at ss to the
+fallback. The whole set, written to 10 uV, converges by Newton iteration alone at ss. The comparator's offset
+sweep now spans 5 mV either side of balance instead of 20 mV, because at -20 mV its first point lies too far from
+the set values. The null lies within 0.26 mV of zero at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating points of the seven analyses
+     - rms_ps, commit 6e56095
+     - rms_ps, commit d2693b4
+   * - tt
+     - source stepping after gmin stepping fails
+     - 353.35
+     - 353.35
+   * - ss
+     - Newton iteration from the node sets
+     - 454.31 (six by the fallback)
+     - 427.64
+   * - ff
+     - source stepping after gmin stepping fails
+     - 374.28
+     - 374.28
+
+No run on commit d2693b4 started the fallback (jitter bench at tt, ss and ff, each log searched for "Transient op
+started"). The node sets hold the names of the extracted nets, so after a change of the blocks the file must be
+written again if ss falls back to the transient once more.
+
+Jitter by noise source
+----------------------
+
+A copy of the jitter bench at tt asked ngspice for every generator's spectrum (``noise`` with one point a
+summary), and each device's spectra were weighted and integrated as the bench weights the total. The device totals
+add up to the bench's figures to five digits (527.28 uV at the threshold and 280.49 uV at the comparator, 353.35
+ps, commit d2693b4). The threshold node carries 77.9 % of the variance and the comparator 22.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Block
+     - Share of the jitter variance
+   * - xsource_out (PMOS source into om, w=28u l=12u ng=4)
+     - Schmitt DVCCTA of osc_core
+     - 35.3 %
+   * - four rppd segments (about 6.4 % each)
+     - timing_r
+     - 25.4 %
+   * - xinput_y1 and xinput_y2 (about 6.0 % each)
+     - the bench's comparator copy (dvccta)
+     - 12.0 %
+   * - rhigh head
+     - timing_r
+     - 3.1 %
+   * - xsource_ref
+     - Schmitt DVCCTA
+     - 3.0 %
+   * - xinput_xs and xinput_mid
+     - comparator copy
+     - 4.2 %
+   * - xsource_out_cascode
+     - Schmitt DVCCTA
+     - 2.1 %
+   * - xsource_tail
+     - Schmitt DVCCTA
+     - 2.0 %
+   * - I2 source group (83 fingers on pg)
+     - bias_dac
+     - 1.8 %
+   * - xta_copy
+     - Schmitt DVCCTA
+     - 1.7 %
+   * - xpre_load_a and xpre_load_b
+     - comparator copy
+     - 3.3 %
+
+Every other device adds less than 1 %. The spectrum that xsource_out puts on the threshold node is flat at 21.8
+nV/rtHz from 100 kHz to 30 MHz and rises below that to 50 nV/rtHz at 1 kHz. The weight suppresses the low
+frequencies, and half of the weighted integral lies above 40 MHz, where the comparator's response still passes 0.5
+to 0.7 of it, so the source's channel thermal noise sets its share. The names that ngspice gives the PSP model's
+generators repeat one name and their parts do not add up to the device total, so no split within a device is
+given.
+
+The source's thermal noise current goes with its transconductance, so at a fixed current only a higher overdrive
+lowers it. One attempt narrowed the DVCCTA's PMOS source units (source_ref, source_out and source_tail, which are
+matched) from 7u to 5u at l=12u, in cells/dvccta.spice and in the drawn array of layout/dvccta.py, which lowers
+their transconductance by about the square root of 5/7 (commit 6d48ef6). The drawn core passes the kit's DRC, LVS
+in netgen (``signoff run --only drc,lvs`` on a scratch copy of signoff/osc_core.toml) and ``make rules``, and
+measures 262 by 157.66 um (41307 um2), 4 um lower than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Source units 7u (commits 6e56095, d2693b4)
+     - Source units 5u (commit 6d48ef6)
+   * - jitter at tt, ss, ff (jitter)
+     - 353.35, 427.64, 374.28 ps
+     - 341.90, 412.07, 363.18 ps
+   * - freq_mid_typ, duty, supply current (osc at tt, code 32)
+     - 1.2824 MHz, 50.12 %, 0.4213 mA
+     - 1.2833 MHz, 50.12 %, 0.4213 mA
+   * - span_code63 (osc at ss, code 63)
+     - 1.2693 MHz
+     - 1.2696 MHz
+   * - span_code0 (osc at ff, code 0)
+     - 1.2341 MHz
+     - 1.2349 MHz
+   * - stability, x_loop_peak (stab at ss)
+     - 180 degrees, -8.74 dB (sign-off run of commit 18ca139)
+     - 180 degrees, -8.71 dB
+   * - om_swing at 16 and 23 uA (dvccta at ss)
+     - 0.018, 0.058 % (commit 241a5ee)
+     - 0.025, 0.114 %
+   * - ta_mean_integrator, ta_mean_schmitt, ta_source_sink (dvccta at tt, 30 samples)
+     - 0.618, 0.793, 1.0 % (sign-off run of commit 43a0055)
+     - 0.617, 0.797, -0.987 %
+   * - drift_temp at -40 and 125 C, tt (drift)
+     - -0.374, -0.262 % (commit 6e56095)
+     - -0.377, -0.263 %
+   * - drift_temp at -40 and 125 C, ss (drift)
+     - -0.568, -0.121 % (commit 6e56095)
+     - -0.568, -0.131 %
+   * - drift_temp at -40 and 125 C, ff (drift)
+     - -0.091, -0.558 % (commit 6e56095)
+     - -0.094, -0.560 %
+
+The estimate fell by 3.0 to 3.6 %. A 15 % lower noise power from source_out, which held 35 % of the variance,
+predicts 2.8 %. Every locked row that was run stays inside its limits, so the change was kept. The PMOS sources
+now run nearer the edge of saturation at ss, which doubles om_swing at 23 uA, still under its 0.3 %. The stab
+bench's trip window, which no row holds, read 180 degrees at -0.31 dB at ss with code 63 and full-scale FM, and
+was not run with 7u units on the drawn blocks for comparison. The matching rows hardly move, because the sources
+were not their largest term. The duty row under mismatch, the drift row at 3.0 and 3.6 V, and the model, trim,
+FM, startup and DAC benches were not run on commit 6d48ef6.
+
+The jitter row stays missed at 341.9 ps (tt), 412.1 ps (ss) and 363.2 ps (ff) against 200 ps. Reaching it needs
+about two thirds less variance, while source_out and R's own thermal noise now hold about 30 % each. Both reach
+the decision through the comparator's wide response, so a narrower band at the threshold node, not a device size,
+is the lever left, and it was not tried.
