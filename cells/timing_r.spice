@@ -1,6 +1,6 @@
 .subckt timing_r a b vss
 * rppd body with an rhigh share near 10.9 % at typical, so that R falls with temperature and offsets the loop's own
-* fall of frequency when hot (design notes, drift over temperature, re-centred)
+* fall of frequency when hot (design notes, Drift over temperature, re-centred)
 * each segment is a straight pcell with its own l, all in one orientation
 * the rppd dummy at each side has both ends on vss, and lvs drops it as a shorted device
 xr1 a n1 vss rppd w=1u l=24.74u $ 1 um width keeps the contact share small
