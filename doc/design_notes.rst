@@ -1561,6 +1561,9 @@ measures 262 by 157.66 um (41307 um2), 4 um lower than before.
    * - ta_mean_integrator, ta_mean_schmitt, ta_source_sink (dvccta at tt, 30 samples)
      - 0.618, 0.793, 1.0 % (sign-off run of commit 43a0055)
      - 0.617, 0.797, -0.987 %
+   * - drift, worst of -40 and 125 C at 3.0 and 3.6 V over tt, ss, ff (drift)
+     - 0.742 %, ss, 125 C, 3.0 V (commit 6e56095)
+     - 0.797 %, ss, 125 C, 3.0 V (commit 8e280a7, the same cells)
    * - drift_temp at -40 and 125 C, tt (drift)
      - -0.374, -0.262 % (commit 6e56095)
      - -0.377, -0.263 %
@@ -1576,8 +1579,8 @@ predicts 2.8 %. Every locked row that was run stays inside its limits, so the ch
 now run nearer the edge of saturation at ss, which doubles om_swing at 23 uA, still under its 0.3 %. The stab
 bench's trip window, which no row holds, read 180 degrees at -0.31 dB at ss with code 63 and full-scale FM, and
 was not run with 7u units on the drawn blocks for comparison. The matching rows hardly move, because the sources
-were not their largest term. The duty row under mismatch, the drift row at 3.0 and 3.6 V, and the model, trim,
-FM, startup and DAC benches were not run on commit 6d48ef6.
+were not their largest term. The duty row under mismatch and the model, trim, FM, startup and DAC benches were not
+run with the narrower sources.
 
 The jitter row stays missed at 341.9 ps (tt), 412.1 ps (ss) and 363.2 ps (ff) against 200 ps. Reaching it needs
 about two thirds less variance, while source_out and R's own thermal noise now hold about 30 % each. Both reach
