@@ -10,9 +10,9 @@ from draw import Block, new_layout, plate, plate_label, resistor, save  # noqa: 
 # timing_r: rppd segments in series, then the rhigh head, all bodies vertical
 SEGMENTS = 4
 SEGMENT_WIDTH = 1.0
-SEGMENT_LENGTH = 24.74
+SEGMENT_LENGTH = 24.96
 HEAD_WIDTH = 2.0
-HEAD_LENGTH = 4.31
+HEAD_LENGTH = 4.35
 SEGMENT_PITCH = 2.0
 HEAD_GAP = 1.5
 # resistor outline (pSD and EXTBlock) to the substrate ring
