@@ -103,11 +103,11 @@ rules: $(GDS) build/gds/aboard_tick.gds
 	  $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds $$cell $$flag || exit 1; \
 	done
 
-# drc, lvs in netgen, extraction and each block's own rows, then the macro's osc bench at tt on the extracted blocks
+# drc, lvs in netgen, extraction and each block's own rows, then the whole macro's, with its lef and its row at tt
 layout: $(MERGED) rules
 	signoff run signoff/osc_core.toml -j $(JOBS)
 	signoff run signoff/blocks.toml -j $(JOBS)
-	$(call sim_figures,layout_osc,osc --corner tt --at trim=32 --samples 0)
+	signoff run signoff/macro.toml -j $(JOBS)
 
 # the committed pictures of the drawn cells
 LAYOUT_PICTURES := $(DRAWN:%=doc/%_layout.png) doc/aboard_tick_layout.png
