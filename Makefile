@@ -47,7 +47,7 @@ gds: $(GDS) build/gds/aboard_tick.gds
 
 build/gds/osc_core.gds: layout/osc_core.py layout/dvccta.py layout/draw.py
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) $< $@
+	$(PYTHON_EXE) $< osc_core $@
 
 build/gds/bias_dac.gds build/gds/fm_input.gds: build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@)
@@ -115,7 +115,7 @@ LAYOUT_PICTURES := $(DRAWN:%=doc/%_layout.png) doc/aboard_tick_layout.png
 pictures: $(LAYOUT_PICTURES)
 
 doc/osc_core_layout.png: build/gds/osc_core.gds
-	$(PYTHON_EXE) layout/osc_core.py $< --png $@
+	$(PYTHON_EXE) layout/osc_core.py osc_core $< --png $@
 
 doc/bias_dac_layout.png doc/fm_input_layout.png: doc/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) layout/$*.py $* $< --png $@

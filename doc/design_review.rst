@@ -41,7 +41,7 @@ the second table, was made by running its benches beyond the sign-off settings a
      - major
      - rhigh share near 7.7 %, R drift budget 0.75 %, Y range VMID plus or minus 0.40 V at 3.0 V, ss, -40 C.
      - R alone at tt, ss and ff over -40, 27 and 125 C (``make rtc``); drift at ff, 125 C; the DVCCTA's delay with Y2 at VMID plus or minus 0.40 V at ss, -40 C, 3.0 V.
-     - Met: R moves at most +0.61 % (ss passives, -40 C), +0.46 % (tt, -40 C) and +0.43 % (ff passives, 125 C) from 27 C (``make rtc``); drift at ff, 125 C is 0.97 % at 3.0 V and 0.79 % at 3.6 V (drift row, sign-off run). The delay at VMID plus and minus 0.40 V was 5.33 and 5.53 ns against 5.32 and 5.52 ns at VMID (a copy of the dvccta bench at ss, run before the Z clamps were changed and not run since).
+     - Met: R moves at most +0.61 % (ss passives, -40 C), +0.46 % (tt, -40 C) and +0.43 % (ff passives, 125 C) from 27 C (``make rtc``); drift at ff, 125 C is 0.97 % at 3.0 V and 0.79 % at 3.6 V (drift row, sign-off run). The delay at VMID plus and minus 0.40 V was 5.33 and 5.53 ns against 5.32 and 5.52 ns at VMID (a copy of the dvccta bench at ss, run before the Z clamps were changed and not run since). The rhigh share was later raised to 10.9 % to centre the drift of the whole macro, so R alone now moves by up to +1.20 % (ss passives, -40 C) and the 0.75 % budget of R alone no longer holds, while drift reads 0.78 % and drift_temp 0.58 % at worst on the whole extraction (``make rtc``, commit 6d48ef6; sign-off run of commit d62fc39; design notes, Drift over temperature, re-centred).
    * - R5
      - The start-up row had no reference time at ss, where the pin settles at 2.9995 V and a 3.0 V crossing never fires, and a lone late edge could read as start-up.
      - blocker
@@ -218,8 +218,8 @@ Review of the plan for the FM input mode and the drawn macro
 ------------------------------------------------------------
 
 Held by reading the specification, the whole plan and the landed design, by arithmetic alone. R24 and R25 belong
-to the drawn macro. The DAC, fm_input, R and C are now drawn beside osc_core; the level shifters and the top
-level, with the routes between the blocks, come later, and R25 stays open until they are drawn.
+to the drawn macro, which is now drawn whole, with the level shifters, the decoupling and the top level with its
+routes, and signed off on its whole extraction.
 
 .. list-table::
    :header-rows: 1
@@ -236,13 +236,13 @@ level, with the routes between the blocks, come later, and R25 stays open until 
      - blocker
      - Sign off on the project's own folded extraction (signoff's extracted key), for osc_core too; join each group's source-cascode node in metal; time one macro transient on the drawn DAC before drawing the rest.
      - The CI log's run time and one macro transient's CPU time.
-     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139). ``.ci/run`` on a clean clone of commit eee6faf took 1680 s on 8 cores, against 1742 s on commit 0044fb0.
+     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139), and on the whole extracted macro, 1578 transistors folded into 237, 52.2 s at 1.2906 MHz (commit 4946f08). ``.ci/run`` on a clean clone of commit d62fc39, with the whole macro extracted, took 2041 s on 8 cores and 225.8 minutes of user CPU, over the 30 minute aim, against 1680 s on commit eee6faf.
    * - R25
      - The extraction budget exceeded the span margins, and the locked rows would still run the schematic top with estimated wire loads.
      - major
      - aboard_tick listed with the whole drawn macro; the extraction's move of f at tt budgeted at +0.6 % or -1.2 %; the crossings rerun on the whole extraction.
      - The span rows in every sign-off run; ``make crossings`` on the whole extraction.
-     - Open until the level shifters and the top are drawn. With osc_core, the DAC, fm_input, R and C extracted, f at tt, code 32, moved by -0.30 % (1.2825 against 1.2863 MHz, osc bench, commit 18ca139), inside the budget, almost all of it from the 0.33 % that C gained in its extraction (design notes, Drawn FM mirror, R and C), so R was not re-centred. At the crossings on the same extractions the closest span ends are code 0 at ff, -40 C, 1.2369 MHz (1.05 % below 1.25 MHz), and code 63 at ss, 125 C, 1.2636 MHz (1.09 % above), against 0.72 and 1.35 % on the extracted core alone (``make crossings``, commit 2b343d0; crossings below).
+     - Met. aboard_tick is listed with its layout and the whole folded extraction, so every bench that holds the top simulates it, and signoff/macro.toml holds the row macro_frequency on it. The whole extraction moved f at tt by +0.33 % against the 1.2863 MHz on which the budget was set (1.29055 MHz, osc bench, commit 911f300), mostly because the routes carry 5.4 fF on vc and 1.6 fF on vr against the 40 and 30 fF that the top schematic estimated. With the rhigh share re-centred for drift and the narrower DVCCTA sources, ``make crossings`` left code 0 at ff, -40 C 0.38 % below 1.25 MHz against 2.14 % above for code 63 at ss, 125 C (commit 3e64cd2), so R was lengthened by 0.9 % at the same share. f at tt then reads 1.2809 MHz (-0.42 %), and the crossings on the whole extraction leave code 0 at ff, -40 C 1.20 % below 1.25 MHz and code 63 at ss, 125 C 1.32 % above (commit e5a0eb6; crossings below). span_code0 and span_code63 read 1.2318 and 1.2679 MHz at the locked corners (sign-off run of commit d62fc39).
    * - R26
      - The FM mirror could not follow a step with the DAC's units, and a standing current would shift FM high at IFM = 0 or take units from the base.
      - major

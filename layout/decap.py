@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Block, new_layout, riser, row_mos, save  # noqa: E402
+from draw import Block, command, riser, row_mos  # noqa: E402
 
 # each cell is the top level's MOS capacitor: gate on the supply, drain, source and bulk on vss
 CELLS = {
@@ -78,17 +77,5 @@ def build(layout, name):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("cell", choices=sorted(CELLS))
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
-    layout = new_layout()
-    build(layout, args.cell)
-    save(layout, args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    command({name: lambda layout, name=name: build(layout, name) for name in CELLS})

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import atexit
 import os
 import shutil
@@ -255,6 +256,19 @@ def save(layout, gds, png=None):
     layout.write(gds)
     if png:
         picture(gds, png)
+
+
+def command(builders):
+    """the command line of a layout script, CELL GDS [--png PNG], for the cells that builders draws"""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cell", choices=sorted(builders))
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+
+    layout = new_layout()
+    builders[args.cell](layout)
+    save(layout, args.gds, args.png)
 
 
 # thin and thick devices with the gate pad on either side

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import VIA, VIA_ENCLOSURE, Block, new_layout, save, snap  # noqa: E402
+from draw import Block, VIA, VIA_ENCLOSURE, command, snap  # noqa: E402
 from dvccta import (EDGE, GAP, NMOS_TIE_GAP, PAD, PITCH, PMOS_TIE_GAP, RING, TIE, TRACK_END, TRACK_START,  # noqa: E402
                     WELL_CLEAR, Part, Row, draw_part, dummy, tie)
 
@@ -155,17 +154,5 @@ def build(layout):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("cell", choices=["fm_input"])
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
-    layout = new_layout()
-    build(layout)
-    save(layout, args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    command({"fm_input": build})

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import new_layout, save  # noqa: E402
+from draw import command  # noqa: E402
 from level_row import Shifter  # noqa: E402
 
 WIDTH = 13.5
@@ -49,17 +48,5 @@ def build(layout):
     return cell.finish()
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("cell", choices=["level_up"])
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
-    layout = new_layout()
-    build(layout)
-    save(layout, args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    command({"level_up": build})

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Block, new_layout, save, snap  # noqa: E402
+from draw import Block, command, snap  # noqa: E402
 import dvccta  # noqa: E402
 
 PORTS = ["vc", "vr", "q", "i1", "i2", "ib1", "ib2", "vmid", "integrator_x", "integrator_xs",
@@ -158,16 +157,5 @@ def build(layout):
     return core, track_y
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
-    layout = new_layout()
-    build(layout)
-    save(layout, args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    command({"osc_core": build})

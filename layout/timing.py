@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Block, new_layout, plate, plate_label, resistor, save  # noqa: E402
+from draw import Block, command, plate, plate_label, resistor  # noqa: E402
 
 # timing_r: rppd segments in series, then the rhigh head, all bodies vertical
 SEGMENTS = 4
@@ -108,17 +107,5 @@ def draw_timing_c(layout):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("cell", choices=["timing_r", "timing_c"])
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
-    layout = new_layout()
-    {"timing_r": draw_timing_r, "timing_c": draw_timing_c}[args.cell](layout)
-    save(layout, args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    command({"timing_r": draw_timing_r, "timing_c": draw_timing_c})
