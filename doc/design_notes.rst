@@ -1941,3 +1941,82 @@ The jitter row stays missed at 341.9 ps (tt), 412.1 ps (ss) and 363.2 ps (ff) ag
 about two thirds less variance, while source_out and R's own thermal noise now hold about 30 % each. Both reach
 the decision through the comparator's wide response, so a narrower band at the threshold node, not a device size,
 is the lever left, and it was not tried.
+
+Macro on its whole extraction
+-----------------------------
+
+aboard_tick is listed in signoff/aboard_tick.toml and benches/crossings.toml with its layout and the folded
+extraction of the whole macro (``make merged``: 1578 transistors folded into 237, 157 shorted dummies dropped,
+the kit's 11 resistors and capacitors and 1416 wiring capacitors kept). Every bench that holds the top (osc,
+startup, code_step, fm_static, fm_sweep, fm_step, and through the osc deck and benches/fit_macro.sp the drift,
+model and trim commands) now simulates the whole extraction, routes between blocks included, and signoff's
+'Schematic of' line names only sg13g2_buf_1, the kit's cell that loads CLK in the benches. The dac and levels
+benches simulate their own drawn blocks, and the dvccta bench the DVCCTA's schematic. The stab, jitter and ramp-fit
+benches build their own top level around the drawn blocks, because each holds a node of the loop; the stab and
+ramp-fit benches now load it with the route capacitance that the whole extraction gives (vc 5.4 fF, vr 1.6 fF,
+q 15 fF, i1 37 fF, i2 26 fF, ib1 20 fF, ib2 26 fF; Drawn top and abstract) in place of the estimates. The
+estimated wire loads have left cells/aboard_tick.spice and the two level shifters.
+
+signoff/macro.toml (kind analog) holds the whole drawn macro: DRC in the kit's deck, LVS in netgen against
+cells/aboard_tick.spice (246 devices and 14 ports), extraction, the LEF check of build/lef/aboard_tick.lef, the
+row macro_frequency on the whole extracted macro at tt and the stretch row macro_area, and fault_layout_macro
+(i1 and i2 crossed in the bias line table), which LVS catches.
+
+Two circuit faults patched cells/aboard_tick.spice alone, and once the top signs off on its extraction signoff
+would refuse that netlist against the patched schematic. Each slip is now made in the top's layout and schematic
+alike, and the fault's build rebuilds the whole extraction. fault_circuit ends the DAC's i1 line on the core's i2
+row, which leaves the core's i1 port open; on a copy of commit 7ffdd6c the startup row read 8.64 periods at tt
+(the bench's lower bound, as the clock never starts). fault_fm crosses the FM shifter's outputs in the shifter
+table and in the schematic.
+
+The first faults run failed to build fault_circuit: "FileNotFoundError: /tmp/via_stack_code_pre.py". The kit's
+PCell library writes a preprocessed module under one fixed name in the temporary folder and deletes it after the
+import, and the fault copies build their layouts at once, so one build removed the file of another. layout/draw.py
+now gives each build a temporary folder of its own. The five cells drawn in parallel after the fix equal those
+drawn one at a time (KLayout's LayoutDiff).
+
+R re-centred
+~~~~~~~~~~~~
+
+With the rhigh share of Drift over temperature, re-centred and the narrower DVCCTA sources of Jitter by noise
+source, the whole extraction read 1.2914 MHz at tt, code 32 (osc bench, commit 3e64cd2), 0.40 % above the
+1.2863 MHz on which design review R25 set its budget, and the crossings left code 0 at ff, -40 C, 3.0 V only
+0.38 % below 1.25 MHz (1.2452 MHz) against 2.14 % above it for code 63 at ss, 125 C, 3.0 V (1.2768 MHz;
+osc bench on benches/crossings.toml, same commit). No span end failed, but the margins were lopsided, so every
+rppd segment and the rhigh head were lengthened by 0.9 % (24.74 to 24.96 um, 4.31 to 4.35 um), which keeps the
+share. f at tt became 1.2809 MHz (macro_frequency, ``signoff run signoff/macro.toml``, commit d62fc39), and the
+two span ends at the crossings 1.2350 MHz (1.20 % below) and 1.2665 MHz (1.32 % above) (osc bench on
+benches/crossings.toml, the same commit).
+
+Row moves
+~~~~~~~~~
+
+The sign-off run of commit d62fc39 against that of commit eee6faf (README, Results) moved these rows by more than
+0.5 %. span_code63 at ss fell from 1.2807 to 1.2679 MHz and span_code0 at ff rose from 1.2215 to 1.2318 MHz: the
+routes raised f by about 0.6 %, R's larger rhigh share makes R rise more at -40 C (the ss corner) and fall more at
+125 C (the ff corner), and R's 0.9 % lengthening lowered both. freq_mid_typ moved by -0.12 % (1.2809 MHz), the sum
+of the routes and R's lengthening, and trim_typ went from 0.182 to 0.314 % at the same code 28. drift fell from
+1.42 to 0.78 % and drift_temp from 1.10 to 0.58 % with the share. startup fell by 0.10 to 0.13 periods at every
+corner (0.54, 0.75 and 0.58 periods at tt, ss and ff), which was not traced. x_loop_peak fell by 1.7 to 1.8 dB,
+because the stab bench's own top level now carries the routes' capacitance (-10.51 dB at ss with it, against
+-8.71 dB without on commit 6d48ef6). jitter fell by 3 % at tt and ff with the narrower sources and by 12 % at ss,
+where the operating point now converges. om_swing rose from 0.058 to 0.114 % at ss and 23 uA with the narrower
+sources, and level_down_skew fell from 0.292 to 0.166 ns at ss once level_down was drawn. Every other row moved by
+less than 0.5 %, and fm_step still misses at tt and ff.
+
+CI took 2041 s on 8 cores and 225.8 minutes of user CPU (``.ci/run`` under GNU time on a clean clone of commit
+d62fc39), over its 30 minute aim. The spec check of signoff/aboard_tick.toml alone took 1664 s against 1483 s.
+That run's osc_core fault failed to apply, because its patch still held the PMOS source units' old width in its
+context. The patch was mended (commit e5a0eb6), and ``signoff run signoff/osc_core.toml`` then caught the fault
+in LVS and gave SIGNOFF PASS.
+
+Crossings on the whole extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` ran twice on the whole extraction. On commit 7ffdd6c, before the rhigh share and the narrower
+sources, code 0 at ff, -40 C read 1.2437 MHz (0.50 % below 1.25 MHz) and code 63 at ss, 125 C 1.2726 MHz (1.81 %
+above), and every other figure was inside its row but fm_step. On commit e5a0eb6, after R was centred, they read
+1.2350 and 1.2665 MHz (1.20 and 1.32 %), and every figure is again inside its row but fm_step (design review,
+Process crossings, which has the table). The trip window of the stab bench, held by no row, peaks at +3.1 dB with
+a 10.3 degree margin at ss, -40 C, 3.6 V, VDDL 1.08 V, against +0.6 dB there on commit 7ffdd6c, and stays open
+with design review R13.

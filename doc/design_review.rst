@@ -121,7 +121,7 @@ Review of the first macro
      - major
      - XS and X of each DVCCTA are ports of osc_core, joined to VMID at the top. The stab bench holds osc_core with the macro's VMID network at static points of the relaxation loop and breaks the loop at the joined X outputs, because a break at XS reads about unity at every trip point (design notes, X loop on VMID). The X branch runs at a sixth of the Z branch. VMID accepts up to 1 kOhm of source resistance.
      - stab bench at tt, ss and ff with VMID through 200 Ohm and 1 kOhm; locked row stability (cell osc_core) and project row x_loop_peak (at most -6 dB where the loop has no crossover).
-     - Met on the extracted core: no crossover at any static point, so 180 degrees; largest gain -12.5 dB at tt, -8.8 dB at ss, -17.1 dB at ff (sign-off run, commit 58479b7). On the schematic -13.2, -10.0 and -17.4 dB (``make stab``, commit 786dddf). Within about 50 uV of the integrator's trip point, where the O- loop through C and VMID closes too (printed as trip_peak_db and trip_pm_deg, held by no row), the schematic peaked at +20.7 dB with a 23 degree margin at ss and 1 kOhm (``make stab``, commit 786dddf), and the osc bench at ss and 1 kOhm showed no ringing at the flips. On the extracted core those points have no crossover and peak at -5.0 dB at tt, -7.9 dB at ss and -10.2 dB at ff (sign-off run, commit 58479b7). Why the peak fell was not traced, so the trip window stays open.
+     - Met on the extracted core: no crossover at any static point, so 180 degrees; largest gain -12.5 dB at tt, -8.8 dB at ss, -17.1 dB at ff (sign-off run, commit 58479b7). On the schematic -13.2, -10.0 and -17.4 dB (``make stab``, commit 786dddf). Within about 50 uV of the integrator's trip point, where the O- loop through C and VMID closes too (printed as trip_peak_db and trip_pm_deg, held by no row), the schematic peaked at +20.7 dB with a 23 degree margin at ss and 1 kOhm (``make stab``, commit 786dddf), and the osc bench at ss and 1 kOhm showed no ringing at the flips. On the extracted core those points have no crossover and peak at -5.0 dB at tt, -7.9 dB at ss and -10.2 dB at ff (sign-off run, commit 58479b7). Why the peak fell was not traced, so the trip window stays open. On the whole extraction the crossings read a trip-window peak of +3.1 dB with a 10.3 degree margin at ss, -40 C, 3.6 V, VDDL 1.08 V and +0.8 dB with 36.1 degrees at ss, -40 C, 3.0 V, bcs passives (``make crossings``, commit e5a0eb6), against +0.6 dB at the first of them before the narrower DVCCTA sources and the stab bench's route loads (``make crossings``, commit 7ffdd6c), and the osc bench at both keeps its duty within 49.91 to 50.22 %; the waveforms were not read for ringing.
    * - R14
      - The start-up fault could not be caught: with I1 at zero the start-up measurement exited with an error, which signoff counts as an error, not a failed row.
      - major
@@ -823,3 +823,163 @@ Every figure is inside its row but fm_step, which misses at the locked corners t
 now code 0 at ff, -40 C, 1.2369 MHz (1.05 % below 1.25 MHz), and code 63 at ss, 125 C, 1.2636 MHz (1.09 %
 above). f fell by 0.2 to 0.3 % at both ends, as it did at tt, so the margin at code 0 grew from 0.72 % and the
 one at code 63 shrank from 1.35 %.
+
+With the level shifters and the top drawn, every bench ran once more at the six crossings, on the whole folded
+extraction where a bench holds the top and on the blocks' own extractions otherwise, after the rhigh share, the
+narrower DVCCTA sources and R's 0.9 % lengthening (``make crossings`` on commit e5a0eb6, 15.9 minutes on 7 runs
+at a time). The dac and dvccta benches read as in the table above within 0.01 points, and R reads 32.17, 25.94,
+25.94, 32.17, 32.82 and 25.71 kOhm with the larger rhigh share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 11 11 11 11 11 11
+
+   * - Figure (bench)
+     - Limit
+     - ss, 125 C, 3.0 V, wcs
+     - ff, -40 C, 3.0 V, bcs
+     - ss, -40 C, 3.0 V, bcs
+     - ff, 125 C, 3.6 V, wcs
+     - ss, -40 C, 3.6 V, VDDL 1.08 V
+     - ff, 125 C, 3.6 V, VDDL 1.08 V
+   * - span_code0 (osc, code 0), MHz
+     - at most 1.25
+     - 0.8234
+     - 1.2350
+     - 1.2253
+     - 0.8290
+     - 0.8172
+     - 1.2318
+   * - span_code63 (osc, code 63), MHz
+     - at least 1.25
+     - 1.2665
+     - 1.9063
+     - 1.8854
+     - 1.2879
+     - 1.2722
+     - 1.8939
+   * - duty (osc, codes 0 and 63), %
+     - 47 to 53
+     - 49.69 to 49.77
+     - 50.04 to 50.23
+     - 49.91 to 49.97
+     - 50.17 to 50.27
+     - 50.03 to 50.22
+     - 50.16 to 50.45
+   * - supply current (osc, codes 0 and 63), mA
+     - 0.7 at tt
+     - 0.393 to 0.428
+     - 0.403 to 0.435
+     - 0.396 to 0.426
+     - 0.412 to 0.443
+     - 0.409 to 0.440
+     - 0.412 to 0.443
+   * - capacitor swing about VMID (osc, code 63), mV
+     - Y range 400 (R21)
+     - +362.7, -360.0
+     - +297.0, -292.7
+     - +296.8, -292.0
+     - +366.9, -364.2
+     - +368.8, -364.9
+     - +303.7, -300.4
+   * - startup (startup), periods
+     - at most 3
+     - 1.08
+     - 0.08
+     - 0.26
+     - 1.04
+     - 0.82
+     - 0.58
+   * - level_up_function (levels)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - level_down_skew (levels), ns
+     - within 1
+     - 0.223
+     - -0.113
+     - 0.166
+     - 0.123
+     - 0.281
+     - 0.239
+   * - x_loop_peak (stab, both states), dB
+     - at most -6
+     - -15.7
+     - -12.5
+     - -12.2
+     - -17.1
+     - -10.8
+     - -18.9
+   * - trip window peak (stab, no row), dB
+     - none
+     - -7.1
+     - -2.7
+     - 0.8
+     - -6.7
+     - 3.1
+     - -10.9
+   * - fm_zero (fm_static), %
+     - within 0.05
+     - 0.0060
+     - 0.0071
+     - 0.0078
+     - 0.0061
+     - 0.0070
+     - 0.0088
+   * - fm_off (fm_static), %
+     - within 0.05
+     - -0.0057
+     - -0.0006
+     - -0.0000
+     - -0.0061
+     - -0.0002
+     - -0.0054
+   * - fm_linearity (fm_sweep), %
+     - at most 1
+     - 0.522
+     - 0.360
+     - 0.379
+     - 0.380
+     - 0.310
+     - 0.408
+   * - fm_sensitivity (fm_sweep), kHz/uA
+     - 15.57 to 19.03 at tt
+     - 13.98
+     - 21.46
+     - 21.10
+     - 14.41
+     - 14.46
+     - 20.72
+   * - fm_edge (fm_sweep), %
+     - at most 1
+     - 0.270
+     - 0.179
+     - 0.203
+     - 0.088
+     - 0.156
+     - 0.451
+   * - fm_duty (fm_sweep), %
+     - 47 to 53
+     - 49.88
+     - 50.24
+     - 50.03
+     - 50.38
+     - 50.22
+     - 50.54
+   * - fm_step (fm_step), %
+     - within 1
+     - -2.32
+     - -2.65
+     - -2.67
+     - -2.19
+     - -0.94
+     - -5.03
+
+Every figure is inside its row but fm_step, which misses at the locked corners too. The closest span ends are code
+0 at ff, -40 C, 1.2350 MHz (1.20 % below 1.25 MHz) and code 63 at ss, 125 C, 1.2665 MHz (1.32 % above), where R
+was centred. startup reads 1.08 periods at ss, 125 C, the most of any crossing. The trip window, held by no row,
+peaks above unity at the two cold ss crossings (R13).
