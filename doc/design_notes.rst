@@ -2008,7 +2008,10 @@ CI took 2041 s on 8 cores and 225.8 minutes of user CPU (``.ci/run`` under GNU t
 d62fc39), over its 30 minute aim. The spec check of signoff/aboard_tick.toml alone took 1664 s against 1483 s.
 That run's osc_core fault failed to apply, because its patch still held the PMOS source units' old width in its
 context. The patch was mended (commit e5a0eb6), and ``signoff run signoff/osc_core.toml`` then caught the fault
-in LVS and gave SIGNOFF PASS.
+in LVS and gave SIGNOFF PASS. The next run, on a clean clone of commit 2507730, was green in 2100 s and 232.4
+minutes of user CPU, with the same figures, SIGNOFF PASS for signoff/osc_core.toml, signoff/blocks.toml and
+signoff/macro.toml, SIGNOFF OPEN for signoff/aboard_tick.toml (fm_step alone, on signoff/pending) and every fault
+caught.
 
 Crossings on the whole extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -236,7 +236,7 @@ routes, and signed off on its whole extraction.
      - blocker
      - Sign off on the project's own folded extraction (signoff's extracted key), for osc_core too; join each group's source-cascode node in metal; time one macro transient on the drawn DAC before drawing the rest.
      - The CI log's run time and one macro transient's CPU time.
-     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139), and on the whole extracted macro, 1578 transistors folded into 237, 52.2 s at 1.2906 MHz (commit 4946f08). ``.ci/run`` on a clean clone of commit d62fc39, with the whole macro extracted, took 2041 s on 8 cores and 225.8 minutes of user CPU, over the 30 minute aim, against 1680 s on commit eee6faf.
+     - Met for the drawn cells: tools/merge_extracted.py (with tests/test_merge_extracted.py) folds the extraction of every drawn cell, and each signs off on its output. Each group's source and cascode node of the DAC is joined in metal, so Magic's 1209 transistors fold into the schematic's 43. One osc transient at tt, code 32, with the drawn DAC took 49.7 s of user CPU on the folded netlist against 350.7 s on Magic's and 45.9 s with the schematic DAC, at 1.2864, 1.2865 and 1.2863 MHz (osc bench, commit 8ee461f; design notes, Drawn DAC). With all five drawn cells folded the same run took 56.5 s at 1.2825 MHz (commit 18ca139), and on the whole extracted macro, 1578 transistors folded into 237, 52.2 s at 1.2906 MHz (commit 4946f08). ``.ci/run`` on a clean clone of commit 2507730, with the whole macro extracted, took 2100 s on 8 cores and 232.4 minutes of user CPU, over the 30 minute aim, against 1680 s on commit eee6faf.
    * - R25
      - The extraction budget exceeded the span margins, and the locked rows would still run the schematic top with estimated wire loads.
      - major

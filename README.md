@@ -35,7 +35,8 @@ sunk at IFM is added to I1, so the frequency follows IFM.
 ## Results
 
 The figures come from `signoff run signoff/aboard_tick.toml`, as `.ci/run` started it on a clean clone of commit
-d62fc39 with an empty HOME (the sign-off run), unless the table names another run. Every bench that holds the top
+2507730 with an empty HOME (the sign-off run; the run of commit d62fc39 gave the same figures), unless the table
+names another run. Every bench that holds the top
 simulates the whole drawn macro, extracted and folded (Layout, below), routes between the blocks included, and a
 bench that holds a block alone simulates that block's own folded extraction. The only cell simulated from a netlist
 in those benches is the kit's sg13g2_buf_1, which loads CLK as the next stage would, so signoff's own tables mark
@@ -90,11 +91,12 @@ select and dump pins, in the top's shifter table and schematic alike) is caught 
 trim search's nearer-code comparison reversed) is caught by the logic_bench row. fault_layout, fault_layout_dac and
 fault_layout_macro are caught by LVS (Layout, below).
 
-`.ci/run` on that clean clone took 2041 s on 8 cores and 225.8 minutes of user CPU (GNU time), over the 30
-minute aim. The spec check of signoff/aboard_tick.toml took 1664 s and its faults 152 s, against 1483 and 119 s in
-the previous sign-off run (1680 s in all), and signoff/macro.toml, which is new, 105 s by the sum of its checks' times. The one
-osc_core fault of that run failed to apply, because its patch still held the source units' old width; with the
-patch mended (commit e5a0eb6) LVS catches it again (`signoff run signoff/osc_core.toml`). One osc transient at tt,
+`.ci/run` on that clean clone took 2100 s on 8 cores and 232.4 minutes of user CPU (GNU time, and the run's own
+`times`), over the 30 minute aim by 5 minutes. The spec check of signoff/aboard_tick.toml took 1720 s and its
+faults 145 s, against 1483 and 119 s in the previous sign-off run (1680 s in all), and signoff/macro.toml, which is
+new, 114 s by the sum of its checks' times. The run of commit d62fc39 took 2041 s and 225.8 minutes, and there the
+osc_core fault failed to apply, because its patch still held the source units' old width; the patch was mended in
+commit e5a0eb6. One osc transient at tt,
 code 32, on the whole extraction took 52.2 s of user CPU (osc bench, commit 4946f08; 57.1 s of wall time on
 commit 3e64cd2), against 56.5 s with the five blocks extracted and the top a schematic (commit 18ca139). Worst means worst over the corners and conditions of the row.
 
@@ -182,7 +184,7 @@ to exactly 1/4, and the row fm_sensitivity holds it within 10 %. The trim search
 it cannot see an FM current.
 
 The FM rows are the project's own, at code 32 and every corner unless stated, from the sign-off run of commit
-d62fc39, on the whole extracted macro. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
+2507730, on the whole extracted macro. IFM is the metered pin current, which includes the 0.23 to 0.31 uA that the bench source's 10 MOhm shunt
 adds, so the points "1 uA" and "10 uA" lie at about 1.27 and 10.25 uA (design notes, FM benches and model).
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -316,7 +318,7 @@ extracts from it fold into the schematic's 43 (design review R24).
 
 DRC, LVS and the wiring come from `signoff run` on signoff/osc_core.toml, signoff/blocks.toml and
 signoff/macro.toml, and LU.b and the wide-metal spaces from `make rules`, all in `.ci/run` on a clean clone of
-commit d62fc39. The decoupling cells have no schematic of their own and are checked inside the macro. The LEF
+commit 2507730. The decoupling cells have no schematic of their own and are checked inside the macro. The LEF
 check found 14 pins, the size 311.42 by 395.55 um and no metal outside a pin or an obstruction. The rows on the
 drawn blocks alone, each at tt:
 
