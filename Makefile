@@ -89,7 +89,7 @@ $(BLOCKS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds tools/me
 	signoff extract $(BLOCKS:%=-D %=) --out build/extract signoff/blocks.toml $*
 	$(PYTHON) tools/merge_extracted.py build/extracted/$*.spice $@
 
-build/merged/aboard_tick.spice: build/gds/aboard_tick.gds build/lef/aboard_tick.lef tools/merge_extracted.py $(DRAWN:%=cells/%.spice) cells/aboard_tick.spice
+build/merged/aboard_tick.spice: build/gds/aboard_tick.gds build/lef/aboard_tick.lef tools/merge_extracted.py $(DRAWN:%=cells/%.spice) cells/dvccta.spice cells/aboard_tick.spice
 	signoff extract -D aboard_tick= --out build/extract signoff/macro.toml aboard_tick
 	$(PYTHON) tools/merge_extracted.py build/extracted/aboard_tick.spice $@
 
