@@ -62,10 +62,9 @@ def build(layout, name):
 
     # each gate finger rises to the top rail, each strip of the lower rows drops to the bottom rail
     for device in devices:
-        centres = [strip + 0.19 + l / 2 for strip in device.strips[:-1]]
-        for x in centres:
-            vias = [gate.gate_y for gate in devices if gate.y >= device.y]
-            riser(block, x, device.gate_y, height, vias=vias)
+        vias = [gate.gate_y for gate in devices if gate.y >= device.y]
+        for strip in device.strips[:-1]:
+            riser(block, strip + 0.19 + l / 2, device.gate_y, height, vias=vias)
     for bar in bars[1:]:
         for x in devices[0].strips:
             riser(block, x, sum(RAIL) / 2, sum(bar) / 2, vias=[sum(RAIL) / 2, sum(bar) / 2])

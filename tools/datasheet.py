@@ -311,13 +311,18 @@ def layout_source(row):
     return "drawn macro (layout)" if row.bench == MACRO else f"drawn {CELL_WORDS.get(row.bench, row.bench)} (layout)"
 
 
+def bench_runs(folder):
+    """A bench's run folders in name order, none where the bench left no folder (run_folders fails there)."""
+    return sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+
+
 def source_text(row, spec_folder, benches):
     """What a row's runs simulated, or '' where the bench left no run folder."""
     bench = row.bench
     if bench not in benches:
         return layout_source(row) if is_layout_row(row, benches) else ""
     folder = spec_folder / bench
-    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    runs = bench_runs(folder)
     if not runs:
         return ""
     if bench == "logic":
@@ -717,7 +722,7 @@ def bench_groups(run):
         if bench in ("logic", "flow"):
             continue
         folder = Path(run["folder"]) / "spec" / bench
-        runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        runs = bench_runs(folder)
         if not runs:
             continue
         _, whole, extracted, _ = simulated(runs[0])
