@@ -1,6 +1,8 @@
 `timescale 1ns / 1fs
 
 module aboard_tick_model #(
+  // the defaults below are design values, not a fit to the transistors; the model bench fits and prints
+  // the set that agrees with the macro at each corner.
   // integrator current into the capacitor, A
   parameter real I1_BASE = 13.0e-6,
   parameter real I1_BIT0 = 0.124e-6,

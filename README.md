@@ -224,9 +224,10 @@ block that the bench holds calls for a new file from the same script.
 ## Model
 
 model/aboard_tick_model.sv is a timed real-number model of the macro with its ports TRIM[5:0], FM, IFM (a real
-input, in A) and CLK. It steps
-the capacitor voltage from reversal to reversal, so each half period is C (threshold - vc) / I1 plus the loop
-delay, and the capacitor reverses past the threshold by what it ramped in that delay (design notes, Model).
+input, in A) and CLK. The parameter defaults in the source are design values, not a fit to the transistors. The
+model agrees with the macro only with the set that the model bench fits and prints at that corner. It steps the
+capacitor voltage from reversal to reversal, so each half period is C (threshold - vc) / I1 plus the loop delay,
+and the capacitor reverses past the threshold by what it ramped in that delay (design notes, Model).
 
 | Parameter | Meaning |
 |---|---|
